@@ -14,13 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 # cell: (carry input, carry output, inverting from carry in to carry out)
 ADDERS = {
     "fa_mirror_1": ("CIN", "COUT", False),
+    "fa_even_1": ("CIN", "COUT_N", True),
     "fa_odd_1": ("CIN_N", "COUT", True),
 }
 PORTS = {
     "fa_mirror_1": ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT"],
+    "fa_even_1": ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT_N"],
     "fa_odd_1": ["A", "B", "CIN_N", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT"],
-    "inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
 }
+# an inverting adder's neighbour in the chain: even and odd cells alternate
+PARTNERS = {"fa_even_1": "fa_odd_1", "fa_odd_1": "fa_even_1"}
 SIDES = {"a1b0": (1, 0), "a0b1": (0, 1)}
 WORKERS = 2
 EDGES = ("rise", "fall")
@@ -57,6 +60,18 @@ def worst(plain, extracted):
     return case, table[case], plain[case], extracted[case]
 
 
+def slowest(extracted):
+    """The case with the largest extracted delay: (name, delay). The delay bound is set on this
+    figure, because the worst-penalty case can move between edges from one change to the next."""
+    if not extracted:
+        raise BenchError("no case was measured")
+    for case, value in extracted.items():
+        if not value > 0:
+            raise BenchError(f"case {case}: a delay that is not positive ({value})")
+    case = max(sorted(extracted), key=lambda name: extracted[name])
+    return case, extracted[case]
+
+
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+targ|\s*$)")
 
 
@@ -83,10 +98,10 @@ def read_measures(text, names):
 
 
 def chain(cell):
-    """The four cells of the chain, first to last. fa_odd_1 alternates with fa_mirror_1 and an
-    inv_1, which together stand in for the even cell."""
-    if cell == "fa_odd_1":
-        return ["fa_odd_1", "even", "fa_odd_1", "even"]
+    """The four cells of the chain, first to last, the cell under test third."""
+    partner = PARTNERS.get(cell)
+    if partner:
+        return [cell, partner, cell, partner]
     return [cell] * 4
 
 
@@ -108,15 +123,9 @@ def deck(cell, side, netlists, header, vdd):
     ]
     supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr", "A": "a", "B": "b"}
     for bit, kind in enumerate(chain(cell), start=1):
-        carry_in, carry_out = f"c{bit - 1}", f"c{bit}"
-        if kind == "even":
-            pins = dict(supplies, CIN=carry_in, COUT=f"m{bit}", SUM=f"s{bit}")
-            lines.append(instance(f"{bit}", "fa_mirror_1", pins))
-            lines.append(instance(f"{bit}i", "inv_1", dict(supplies, A=f"m{bit}", Y=carry_out)))
-        else:
-            port_in, port_out, _ = ADDERS[kind]
-            pins = dict(supplies, **{port_in: carry_in, port_out: carry_out, "SUM": f"s{bit}"})
-            lines.append(instance(f"{bit}", kind, pins))
+        port_in, port_out, _ = ADDERS[kind]
+        pins = dict(supplies, **{port_in: f"c{bit - 1}", port_out: f"c{bit}", "SUM": f"s{bit}"})
+        lines.append(instance(f"{bit}", kind, pins))
     half = vdd / 2
     for edge, start in (("rise", RISE_AT), ("fall", FALL_AT)):
         lines.append(
@@ -156,12 +165,8 @@ def simulate(folder, text):
 
 def netlists(cell, extracted_cell):
     """Plain: every cell's CDL. Extracted: the bench's own netlist for the cell under test, and
-    build/extracted for the cells that stand in for the even cell."""
-    kinds = sorted({kind for kind in chain(cell)})
-    needed = []
-    for kind in kinds:
-        needed += ["fa_mirror_1", "inv_1"] if kind == "even" else [kind]
-    needed = sorted(set(needed))
+    build/extracted for its neighbour."""
+    needed = sorted(set(chain(cell)))
     plain = [ROOT / "build" / "hv" / "cdl" / f"{LIBRARY}__{name}.cdl" for name in needed]
     extracted = [Path(extracted_cell)] + [
         ROOT / "build" / "extracted" / f"{LIBRARY}__{name}.spice" for name in needed if name != cell
@@ -246,6 +251,7 @@ def main(argv):
     try:
         plain, extracted = measure(cell, folder, header, netlist, vdd)
         case, penalty, plain_ps, extracted_ps = worst(plain, extracted)
+        slow_case, slow_ps = slowest(extracted)
     except BenchError as error:
         print(f"carry.py: {error}", file=sys.stderr)
         return 1
@@ -256,6 +262,8 @@ def main(argv):
     print(f"plain_ps = {plain_ps:.2f}")
     print(f"extracted_ps = {extracted_ps:.2f}")
     print(f"penalty_pct = {penalty:.2f}")
+    print(f"slowest case: {slow_case}")
+    print(f"slowest_ps = {slow_ps:.2f}")
     return 0
 
 

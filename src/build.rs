@@ -84,7 +84,7 @@ pub fn critical_costs(template: &Template, rules: &RuleTable, caps: &BTreeMap<St
         met1_vertical: cost(met1.wire(pitch)),
         met1_horizontal: cost(met1.wire(site)),
         via: cost(met1.rect(pad.0, pad.1)),
-        halo: 0,
+        halo: cost(met1.wire(3 * pitch)),
     }
 }
 
@@ -161,6 +161,7 @@ pub fn routing_problem(stick: &Stick, placement: &Placement, template: &Template
         .into_iter()
         .map(|(name, terminals)| NetRequest {
             critical: stick.critical.contains(&name),
+            keepout: stick.keepout.contains(&name),
             name,
             terminals,
         })
@@ -174,6 +175,8 @@ pub fn routing_problem(stick: &Stick, placement: &Placement, template: &Template
         costs: Costs::default(),
         critical_costs: Costs::default(),
         passes: template.router.passes,
+        keepout: template.router.keepout,
+        critical_order: stick.critical.clone(),
     }
 }
 

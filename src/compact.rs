@@ -69,8 +69,9 @@ impl Item {
 /// Shapes of one strip do not keep spacing from each other, and a gate does not keep spacing from
 /// the diffusion it crosses.
 fn exempt(a: &Item, b: &Item) -> bool {
-    let pair = |x: Kind, y: Kind| (a.kind == x && b.kind == y) || (a.kind == y && b.kind == x);
-    (pair(Kind::Diff, Kind::Diff) || pair(Kind::Poly, Kind::Diff)) && !a.strips.is_disjoint(&b.strips)
+    let diffusion = |kind: Kind| matches!(kind, Kind::Diff | Kind::Shared);
+    let joined = (diffusion(a.kind) || a.kind == Kind::Poly) && diffusion(b.kind) || diffusion(a.kind) && b.kind == Kind::Poly;
+    joined && !a.strips.is_disjoint(&b.strips)
 }
 
 /// The least distance between the centre lines of column `left` and a later column `right`.

@@ -285,11 +285,19 @@ pub fn place(stick: &Stick, sized: &SizedCell, template: &Template, rules: &Rule
                     let end = if strip_ends(*strip) { values.licon_diff_end } else { values.licon_diff_enclosure };
                     let half = values.licon / 2 + end;
                     parts.push(part(Layer::Diff, Some(Kind::Diff), Rect::new(-half, diffusion.0, half, diffusion.1), Some(net)).in_strip(*strip));
-                    // a critical net takes one contact, so that its li1 over the diffusion, which
-                    // couples to the gates beside it, stays short
+                    // a critical net, and any net beside a critical gate, takes one contact, so
+                    // that its li1 along the gates stays short; a supply's sits at its rail
                     let mut stack = contact_stack(diffusion, &values);
-                    if stick.critical.contains(net) && stack.len() > 1 {
-                        stack = vec![stack[stack.len() / 2]];
+                    let beside_critical = [index.checked_sub(1), Some(index + 1)].into_iter().flatten().any(|other| {
+                        matches!(slots[row_index].get(other), Some(Slot::Gate { net: gate, .. }) if stick.critical.contains(gate))
+                    });
+                    if (stick.critical.contains(net) || beside_critical) && stack.len() > 1 {
+                        let pick = match (net.as_str(), row) {
+                            ("VPWR", Row::P) => stack.len() - 1,
+                            ("VGND", Row::N) => 0,
+                            _ => stack.len() / 2,
+                        };
+                        stack = vec![stack[pick]];
                     }
                     if stack.is_empty() {
                         return Err(Error::input(

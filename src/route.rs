@@ -51,6 +51,8 @@ pub struct NetRequest {
     /// Groups of nodes already joined by drawn shapes; the route must reach one node of each.
     pub terminals: Vec<Vec<Node>>,
     pub critical: bool,
+    /// Kept clear of the critical nets' wires by the problem's keep-out distance.
+    pub keepout: bool,
 }
 
 #[derive(Clone, Debug)]
@@ -65,6 +67,11 @@ pub struct Problem {
     pub costs: Costs,
     pub critical_costs: Costs,
     pub passes: usize,
+    /// Grid steps on one layer, and the node above or below, that a keep-out net leaves free
+    /// around every node of a critical net.
+    pub keepout: usize,
+    /// Critical nets by name, in the order they are routed.
+    pub critical_order: Vec<String>,
 }
 
 #[derive(Clone, Debug, Default, PartialEq, Eq)]
@@ -87,6 +94,8 @@ struct Search<'a> {
     history: Vec<u32>,
     usage: Vec<BTreeSet<usize>>,
     pressure: u32,
+    /// Nodes near a critical net's route in this pass, barred to keep-out nets.
+    zone: Vec<bool>,
 }
 
 impl Problem {
@@ -143,21 +152,28 @@ impl<'a> Search<'a> {
         let others = self.usage[index].iter().filter(|&&user| user != net).count() as u32;
         let mut cost = self.history[index] + others * self.pressure;
         let problem = self.problem;
-        if !problem.nets[net].critical {
-            let node = problem.node(index);
-            let beside = [
-                node.track.checked_sub(1).map(|track| Node::new(node.column, track, node.layer)),
-                (node.track + 1 < problem.tracks).then(|| Node::new(node.column, node.track + 1, node.layer)),
-                node.column.checked_sub(1).map(|column| Node::new(column, node.track, node.layer)),
-                (node.column + 1 < problem.columns).then(|| Node::new(node.column + 1, node.track, node.layer)),
-            ];
-            let near_critical = beside
-                .into_iter()
-                .flatten()
-                .any(|next| self.usage[problem.index(next)].iter().any(|&user| user != net && problem.nets[user].critical));
-            if near_critical {
-                cost += problem.costs.halo;
-            }
+        let request = &problem.nets[net];
+        let halo = if request.critical { problem.critical_costs.halo } else { problem.costs.halo };
+        if halo == 0 {
+            return cost;
+        }
+
+        // beside, above or below a node of another critical net
+        let node = problem.node(index);
+        let beside = [
+            node.track.checked_sub(1).map(|track| Node::new(node.column, track, node.layer)),
+            (node.track + 1 < problem.tracks).then(|| Node::new(node.column, node.track + 1, node.layer)),
+            node.column.checked_sub(1).map(|column| Node::new(column, node.track, node.layer)),
+            (node.column + 1 < problem.columns).then(|| Node::new(node.column + 1, node.track, node.layer)),
+            Some(Node::new(node.column, node.track, 1 - node.layer)),
+        ];
+        let near_critical = beside.into_iter().flatten().any(|next| {
+            self.usage[problem.index(next)]
+                .iter()
+                .any(|&user| user != net && problem.nets[user].critical && problem.nets[user].name != request.name)
+        });
+        if near_critical && problem.owner.get(&node) != Some(&request.name) {
+            cost += halo;
         }
         cost
     }
@@ -209,6 +225,9 @@ impl<'a> Search<'a> {
                 if !problem.usable(next, &request.name) {
                     continue;
                 }
+                if request.keepout && self.zone[problem.index(next)] && problem.owner.get(&next) != Some(&request.name) {
+                    continue;
+                }
                 let next_index = problem.index(next);
                 let total = cost + step + self.node_cost(next_index, net);
                 if total < best[next_index] {
@@ -219,6 +238,26 @@ impl<'a> Search<'a> {
             }
         }
         None
+    }
+
+    /// Bars the nodes within the keep-out distance of every node that a critical net now uses.
+    fn mark_zone(&mut self) {
+        let problem = self.problem;
+        let reach = problem.keepout;
+        for index in 0..problem.size() {
+            if !self.usage[index].iter().any(|&user| problem.nets[user].critical) {
+                continue;
+            }
+            let node = problem.node(index);
+            self.zone[problem.index(Node::new(node.column, node.track, 1 - node.layer))] = true;
+            let columns = node.column.saturating_sub(reach)..=(node.column + reach).min(problem.columns - 1);
+            for column in columns {
+                let tracks = node.track.saturating_sub(reach)..=(node.track + reach).min(problem.tracks - 1);
+                for track in tracks {
+                    self.zone[problem.index(Node::new(column, track, node.layer))] = true;
+                }
+            }
+        }
     }
 
     /// Joins every terminal group of one net into a tree, nearest group first.
@@ -266,13 +305,19 @@ pub fn route(problem: &Problem) -> Routed {
         let height = tracks.clone().max().unwrap_or(0) - tracks.min().unwrap_or(0);
         width + height
     };
-    order.sort_by_key(|&net| (!problem.nets[net].critical, Reverse(span(&problem.nets[net])), problem.nets[net].name.clone()));
+    // critical nets in the order given, then the rest widest first
+    order.sort_by_key(|&net| {
+        let request = &problem.nets[net];
+        let rank = if request.critical { problem.critical_order.iter().position(|name| *name == request.name).unwrap_or(usize::MAX) } else { usize::MAX };
+        (!request.critical, rank, Reverse(span(request)), request.name.clone())
+    });
 
     let mut search = Search {
         problem,
         history: vec![0; problem.size()],
         usage: vec![BTreeSet::new(); problem.size()],
         pressure: 4,
+        zone: vec![false; problem.size()],
     };
     let mut routes: BTreeMap<usize, NetRoute> = BTreeMap::new();
     let mut unreachable: BTreeSet<usize> = BTreeSet::new();
@@ -284,7 +329,11 @@ pub fn route(problem: &Problem) -> Routed {
         for set in search.usage.iter_mut() {
             set.clear();
         }
+        search.zone.iter_mut().for_each(|barred| *barred = false);
         for &net in &order {
+            if problem.nets[net].keepout && problem.keepout > 0 {
+                search.mark_zone();
+            }
             match search.route_net(net) {
                 Some(route) => {
                     for node in &route.nodes {
@@ -341,6 +390,8 @@ mod tests {
             costs: Costs::default(),
             critical_costs: Costs::default(),
             passes: 8,
+            keepout: 0,
+            critical_order: Vec::new(),
         }
     }
 
@@ -349,6 +400,7 @@ mod tests {
             name: name.to_string(),
             terminals,
             critical: false,
+            keepout: false,
         }
     }
 

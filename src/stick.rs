@@ -52,6 +52,8 @@ pub struct Stick {
     /// Output name to its expression over the inputs, as written.
     pub function: BTreeMap<String, String>,
     pub critical: Vec<String>,
+    /// Nets whose wires keep clear of the critical nets' wires.
+    pub keepout: Vec<String>,
     pub p: Vec<Token>,
     pub n: Vec<Token>,
     pub size_p: SizeTable,
@@ -64,8 +66,8 @@ pub struct Stick {
 
 pub const SUPPLIES: [&str; 2] = ["VPWR", "VGND"];
 
-const KEYS: [&str; 9] = [
-    "name", "class", "inputs", "outputs", "function", "critical", "rows", "size", "aids",
+const KEYS: [&str; 10] = [
+    "name", "class", "inputs", "outputs", "function", "critical", "keepout", "rows", "size", "aids",
 ];
 
 const RESERVED_PORTS: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
@@ -397,6 +399,20 @@ impl Stick {
             }
         }
 
+        // nets kept clear of the critical ones
+        let keepout = match keys.get("keepout") {
+            Some((key, node)) => names_of(&source, key, node, "`keepout`")?,
+            None => Vec::new(),
+        };
+        for net in &keepout {
+            if !terminals.contains_key(net.name.as_str()) || SUPPLIES.contains(&net.name.as_str()) {
+                return Err(net.error(path, format!("keep-out net `{}` is not a signal net of the cell", net.name)));
+            }
+            if critical.iter().any(|other| other.name == net.name) {
+                return Err(net.error(path, format!("net `{}` is both critical and kept out", net.name)));
+            }
+        }
+
         // sizes
         let mut size_p = SizeTable::unit();
         let mut size_n = SizeTable::unit();
@@ -451,6 +467,7 @@ impl Stick {
             outputs: outputs.into_iter().map(|port| port.name).collect(),
             function,
             critical: critical.into_iter().map(|net| net.name).collect(),
+            keepout: keepout.into_iter().map(|net| net.name).collect(),
             p,
             n,
             size_p,

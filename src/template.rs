@@ -78,6 +78,8 @@ pub struct Wells {
 #[derive(Clone, Debug)]
 pub struct Router {
     pub passes: usize,
+    /// Grid steps that a stick's keep-out nets leave free around the critical nets' wires.
+    pub keepout: usize,
     pub carry_nets_max_ff: f64,
     /// Technology LEF whose capacitance values price the critical nets' routes.
     pub capacitance: String,
@@ -155,6 +157,7 @@ struct RawWells {
 #[serde(deny_unknown_fields)]
 struct RawRouter {
     passes: usize,
+    keepout: usize,
     carry_nets_max_ff: f64,
     capacitance: String,
 }
@@ -310,6 +313,7 @@ impl Template {
         }
         let router = Router {
             passes: raw.router.passes,
+            keepout: raw.router.keepout,
             carry_nets_max_ff: raw.router.carry_nets_max_ff,
             capacitance: raw.router.capacitance,
         };
