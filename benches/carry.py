@@ -66,6 +66,8 @@ def slowest(extracted):
     if not extracted:
         raise BenchError("no case was measured")
     for case, value in extracted.items():
+        if value is None:
+            raise BenchError(f"case {case} has no extracted delay")
         if not value > 0:
             raise BenchError(f"case {case}: a delay that is not positive ({value})")
     case = max(sorted(extracted), key=lambda name: extracted[name])

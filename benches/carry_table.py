@@ -1,63 +1,123 @@
 #!/usr/bin/env python3
-"""Writes docs/carry.md from the carry benches' logs of a signoff run."""
+"""Writes doc/carry_cases.md from the carry benches' logs of one signoff run."""
 
+import argparse
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LINE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+OUTPUT = ROOT / "doc" / "carry_cases.md"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+NAMED = re.compile(r"^(worst|slowest) case: (\w+)$")
+KINDS = ("plain", "extracted")
 
 
-def figures(log):
-    values = {}
+class TableError(Exception):
+    pass
+
+
+def read_log(log):
+    """Each case's plain and extracted delay, and the cases that the bench named worst and slowest."""
+    values, named = {}, {}
     for number, line in enumerate(log.read_text().splitlines(), start=1):
-        if line.startswith("#") or line.startswith("worst case:") or not line.strip():
+        text = line.strip()
+        if not text or text.startswith("#"):
             continue
-        match = LINE.match(line.strip())
-        if not match:
-            raise SystemExit(f"{log}:{number}: cannot read '{line.strip()}'")
-        values[match.group(1)] = float(match.group(2))
-    if "penalty_pct" not in values:
-        raise SystemExit(f"{log}: no penalty_pct")
-    return values
+        figure, name = FIGURE.match(text), NAMED.match(text)
+        if name:
+            named[name.group(1)] = name.group(2)
+            continue
+        if not figure:
+            raise TableError(f"{log}:{number}: cannot read '{text}'")
+        try:
+            values[figure.group(1)] = float(figure.group(2))
+        except ValueError:
+            raise TableError(f"{log}:{number}: cannot read '{text}'") from None
+
+    cases = {}
+    for key, value in values.items():
+        for kind in KINDS:
+            if key.endswith(f"_{kind}_ps"):
+                cases.setdefault(key.removesuffix(f"_{kind}_ps"), {})[kind] = value
+    if not cases:
+        raise TableError(f"{log}: no case")
+    for case, delays in cases.items():
+        for kind in KINDS:
+            if kind not in delays:
+                raise TableError(f"{log}: case {case} has no {kind} delay")
+            if not delays[kind] > 0:
+                raise TableError(f"{log}: case {case} has a {kind} delay that is not positive")
+    for label in ("worst", "slowest"):
+        if label not in named:
+            raise TableError(f"{log}: no {label} case")
+        if named[label] not in cases:
+            raise TableError(f"{log}: {label} case {named[label]} has no delays")
+    return cases, named
+
+
+def rows(run):
+    logs = sorted(run.glob("spec/carry_*/*/command.log"))
+    if not logs:
+        raise TableError(f"{run}: no carry bench logs")
+    table = []
+    for log in logs:
+        cell, corner = log.parent.parent.name.removeprefix("carry_"), log.parent.name
+        cases, named = read_log(log)
+        labels = [(case, case) for case in sorted(cases)]
+        labels += [(named["worst"], f"worst penalty ({named['worst']})")]
+        labels += [(named["slowest"], f"slowest ({named['slowest']})")]
+        for case, label in labels:
+            plain, extracted = cases[case]["plain"], cases[case]["extracted"]
+            table.append((cell, corner, label, plain, extracted, 100 * (extracted / plain - 1)))
+    return table
+
+
+def short_commit(commit):
+    found = subprocess.run(
+        ["git", "rev-parse", "--verify", "--short", f"{commit}^{{commit}}"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    if found.returncode != 0:
+        raise TableError(f"no commit {commit}")
+    return found.stdout.strip()
 
 
 def main(argv):
-    run = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "signoff" / "hv-gds"
-    logs = sorted(run.glob("spec/carry_*/*/command.log"))
-    if not logs:
-        raise SystemExit(f"{run}: no carry bench logs")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    rows = []
-    for log in logs:
-        cell, corner = log.parent.parent.name.removeprefix("carry_"), log.parent.name
-        values = figures(log)
-        cases = sorted({name.rsplit("_", 2)[0] for name in values if name.endswith("_plain_ps") and name != "plain_ps"})
-        for case in cases:
-            plain, extracted = values[f"{case}_plain_ps"], values[f"{case}_extracted_ps"]
-            rows.append((cell, corner, case, plain, extracted, 100 * (extracted / plain - 1)))
-        rows.append((cell, corner, "worst", values["plain_ps"], values["extracted_ps"], values["penalty_pct"]))
+    parser = argparse.ArgumentParser(description="doc/carry_cases.md from a signoff run's carry benches")
+    parser.add_argument("--commit", required=True, help="the commit that the run was made on")
+    parser.add_argument("--command", required=True, help="the commands that made the run")
+    parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "hv-gds"))
+    options = parser.parse_args(argv[1:])
+    run = Path(options.run).resolve()
+    try:
+        commit = short_commit(options.commit)
+        table = rows(run)
+    except TableError as error:
+        print(f"carry_table.py: {error}", file=sys.stderr)
+        return 1
+
+    shown = run.relative_to(ROOT) if run.is_relative_to(ROOT) else run
     text = [
-        "<!-- generated by benches/carry_table.py from the carry benches' logs; do not edit -->",
-        "# Carry-in to carry-out penalty",
+        f"<!-- generated by benches/carry_table.py from {shown}, the run of `{options.command}` on commit {commit}; do not edit -->",
+        "# Carry-in to carry-out delay",
         "",
-        "Each adder sits third in a chain of four, carry out to carry in, with A and B set so that the",
-        "carry propagates. Its carry-in to carry-out delay is measured on the extracted netlist and on the",
-        "same cells' CDL, for a rising and a falling carry in, with A = 1, B = 0 (a1b0) and A = 0, B = 1",
-        "(a0b1). The penalty of a case is 100 (extracted / plain - 1), and the specification allows at",
-        "most 15 % for the worst case at each corner.",
-        "",
-        f"The figures come from the signoff run in {run.relative_to(ROOT) if run.is_relative_to(ROOT) else run}"
-        f" on commit {commit or 'unknown'} (`make test`).",
+        "Each adder is placed third in a chain of four, carry out to carry in, with A and B set so that the",
+        "carry propagates. fa_mirror_1 is chained with itself, while fa_even_1 and fa_odd_1 alternate. The",
+        "third cell's carry-in to carry-out delay is measured on the extracted netlist and on the CDL of the",
+        "same cells, for a rising and a falling carry in, with A = 1, B = 0 (a1b0) and A = 0, B = 1 (a0b1).",
+        "The penalty of a case is 100 (extracted / plain - 1), and the specification allows at most 15 % in",
+        "the worst case at each corner. The slowest row holds the case with the largest extracted delay,",
+        "whose delay is bounded for each adder and corner in the sign-off configuration.",
         "",
         "| cell | corner | case | plain (ps) | extracted (ps) | penalty (%) |",
         "|---|---|---|---|---|---|",
     ]
-    for cell, corner, case, plain, extracted, penalty in rows:
+    for cell, corner, case, plain, extracted, penalty in table:
         text.append(f"| {cell} | {corner} | {case} | {plain:.1f} | {extracted:.1f} | {penalty:.1f} |")
-    (ROOT / "docs" / "carry.md").write_text("\n".join(text) + "\n")
+    OUTPUT.write_text("\n".join(text) + "\n")
+    print(f"wrote {OUTPUT.relative_to(ROOT)}")
     return 0
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import carry  # noqa: E402
+import carry_table  # noqa: E402
 
 
 class Penalty(unittest.TestCase):
@@ -42,6 +43,189 @@ class Penalty(unittest.TestCase):
     def test_no_case_fails(self):
         with self.assertRaises(carry.BenchError):
             carry.worst({}, {})
+
+
+def orders(values):
+    names = list(values)
+    return [{name: values[name] for name in order} for order in (names, names[::-1])]
+
+
+class Slowest(unittest.TestCase):
+    def test_largest_extracted_delay_in_both_orders(self):
+        for extracted in orders({"cin_rise_a1b0": 455.0, "cin_fall_a1b0": 378.0}):
+            self.assertEqual(carry.slowest(extracted), ("cin_rise_a1b0", 455.0))
+        for extracted in orders({"cin_rise_a1b0": 378.0, "cin_fall_a1b0": 455.0}):
+            self.assertEqual(carry.slowest(extracted), ("cin_fall_a1b0", 455.0))
+
+    def test_case_names_do_not_decide(self):
+        self.assertEqual(carry.slowest({"a": 110.0, "z": 120.0}), ("z", 120.0))
+        self.assertEqual(carry.slowest({"a": 120.0, "z": 110.0}), ("a", 120.0))
+
+    def test_a_delay_that_is_not_positive_fails(self):
+        for bad in (0.0, -455.0, float("nan")):
+            with self.subTest(bad=bad), self.assertRaises(carry.BenchError):
+                carry.slowest({"cin_rise_a1b0": 455.0, "cin_fall_a1b0": bad})
+
+    def test_a_missing_delay_fails(self):
+        with self.assertRaises(carry.BenchError):
+            carry.slowest({"cin_rise_a1b0": 455.0, "cin_fall_a1b0": None})
+
+    def test_no_case_fails(self):
+        with self.assertRaises(carry.BenchError):
+            carry.slowest({})
+
+
+class DelayBound(unittest.TestCase):
+    """Fault 14 of the design review: a bound on the worst-penalty case's delay follows that case
+    from one edge to the other, while the slowest case's delay follows the slowest edge."""
+
+    PLAIN = {"cin_rise_a1b0": 399.0, "cin_fall_a1b0": 330.0}
+    EXTRACTED = {"cin_rise_a1b0": 455.0, "cin_fall_a1b0": 378.0}
+
+    # worst-penalty case and its extracted delay, slowest case and its delay, alike in every order
+    def judge(self, plain, extracted):
+        results = set()
+        for ordered_plain in orders(plain):
+            for ordered_extracted in orders(extracted):
+                case, _, _, extracted_ps = carry.worst(ordered_plain, ordered_extracted)
+                results.add((case, extracted_ps) + carry.slowest(ordered_extracted))
+        self.assertEqual(len(results), 1, results)
+        return results.pop()
+
+    def test_first_run(self):
+        worst_case, worst_ps, slow_case, slow_ps = self.judge(self.PLAIN, self.EXTRACTED)
+        self.assertEqual((worst_case, worst_ps), ("cin_fall_a1b0", 378.0))
+        self.assertEqual((slow_case, slow_ps), ("cin_rise_a1b0", 455.0))
+
+    def test_faster_on_both_edges_stays_within_the_bound(self):
+        bound = carry.slowest(self.EXTRACTED)[1]
+        old_bound = carry.worst(self.PLAIN, self.EXTRACTED)[3]
+        extracted = {"cin_rise_a1b0": 450.0, "cin_fall_a1b0": 360.0}
+        worst_case, worst_ps, slow_case, slow_ps = self.judge(self.PLAIN, extracted)
+        self.assertEqual((worst_case, worst_ps), ("cin_rise_a1b0", 450.0))
+        self.assertGreater(worst_ps, old_bound)
+        self.assertEqual((slow_case, slow_ps), ("cin_rise_a1b0", 450.0))
+        self.assertLessEqual(slow_ps, bound)
+
+    # the review gives only the extracted delays of this change, so the plain delays are chosen
+    # here to make the fall the worst-penalty case (14.7 % against 11.6 % on the rise)
+    def test_slower_rise_goes_over_the_bound(self):
+        bound = carry.slowest(self.EXTRACTED)[1]
+        old_bound = carry.worst(self.PLAIN, self.EXTRACTED)[3]
+        plain = {"cin_rise_a1b0": 430.0, "cin_fall_a1b0": 300.0}
+        extracted = {"cin_rise_a1b0": 480.0, "cin_fall_a1b0": 344.0}
+        worst_case, worst_ps, slow_case, slow_ps = self.judge(plain, extracted)
+        self.assertEqual((worst_case, worst_ps), ("cin_fall_a1b0", 344.0))
+        self.assertLessEqual(worst_ps, old_bound)
+        self.assertEqual((slow_case, slow_ps), ("cin_rise_a1b0", 480.0))
+        self.assertGreater(slow_ps, bound)
+
+
+class Chain(unittest.TestCase):
+    def test_cells_of_each_chain(self):
+        mirror, even, odd = "fa_mirror_1", "fa_even_1", "fa_odd_1"
+        self.assertEqual(carry.chain(mirror), [mirror] * 4)
+        self.assertEqual(carry.chain(even), [even, odd, even, odd])
+        self.assertEqual(carry.chain(odd), [odd, even, odd, even])
+
+    # cell and port nodes of each instance
+    def instances(self, text):
+        found = []
+        for line in text.splitlines():
+            if not line.startswith("X"):
+                continue
+            fields = line.split()
+            cell = fields[-1].removeprefix(f"{carry.LIBRARY}__")
+            ports = carry.PORTS[cell]
+            self.assertEqual(len(fields), len(ports) + 2, line)
+            found.append((cell, dict(zip(ports, fields[1:-1]))))
+        return found
+
+    # trigger and target of each measure
+    def measured(self, text):
+        nodes = set()
+        for line in text.splitlines():
+            if line.startswith(".meas"):
+                fields = line.split()
+                nodes.add((fields[fields.index("TRIG") + 1], fields[fields.index("TARG") + 1]))
+        return nodes
+
+    def test_even_odd_deck(self):
+        for cell in ("fa_even_1", "fa_odd_1"):
+            with self.subTest(cell=cell):
+                text = carry.deck(cell, "a1b0", ["plain.cdl"], "header.spice", 3.3)
+                instances = self.instances(text)
+                self.assertEqual([kind for kind, _ in instances], carry.chain(cell))
+
+                carry_in = {"fa_even_1": "CIN", "fa_odd_1": "CIN_N"}
+                carry_out = {"fa_even_1": "COUT_N", "fa_odd_1": "COUT"}
+                for kind, pins in instances:
+                    self.assertIn(carry_in[kind], pins)
+                    self.assertIn(carry_out[kind], pins)
+                for (kind, pins), (next_kind, next_pins) in zip(instances, instances[1:]):
+                    self.assertEqual(pins[carry_out[kind]], next_pins[carry_in[next_kind]])
+
+                nodes = {pins[carry_out[kind]] for kind, pins in instances}
+                nodes |= {pins[carry_in[kind]] for kind, pins in instances}
+                self.assertEqual(len(nodes), 5, "each link of the chain has a node of its own")
+
+                third_kind, third = instances[2]
+                self.assertEqual(third_kind, cell)
+                expected = (f"v({third[carry_in[cell]]})", f"v({third[carry_out[cell]]})")
+                self.assertEqual(self.measured(text), {expected})
+
+    def test_mirror_deck(self):
+        text = carry.deck("fa_mirror_1", "a0b1", ["plain.cdl"], "header.spice", 3.3)
+        instances = self.instances(text)
+        self.assertEqual([kind for kind, _ in instances], ["fa_mirror_1"] * 4)
+        for (_, pins), (_, next_pins) in zip(instances, instances[1:]):
+            self.assertEqual(pins["COUT"], next_pins["CIN"])
+        self.assertEqual(self.measured(text), {(f"v({instances[2][1]['CIN']})", f"v({instances[2][1]['COUT']})")})
+
+
+class Netlists(unittest.TestCase):
+    # scratch root with every CDL of the chain and the named cells' extractions
+    def project(self, cell, extracted):
+        root = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, root)
+        for name in set(carry.chain(cell)):
+            path = root / "build" / "hv" / "cdl" / f"{carry.LIBRARY}__{name}.cdl"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("")
+        for name in extracted:
+            path = root / "build" / "extracted" / f"{carry.LIBRARY}__{name}.spice"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("")
+        own = root / "own.spice"
+        own.write_text("")
+        original = carry.ROOT
+        carry.ROOT = root
+        self.addCleanup(setattr, carry, "ROOT", original)
+        return root, own
+
+    def test_neighbour_extraction_is_read(self):
+        root, own = self.project("fa_odd_1", ["fa_even_1"])
+        plain, extracted = carry.netlists("fa_odd_1", own)
+        self.assertEqual(len(plain), 2)
+        self.assertEqual(extracted, [own, root / "build" / "extracted" / f"{carry.LIBRARY}__fa_even_1.spice"])
+
+    def test_missing_neighbour_extraction_fails(self):
+        for cell, neighbour in (("fa_even_1", "fa_odd_1"), ("fa_odd_1", "fa_even_1")):
+            with self.subTest(cell=cell):
+                _, own = self.project(cell, [])
+                with self.assertRaises(carry.BenchError) as raised:
+                    carry.netlists(cell, own)
+                self.assertIn(f"{carry.LIBRARY}__{neighbour}.spice", str(raised.exception))
+
+    def test_missing_own_extraction_fails(self):
+        root, _ = self.project("fa_odd_1", ["fa_even_1"])
+        with self.assertRaises(carry.BenchError):
+            carry.netlists("fa_odd_1", root / "absent.spice")
+
+    def test_mirror_needs_no_neighbour(self):
+        _, own = self.project("fa_mirror_1", [])
+        plain, extracted = carry.netlists("fa_mirror_1", own)
+        self.assertEqual((len(plain), extracted), (1, [own]))
 
 
 class Measures(unittest.TestCase):
@@ -99,6 +283,57 @@ class Waves(unittest.TestCase):
         path = self.write("0 0 0 0\n1e-9 0 1e-9 0\n")
         with self.assertRaises(carry.BenchError):
             carry.waveform_delay(path, "rise", 3.3)
+
+
+class TableLog(unittest.TestCase):
+    LOG = (
+        "cin_fall_a1b0_plain_ps = 330.00\n"
+        "cin_fall_a1b0_extracted_ps = 378.00\n"
+        "cin_rise_a1b0_plain_ps = 399.00\n"
+        "cin_rise_a1b0_extracted_ps = 455.00\n"
+        "worst case: cin_fall_a1b0\n"
+        "plain_ps = 330.00\n"
+        "extracted_ps = 378.00\n"
+        "penalty_pct = 14.55\n"
+        "slowest case: cin_rise_a1b0\n"
+        "slowest_ps = 455.00\n"
+    )
+
+    def write(self, text):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        log = folder / "spec" / "carry_fa_odd_1" / "tt_025C_3v30" / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+        return folder, log
+
+    def test_worst_and_slowest_rows(self):
+        folder, _ = self.write(self.LOG)
+        table = carry_table.rows(folder)
+        self.assertEqual([row[2] for row in table[-2:]], ["worst penalty (cin_fall_a1b0)", "slowest (cin_rise_a1b0)"])
+        self.assertEqual(table[-1][:5], ("fa_odd_1", "tt_025C_3v30", "slowest (cin_rise_a1b0)", 399.0, 455.0))
+        self.assertAlmostEqual(table[-2][5], 100 * (378 / 330 - 1))
+
+    def test_a_garbled_line_fails_with_its_line(self):
+        _, log = self.write(self.LOG.replace("cin_rise_a1b0_plain_ps = 399.00", "cin_rise_a1b0_plain_ps = 3.9.9"))
+        with self.assertRaisesRegex(carry_table.TableError, r"command.log:3: "):
+            carry_table.read_log(log)
+
+    def test_missing_pieces_fail(self):
+        for old, new in [
+            ("cin_rise_a1b0_extracted_ps = 455.00\n", ""),
+            ("slowest case: cin_rise_a1b0\n", ""),
+            ("slowest case: cin_rise_a1b0", "slowest case: cin_rise_a0b1"),
+            ("cin_fall_a1b0_plain_ps = 330.00", "cin_fall_a1b0_plain_ps = 0"),
+        ]:
+            with self.subTest(old=old), self.assertRaises(carry_table.TableError):
+                carry_table.read_log(self.write(self.LOG.replace(old, new))[1])
+
+    def test_no_logs_fail(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        with self.assertRaises(carry_table.TableError):
+            carry_table.rows(folder)
 
 
 def kit_header(folder):
