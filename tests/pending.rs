@@ -68,7 +68,7 @@ fn evidence(kind: &str, name: &str) -> Result<Option<Vec<PathBuf>>, String> {
         "view" => match name {
             "mag" | "verilog" => vec![PathBuf::from(format!("src/write/{name}.rs"))],
             "liberty" => vec![PathBuf::from("src/char.rs")],
-            "datasheet" => vec![PathBuf::from("docs/datasheets")],
+            "datasheet" => vec![PathBuf::from("doc/datasheets")],
             _ => return Err(format!("unknown view {name}")),
         },
         "template" => vec![PathBuf::from(format!("templates/{name}.toml"))],
@@ -168,6 +168,17 @@ fn pending_rows_for_views_templates_and_cells_without_template() {
     ] {
         assert_eq!(check(&root, "pending", text).is_err(), built, "{text}");
     }
+}
+
+#[test]
+fn pending_row_for_datasheets_looks_in_doc() {
+    let text = "lifta:view:datasheet  the datasheets need the Liberty first\n";
+    let root = project("datasheet_docs", &["docs/datasheets/lifta_hv__inv_1.md"]);
+    assert_eq!(check(&root, "pending", text), Ok(1));
+
+    let root = project("datasheet_doc", &["doc/datasheets/lifta_hv__inv_1.md"]);
+    let errors = check(&root, "pending", text).unwrap_err();
+    assert!(errors[0].starts_with("pending:1: lifta:view:datasheet is built"), "{}", errors[0]);
 }
 
 #[test]

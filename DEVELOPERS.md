@@ -42,7 +42,7 @@ malformed row, an empty reason, a repeated key, an unknown kind, and on a row wh
 | cell `NAME` | cells/NAME.stick exists |
 | view `mag`, `verilog` | src/write/mag.rs or src/write/verilog.rs exists |
 | view `liberty` | src/char.rs exists |
-| view `datasheet` | docs/datasheets exists |
+| view `datasheet` | doc/datasheets exists |
 | template `T` | templates/T.toml exists |
 | fault `NAME` | tests/faults/NAME.patch exists |
 | block `NAME` | block/NAME.v exists |

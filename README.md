@@ -20,6 +20,7 @@ Library names carry the template (`lifta_hv__inv_1`), while sources use the shor
 | buf_2 | A, X | X = A | an inverter driving a two-finger inverter |
 | mux2_1 | A0, A1, S, X | X = S ? A1 : A0 | an and-or-invert and an output inverter, with the data inputs beside the and-or-invert's output |
 | fa_mirror_1 | A, B, CIN, SUM, COUT | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | the 24-device mirror adder and an inverter on each output |
+| fa_even_1 | A, B, CIN, SUM, COUT_N | SUM = A ^ B ^ CIN, COUT_N = !maj(A, B, CIN) | the mirror core with an inverter on SUM, whose carry node is COUT_N |
 | fa_odd_1 | A, B, CIN_N, SUM, COUT | SUM = A ^ B ^ !CIN_N, COUT = maj(A, B, !CIN_N) | inverters on A and B, then the mirror core, whose sum and carry nodes are SUM and COUT |
 | tap_1 | VPWR, VGND | ties the n-well to VPWR and the substrate to VGND | n and p taps under the rails |
 
@@ -112,15 +113,20 @@ within a factor of 0.7 to 1.4 of the extraction.
 
 ## Carry penalty
 
-benches/carry.py is a command bench that signoff runs at each corner for fa_mirror_1 and fa_odd_1. It
-puts the adder third in a chain of four, measures the third cell's carry-in to carry-out delay for a
-rising and a falling carry in both side states, once on the extracted netlist and once on the CDL, and
-prints the largest penalty 100 (extracted / plain - 1) as `penalty_pct` with its case. fa_odd_1's chain
-alternates with fa_mirror_1 followed by inv_1, which stand in for fa_even_1. `make test` runs
-`signoff extract signoff/hv.toml` first, because the stand-ins' extracted netlists are read from
-build/extracted. The figures of the last run are in docs/carry.md, written by benches/carry_table.py,
-and benches/test_carry.py tests the bench's arithmetic, its reading of ngspice's output, and one plain
-delay against the waveform and against a second simulation of the cell alone.
+benches/carry.py is a command bench that signoff runs at each corner for fa_mirror_1, fa_even_1 and
+fa_odd_1. It puts the adder third in a chain of four, measures the third cell's carry-in to carry-out
+delay for a rising and a falling carry in both side states, once on the extracted netlist and once on
+the CDL, and prints the largest penalty 100 (extracted / plain - 1) as `penalty_pct` with its case.
+fa_mirror_1 is chained with itself, while fa_even_1 and fa_odd_1 alternate, the carry out of one
+driving the carry in of the other. The neighbour's extracted netlist is read from build/extracted, so
+`make test` runs `signoff extract signoff/hv.toml` first.
+
+The bench also prints the largest extracted delay of the four cases as `slowest_ps`, with its case,
+and signoff/hv.toml bounds that figure for each adder and corner. The worst-penalty case can move from
+one edge to the other between two changes, so its delay is not bounded. benches/carry_table.py writes
+the figures of a run to doc/carry_cases.md, and benches/test_carry.py tests the bench's arithmetic, the
+chains it builds, its reading of ngspice's output, and one plain delay against the waveform and
+against a second simulation of the cell alone.
 
 ## Planted bugs
 
@@ -201,7 +207,7 @@ n = "{VGND}"
 | cells/ | one .stick file for each cell |
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
-| doc/ | the design review table and the characterisation rules |
+| doc/ | the design review table, the characterisation rules and the table of the carry cases |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |
 | .ci/run | the CI entry point |
 | build/ | everything that is built (not committed) |
