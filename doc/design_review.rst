@@ -108,7 +108,8 @@ Faults in the plan
        requires a ratio of 0.7 to 1.4. The carry nets come to 5.51 fF in fa_mirror_1 and 3.68 fF in
        fa_odd_1 by ``lifta report hv`` (the extraction agrees within 1 %), over the 2 fF cap, and stand
        on the pending list. The carry penalty rows at tt and ss are measured by benches/carry.py and
-       miss 15 % (docs/carry.md), so they stand on the pending list too.
+       miss 15 % (see the generated table *Carry-in to carry-out delay*), so they stand on the pending
+       list too.
      - Now
    * - 12
      - signoff empties build/signoff/NAME at each run, and both the GDS and the .mag run were named hv, so
@@ -117,6 +118,66 @@ Faults in the plan
      - ``name = "hv-$view"``, so the runs report to build/signoff/hv-gds and build/signoff/hv-mag.
      - ``make test`` fails when build/signoff/hv-gds/report.json is missing after the run.
      - Now, and with the .mag run later
+
+Faults of the second round
+--------------------------
+
+The second round of the design review found four more faults, numbered on from the first round and
+shown in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 9 24 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Coverage
+   * - 13
+     - With the carry nets' wiring held to the template's 2 fF, the carry penalty can still be above
+       15 %. The cap is one figure for every adder, while the delay that a femtofarad adds differs from
+       adder to adder, and the carry out is also loaded by the next cell's carry-input wiring, which the
+       cap leaves out.
+     - Blocks release 1
+     - Each adder gets a wiring budget of its own, set from its measured slope at ss and counting the
+       next cell's carry-input wiring, and ``lifta report`` holds the budget against Magic's
+       extraction. fa_odd_1's plan cuts the diffusion of the carry node.
+     - The carry penalty rows at tt and ss, and the split and slope table of the carry study.
+     - Penalty rows now, the split and slope table with the carry study
+   * - 14
+     - A delay bound taken from the worst-penalty case follows that case from one edge to the other.
+       With rise 399 ps plain and 455 ps extracted and fall 330 ps plain and 378 ps extracted, the fall
+       has the larger penalty, so 378 ps is printed and bounded. A change to 450 ps on the rise and
+       360 ps on the fall, faster on both edges, then prints the rise at 450 ps and fails. A change to
+       480 ps on the rise and 344 ps on the fall prints 344 ps and passes, although the slower edge
+       became slower.
+     - Wrong result
+     - The bench prints the largest extracted delay of its four cases as ``slowest_ps`` with its case,
+       and that figure is bounded for each adder and corner.
+     - benches/test_carry.py takes these numbers in both orders of the cases. It requires the rise at
+       455 ps as the slowest case, 450 ps within that bound and 480 ps over it, while the worst-penalty
+       case gives 450 ps over a 378 ps bound and 344 ps within it.
+     - Now
+   * - 15
+     - fa_odd_1's carry penalty was measured in a chain where fa_mirror_1 followed by inv_1 stood in
+       for fa_even_1. The stand-in's carry input and carry out are not those of fa_even_1, and the
+       inverter adds a stage of its own, so the figure did not describe fa_odd_1 beside its real
+       neighbour.
+     - Wrong result
+     - fa_even_1 comes with the carry-path plans, and the two cells alternate in each other's chain.
+     - fa_odd_1's carry bench on the chain of fa_even_1 and fa_odd_1, and the tests of that chain's deck
+       in benches/test_carry.py.
+     - Now
+   * - 16
+     - The check that a carry-input device sits beside the carry node failed every adder as first
+       written. It judged every stack, and the generate stack of A and B holds no carry-input device.
+     - Wrong result
+     - Only stacks that hold a carry-input device are judged.
+     - ``lifta report`` tests on the stick of fa_mirror_1, which passes, and on a stick with the carry
+       input at the supply end of its stack, which fails.
+     - Later, with that check in ``lifta report``
 
 Cases on characterisation
 -------------------------
