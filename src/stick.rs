@@ -60,15 +60,31 @@ pub struct Stick {
     pub size_n: SizeTable,
     /// Router hints by net; a cell that has any is counted as routed with aid.
     pub aids: BTreeMap<String, Vec<String>>,
+    /// The carry path of an adder.
+    pub carry: Option<Carry>,
     /// 1-based line of each top-level key, for messages.
     pub lines: BTreeMap<String, usize>,
 }
 
+/// An adder's `[carry]` table. `next` is only checked to be a name here, because the cell it names
+/// is looked up by `lifta report`.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Carry {
+    pub input: String,
+    pub node: String,
+    pub output: String,
+    pub next: String,
+    /// 1-based line of the `next` key.
+    pub next_line: usize,
+}
+
 pub const SUPPLIES: [&str; 2] = ["VPWR", "VGND"];
 
-const KEYS: [&str; 10] = [
-    "name", "class", "inputs", "outputs", "function", "critical", "keepout", "rows", "size", "aids",
+const KEYS: [&str; 11] = [
+    "name", "class", "inputs", "outputs", "function", "critical", "keepout", "rows", "size", "aids", "carry",
 ];
+
+const CARRY_KEYS: [&str; 4] = ["input", "node", "output", "next"];
 
 const RESERVED_PORTS: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 
@@ -459,6 +475,19 @@ impl Stick {
             }
         }
 
+        // carry path
+        let carry = match keys.get("carry") {
+            Some((key, node)) => {
+                let names = CarryNames {
+                    inputs: &input_names,
+                    outputs: &output_names,
+                    diffusion: &diffusion,
+                };
+                Some(carry_of(&source, key, node, &names)?)
+            }
+            None => None,
+        };
+
         Ok(Stick {
             path: path.to_path_buf(),
             name,
@@ -473,6 +502,7 @@ impl Stick {
             size_p,
             size_n,
             aids,
+            carry,
             lines,
         })
     }
@@ -499,7 +529,7 @@ impl Token {
     }
 }
 
-fn is_name(text: &str) -> bool {
+pub(crate) fn is_name(text: &str) -> bool {
     let mut characters = text.chars();
     matches!(characters.next(), Some(first) if first.is_ascii_alphabetic() || first == '_')
         && characters.all(|character| character.is_ascii_alphanumeric() || character == '_')
@@ -520,6 +550,59 @@ fn token_kind(word: &str) -> Option<TokenKind> {
         _ if is_name(word) => Some(TokenKind::Diff(word.to_string())),
         _ => None,
     }
+}
+
+struct CarryNames<'a> {
+    inputs: &'a BTreeSet<&'a str>,
+    outputs: &'a BTreeSet<&'a str>,
+    diffusion: &'a BTreeSet<&'a str>,
+}
+
+fn carry_of(source: &Source, key: &Spanned<String>, node: &Node, names: &CarryNames) -> Result<Carry> {
+    let mut values: BTreeMap<&str, (&Spanned<String>, String)> = BTreeMap::new();
+    for (entry, value) in table_of(source, key, node, "`carry`")? {
+        let label = entry.get_ref().as_str();
+        let Some(known) = CARRY_KEYS.iter().find(|known| **known == label) else {
+            return Err(source.at_key(
+                entry,
+                format!("unknown key `{}` in [carry]; the keys are {}", label, CARRY_KEYS.join(", ")),
+            ));
+        };
+        let text = text_of(source, entry, value, &format!("carry `{}`", label))?;
+        if !is_name(text) {
+            return Err(source.at_key(entry, format!("carry `{}` = `{}` is not an identifier", label, text)));
+        }
+        values.insert(known, (entry, text.to_string()));
+    }
+    for wanted in CARRY_KEYS {
+        if !values.contains_key(wanted) {
+            return Err(source.at_key(key, format!("missing key `{}` in [carry]", wanted)));
+        }
+    }
+
+    let (input_key, input) = &values["input"];
+    if !names.inputs.contains(input.as_str()) {
+        return Err(source.at_key(input_key, format!("carry input `{}` is not an input of the cell", input)));
+    }
+    let (output_key, output) = &values["output"];
+    if !names.outputs.contains(output.as_str()) {
+        return Err(source.at_key(output_key, format!("carry output `{}` is not an output of the cell", output)));
+    }
+    let (node_key, carry_node) = &values["node"];
+    if SUPPLIES.contains(&carry_node.as_str()) || !names.diffusion.contains(carry_node.as_str()) {
+        return Err(source.at_key(
+            node_key,
+            format!("carry node `{}` is not a signal net on diffusion", carry_node),
+        ));
+    }
+    let (next_key, next) = &values["next"];
+    Ok(Carry {
+        input: input.clone(),
+        node: carry_node.clone(),
+        output: output.clone(),
+        next: next.clone(),
+        next_line: source.line(next_key.span().start),
+    })
 }
 
 fn row_of(source: &Source, key: &Spanned<String>, node: &Node) -> Result<Vec<Token>> {
@@ -1488,6 +1571,40 @@ n = "{VGND}"
             );
             refused(&text, 3, Some(12), &format!("`{}` cannot be a port", name));
         }
+    }
+
+    const CARRY: &str = "\n[carry]\ninput = \"A\"\nnode = \"m\"\noutput = \"Y\"\nnext = \"nand2_1\"\n";
+
+    fn carried(from: &str, to: &str) -> String {
+        format!("{}{}", NAND, edit(CARRY, from, to))
+    }
+
+    #[test]
+    fn stick_reads_the_carry_table() {
+        let stick = parse(&carried("", "")).unwrap();
+        let carry = stick.carry.unwrap();
+        assert_eq!((carry.input.as_str(), carry.node.as_str(), carry.output.as_str()), ("A", "m", "Y"));
+        assert_eq!((carry.next.as_str(), carry.next_line), ("nand2_1", 14));
+        assert_eq!(stick.lines["carry"], 10);
+        assert!(parse(NAND).unwrap().carry.is_none());
+        let inline = format!("{}carry = {{ input = \"B\", node = \"Y\", output = \"Y\", next = \"x\" }}\n", NAND.split("\n[rows]").next().unwrap());
+        let text = format!("{}\n[rows]{}", inline, NAND.split("\n[rows]").nth(1).unwrap());
+        assert_eq!(parse(&text).unwrap().carry.unwrap().node, "Y");
+    }
+
+    #[test]
+    fn stick_refuses_a_bad_carry_table() {
+        refused(&carried("next =", "colour = \"red\"\nnext ="), 14, Some(1), "unknown key `colour` in [carry]");
+        refused(&carried("input = \"A\"", "input = \"Y\""), 11, Some(1), "carry input `Y` is not an input");
+        refused(&carried("input = \"A\"", "input = \"m\""), 11, Some(1), "carry input `m` is not an input");
+        refused(&carried("output = \"Y\"", "output = \"A\""), 13, Some(1), "carry output `A` is not an output");
+        refused(&carried("node = \"m\"", "node = \"A\""), 12, Some(1), "carry node `A` is not a signal net on diffusion");
+        refused(&carried("node = \"m\"", "node = \"VGND\""), 12, Some(1), "carry node `VGND` is not a signal net");
+        refused(&carried("node = \"m\"", "node = \"q\""), 12, Some(1), "carry node `q`");
+        refused(&carried("next = \"nand2_1\"", "next = \"nand2-1\""), 14, Some(1), "carry `next` = `nand2-1` is not an identifier");
+        refused(&carried("next = \"nand2_1\"", "next = 2"), 14, Some(1), "carry `next` must be a string, not an integer");
+        refused(&carried("next = \"nand2_1\"\n", ""), 10, Some(2), "missing key `next` in [carry]");
+        refused(&edit(NAND, "\n[rows]", "carry = \"A\"\n[rows]"), 5, Some(1), "`carry` must be a table");
     }
 
     #[test]

@@ -164,6 +164,7 @@ n = { default = 1.0 }
 | rows.p, rows.n | the two device rows |
 | size.p, size.n | device widths in multiples of the template's unit width, as `default`, by gate net or by column (`"#2"`, counted from 0) |
 | aids | router hints by net, and a cell that has any is reported as routed with aid |
+| carry | an adder's carry path, as described below |
 
 Tokens in a row are separated by spaces and aligned by position, so column i is token i of both rows.
 
@@ -181,6 +182,27 @@ terminal, an input that gates nothing, an output that touches no diffusion, a fu
 unknown port, a size that is not a positive number, and a device narrower than the least transistor
 width of the rule table (diff/tap.2). A device wider than its row is folded into fingers that share
 their source and drain diffusion.
+
+An adder describes its carry path in a `[carry]` table, which `lifta report` uses.
+
+```toml
+[carry]
+input = "CIN"
+node = "con"
+output = "COUT"
+next = "fa_mirror_1"
+```
+
+| key | meaning |
+|---|---|
+| input | the carry input, an input port |
+| node | the carry stage's output, a signal net on diffusion |
+| output | the carry output, an output port, equal to `node` where the carry stage drives the port itself |
+| next | the short name of the cell whose carry input this cell's carry output drives in a ripple chain |
+
+All four keys are required. Lifta refuses any other key, an input or output that is not such a port of
+the cell, and a node that is a supply or on no diffusion. The cell named by `next` is looked up by
+`lifta report`, not by the parser.
 
 The tap cell has no devices.
 
