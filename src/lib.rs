@@ -7,6 +7,7 @@ pub mod place;
 pub mod route;
 pub mod rules;
 pub mod size;
+pub mod speed;
 pub mod stick;
 pub mod template;
 pub mod write;
