@@ -101,14 +101,15 @@ Faults in the plan
      - Junction capacitance alone adds 4 % to 8 % (tt) and 5 % to 9.5 % (ss) to a chain of four hv
        adders, and estimated wiring brings it to 14 % to 19 %, close to or past the 15 % limit.
      - Wrong result
-     - The template caps the carry nets' wiring at 2 fF on hv, the carry stage is sized so that gate
-       capacitance dominates, and ``lifta report`` prints each carry net's estimate beside the extracted
-       value.
+     - The template gives each adder a budget for its carry wiring (2 fF on hv), which ``lifta report``
+       holds against Magic's extraction, and the carry stage is sized so that gate capacitance
+       dominates.
      - tests/carry_cap.rs compares the estimate of CIN in fa_mirror_1 with Magic's extraction and
-       requires a ratio of 0.7 to 1.4. The carry nets come to 5.51 fF in fa_mirror_1 and 3.68 fF in
-       fa_odd_1 by ``lifta report hv`` (the extraction agrees within 1 %), over the 2 fF cap, and stand
-       on the pending list. The carry penalty rows at tt and ss are measured by benches/carry.py and
-       miss 15 % (docs/carry.md), so they stand on the pending list too.
+       requires a ratio of 0.7 to 1.4. By ``lifta report hv``, the carry node, the carry output and the
+       next cell's carry input come to 5.02 fF for fa_mirror_1, 3.41 fF for fa_even_1 and 3.39 fF for
+       fa_odd_1 in Magic's extraction, over the 2 fF budgets, and stand on the pending list. The carry
+       penalty rows at tt and ss are measured by benches/carry.py and miss 15 % (docs/carry.md), so
+       they stand on the pending list too.
      - Now
    * - 12
      - signoff empties build/signoff/NAME at each run, and both the GDS and the .mag run were named hv, so

@@ -1,4 +1,5 @@
 pub mod cap;
+pub mod carry;
 pub mod compact;
 pub mod error;
 pub mod geom;

@@ -1,12 +1,14 @@
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
 use lifta::build::{self, Outcome, Status};
+use lifta::carry::{Budget, Term};
 use lifta::error::{Error, Result};
 use lifta::rules::RuleTable;
-use lifta::stick::Stick;
+use lifta::stick::{Carry, Stick};
 use lifta::template::Template;
 
 #[derive(Parser)]
@@ -31,14 +33,17 @@ enum Command {
     Build { template: String, cells: Vec<String> },
     /// Print the rule table in use
     Rules { template: String },
-    /// List each cell as routed, routed with aid or not routed, with its carry nets' wiring
-    /// capacitance against the extracted netlist
+    /// List each cell as routed, routed with aid or not routed, and each adder's speed rule and
+    /// carry wiring against the template's budget
     Report {
         template: String,
         cells: Vec<String>,
         /// folder of extracted netlists, CELL.spice [default: OUT/extracted]
         #[arg(long, value_name = "DIR")]
         extracted: Option<PathBuf>,
+        /// pending list whose lifta:figure:carry-wiring-CELL rows leave a missed carry budget open
+        #[arg(long, value_name = "FILE")]
+        pending: Option<PathBuf>,
     },
 }
 
@@ -73,7 +78,8 @@ fn write_text(path: &Path, text: &str) -> Result<()> {
     lifta::write::replace_file(path, text.as_bytes())
 }
 
-fn run(cli: &Cli) -> Result<()> {
+/// Runs one command and returns the reasons it fails on, one line each.
+fn run(cli: &Cli) -> Result<Vec<String>> {
     match &cli.command {
         Command::Build { template, cells } => {
             let (template, rules) = load(cli, template)?;
@@ -97,48 +103,229 @@ fn run(cli: &Cli) -> Result<()> {
             let (_, rules) = load(cli, template)?;
             print!("{}", rules.print());
         }
-        Command::Report { template, cells, extracted } => {
+        Command::Report { template, cells, extracted, pending } => {
             let (template, rules) = load(cli, template)?;
             let model = lifta::cap::Model::read(&lifta::rules::tech_path()?)?;
-            let folder = extracted.clone().unwrap_or_else(|| cli.out.join("extracted"));
+            let listed = match pending {
+                Some(path) => lifta::carry::read_pending(path)?,
+                None => BTreeSet::new(),
+            };
+            let mut report = Report {
+                cli,
+                template: &template,
+                rules: &rules,
+                model: &model,
+                extracted: extracted.clone().unwrap_or_else(|| cli.out.join("extracted")),
+                pending: pending.as_deref(),
+                listed,
+                cells: BTreeMap::new(),
+                failures: Vec::new(),
+            };
+            let mut names = Vec::new();
             for (stick, outcome) in outcomes(cli, &template, &rules, cells)? {
+                names.push(stick.name.clone());
+                report.cells.insert(stick.name.clone(), (stick, outcome));
+            }
+            for name in &names {
+                let (stick, outcome) = &report.cells[name];
                 let open = if outcome.open.is_empty() { String::new() } else { format!("  open: {}", outcome.open.join(", ")) };
                 println!("{:<28} {:<16} passes {}{}", outcome.name, outcome.status.words(), outcome.passes, open);
-                let Some(layout) = &outcome.layout else { continue };
-                if stick.critical.is_empty() {
-                    continue;
+                if let Some(carry) = &stick.carry {
+                    let (stick, carry) = (stick.clone(), carry.clone());
+                    report.carry(&stick, &carry)?;
                 }
-
-                // carry nets against the extracted netlist, where there is one
-                let estimate = lifta::cap::estimate(layout, &model);
-                let netlist = folder.join(format!("{}.spice", outcome.name));
-                let measured = if netlist.exists() { Some(lifta::cap::read_netlist(&netlist)?) } else { None };
-                let mut total = 0.0;
-                for net in &stick.critical {
-                    let value = estimate.get(net).copied().unwrap_or(0.0) / 1000.0;
-                    total += value;
-                    let beside = match &measured {
-                        Some(measured) => match measured.get(net) {
-                            Some(extracted) => format!("extracted {:.3} fF", extracted / 1000.0),
-                            None => format!("not in {}", netlist.display()),
-                        },
-                        None => "not extracted".to_string(),
-                    };
-                    println!("    {net:<8} {value:.3} fF  {beside}");
-                }
-                let limit = template.router.carry_nets_max_ff;
-                let verdict = if total > limit { "over" } else { "within" };
-                println!("    carry nets {total:.3} fF, {verdict} the {limit} fF limit");
             }
+            return Ok(report.failures);
         }
     }
-    Ok(())
+    Ok(Vec::new())
+}
+
+struct Report<'a> {
+    cli: &'a Cli,
+    template: &'a Template,
+    rules: &'a RuleTable,
+    model: &'a lifta::cap::Model,
+    extracted: PathBuf,
+    pending: Option<&'a Path>,
+    listed: BTreeSet<String>,
+    /// Every cell built so far, by short name: those asked for, and next cells fetched for them.
+    cells: BTreeMap<String, (Stick, Outcome)>,
+    failures: Vec<String>,
+}
+
+impl Report<'_> {
+    /// The speed rule and the carry wiring of one adder, printed under its line.
+    fn carry(&mut self, stick: &Stick, carry: &Carry) -> Result<()> {
+        let name = self.template.cell_name(&stick.name);
+
+        // speed rule
+        let sized = lifta::size::size(stick, self.template, self.rules)?;
+        let verdict = lifta::speed::judge(&sized.devices, &carry.input, &carry.node);
+        let word = if verdict.passes() { "pass" } else { "fail" };
+        println!("    {:<22}{word}: {verdict}", "speed rule");
+        if !verdict.passes() {
+            self.failures.push(format!("{name}: fails the speed rule: {verdict}"));
+        }
+
+        // wiring of the own cell
+        println!("    {:<22}{:>10}{:>10}", "carry wiring", "lifta", "magic");
+        let mut missing = Vec::new();
+        let own = self.nets(stick)?;
+        let mut terms = vec![own.term(&carry.input, carry.input.clone(), false, &mut missing)];
+        terms.push(own.term(&carry.node, carry.node.clone(), true, &mut missing));
+        if carry.output != carry.node {
+            terms.push(own.term(&carry.output, carry.output.clone(), true, &mut missing));
+        }
+
+        // carry input of the next cell
+        let next = self.next(stick, carry)?;
+        match &next {
+            Ok((next_stick, next_input)) => {
+                let nets = self.nets(next_stick)?;
+                terms.push(nets.term(next_input, format!("{next_input} of {}", next_stick.name), true, &mut missing));
+            }
+            Err(reason) => {
+                self.failures.push(reason.clone());
+                let label = format!("carry input of {}", carry.next);
+                terms.push(Term { label, estimate: None, extracted: None, counted: true });
+            }
+        }
+        for term in &terms {
+            let note = if term.counted { "" } else { "  carry input, not counted" };
+            println!("    {:<22}{}{}{}", term.label, femto(term.estimate), femto(term.extracted), note);
+        }
+
+        // budget
+        let (estimate, extracted) = lifta::carry::sums(&terms);
+        let budget = self.template.carry.get(&stick.name).copied();
+        if budget.is_none() {
+            self.failures.push(format!("{name}: {} has no carry budget for {}", self.template.path.display(), stick.name));
+        }
+        missing.sort();
+        missing.dedup();
+        for reason in &missing {
+            self.failures.push(format!("{name}: {reason}, so the carry budget cannot be checked"));
+        }
+        let key = lifta::carry::pending_key(&stick.name);
+        let file = self.pending.map(|path| path.display().to_string()).unwrap_or_default();
+        let verdict = match (extracted, budget) {
+            (Some(sum), Some(budget)) if missing.is_empty() && next.is_ok() => {
+                let sum = sum / 1000.0;
+                match lifta::carry::judge(sum, budget, self.listed.contains(&key)) {
+                    Budget::Met => format!("within the budget of {budget} fF"),
+                    Budget::Open => format!("over the budget of {budget} fF, open in {file}"),
+                    Budget::Missed => {
+                        self.failures.push(format!("{name}: carry wiring {sum:.3} fF by Magic's extraction, over the budget of {budget} fF"));
+                        format!("over the budget of {budget} fF")
+                    }
+                    Budget::Stale => {
+                        self.failures.push(format!(
+                            "{name}: carry wiring {sum:.3} fF is within the budget of {budget} fF, so the row {key} must be removed from {file}"
+                        ));
+                        format!("within the budget of {budget} fF, but listed in {file}")
+                    }
+                }
+            }
+            (_, None) => "no budget".to_string(),
+            (_, Some(budget)) => format!("the budget of {budget} fF cannot be checked"),
+        };
+        println!("    {:<22}{}{}  {verdict}", "sum", femto(estimate), femto(extracted));
+        Ok(())
+    }
+
+    /// The stick and carry input of the cell that `next` names, or the reason it has none.
+    fn next(&mut self, stick: &Stick, carry: &Carry) -> Result<std::result::Result<(Stick, String), String>> {
+        if !self.cells.contains_key(&carry.next) {
+            let path = self.cli.cell_folder.join(format!("{}.stick", carry.next));
+            if !path.exists() {
+                return Ok(Err(format!(
+                    "{}:{}: next = \"{}\" names no cell source ({} does not exist)",
+                    stick.path.display(),
+                    carry.next_line,
+                    carry.next,
+                    path.display()
+                )));
+            }
+            let next = Stick::load(&path)?;
+            if next.name != carry.next {
+                let line = next.lines.get("name").copied().unwrap_or(1);
+                return Err(Error::input(&path, line, None, format!("the cell is named {}, not {} as its file", next.name, carry.next)));
+            }
+            let critical = build::critical_costs(self.template, self.rules, &build::load_caps(self.template)?);
+            let outcome = build::build_cell(&next, self.template, self.rules, &critical)?;
+            self.cells.insert(carry.next.clone(), (next, outcome));
+        }
+        let (next, _) = &self.cells[&carry.next];
+        match &next.carry {
+            Some(next_carry) => Ok(Ok((next.clone(), next_carry.input.clone()))),
+            None => Ok(Err(format!(
+                "{}: {} has no [carry] table, so the carry input that {} drives is unknown",
+                next.path.display(),
+                next.name,
+                stick.name
+            ))),
+        }
+    }
+
+    /// A built cell's nets by Lifta's estimate and by its extracted netlist.
+    fn nets(&self, stick: &Stick) -> Result<Nets> {
+        let outcome = &self.cells[&stick.name].1;
+        let netlist = self.extracted.join(format!("{}.spice", outcome.name));
+        let extracted = if netlist.exists() { Some(lifta::cap::read_netlist(&netlist)?) } else { None };
+        Ok(Nets {
+            cell: outcome.name.clone(),
+            estimate: outcome.layout.as_ref().map(|layout| lifta::cap::estimate(layout, self.model)),
+            netlist,
+            extracted,
+        })
+    }
+}
+
+struct Nets {
+    cell: String,
+    estimate: Option<BTreeMap<String, f64>>,
+    netlist: PathBuf,
+    extracted: Option<BTreeMap<String, f64>>,
+}
+
+impl Nets {
+    /// One net's values. What a counted net lacks is added to `missing`; a cell that is not routed
+    /// counts as missing too, because its extracted netlist would be left from an earlier build.
+    fn term(&self, net: &str, label: String, counted: bool, missing: &mut Vec<String>) -> Term {
+        let value = |values: &Option<BTreeMap<String, f64>>| values.as_ref().and_then(|values| values.get(net).copied());
+        let term = Term { label, estimate: value(&self.estimate), extracted: value(&self.extracted), counted };
+        if counted {
+            if self.estimate.is_none() {
+                missing.push(format!("{} is not routed", self.cell));
+            }
+            match &self.extracted {
+                None => missing.push(format!("{} is missing", self.netlist.display())),
+                Some(_) if term.extracted.is_none() => missing.push(format!("{net} is not in {}", self.netlist.display())),
+                Some(_) => {}
+            }
+        }
+        term
+    }
+}
+
+fn femto(value: Option<f64>) -> String {
+    match value {
+        Some(value) => format!("{:>7.3} fF", value / 1000.0),
+        None => format!("{:>10}", "-"),
+    }
 }
 
 fn main() -> ExitCode {
     let cli = Cli::parse();
     match run(&cli) {
-        Ok(()) => ExitCode::SUCCESS,
+        Ok(failures) if failures.is_empty() => ExitCode::SUCCESS,
+        Ok(failures) => {
+            for reason in failures {
+                eprintln!("lifta: {reason}");
+            }
+            ExitCode::FAILURE
+        }
         Err(error) => {
             eprintln!("lifta: {error}");
             ExitCode::FAILURE

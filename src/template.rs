@@ -20,6 +20,8 @@ pub struct Template {
     pub tracks: BTreeMap<String, Track>,
     pub wells: Wells,
     pub router: Router,
+    /// Wiring budget of each adder's carry path in fF, by short cell name.
+    pub carry: BTreeMap<String, f64>,
     pub layers: Layers,
     /// Rule role to rule id (and the layer that picks one statement under that id).
     pub rules: BTreeMap<String, RuleRef>,
@@ -80,7 +82,6 @@ pub struct Router {
     pub passes: usize,
     /// Grid steps that a stick's keep-out nets leave free around the critical nets' wires.
     pub keepout: usize,
-    pub carry_nets_max_ff: f64,
     /// Technology LEF whose capacitance values price the critical nets' routes.
     pub capacitance: String,
 }
@@ -114,6 +115,8 @@ struct RawTemplate {
     tracks: BTreeMap<String, RawTrack>,
     wells: RawWells,
     router: RawRouter,
+    #[serde(default)]
+    carry: BTreeMap<String, f64>,
     layers: toml::Table,
     rules: BTreeMap<String, RawRule>,
 }
@@ -158,7 +161,6 @@ struct RawWells {
 struct RawRouter {
     passes: usize,
     keepout: usize,
-    carry_nets_max_ff: f64,
     capacitance: String,
 }
 
@@ -205,7 +207,7 @@ impl Template {
                 }
                 if in_section {
                     if let Some((name, _)) = trimmed.split_once('=') {
-                        if name.trim() == key {
+                        if name.trim().trim_matches('"') == key {
                             return index + 1;
                         }
                     }
@@ -314,11 +316,24 @@ impl Template {
         let router = Router {
             passes: raw.router.passes,
             keepout: raw.router.keepout,
-            carry_nets_max_ff: raw.router.carry_nets_max_ff,
             capacitance: raw.router.capacitance,
         };
         if router.passes == 0 {
             return Err(Error::input(path, line_of("router", "passes"), None, "router.passes must be at least 1"));
+        }
+
+        for (cell, budget) in &raw.carry {
+            if !crate::stick::is_name(cell) {
+                return Err(Error::input(path, line_of("carry", cell), None, format!("carry budget key `{cell}` is not a cell name")));
+            }
+            if !(budget.is_finite() && *budget > 0.0) {
+                return Err(Error::input(
+                    path,
+                    line_of("carry", cell),
+                    None,
+                    format!("carry.{cell} = {budget} is not a positive number of fF"),
+                ));
+            }
         }
 
         let mut drawing = BTreeMap::new();
@@ -386,6 +401,7 @@ impl Template {
             tracks,
             wells,
             router,
+            carry: raw.carry,
             layers,
             rules,
         })
@@ -424,6 +440,39 @@ mod tests {
         let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
         assert!(error.starts_with("t.toml:"), "{error}");
         assert!(error.contains("devices.length"), "{error}");
+    }
+
+    #[test]
+    fn reads_carry_budgets() {
+        let template = Template::parse(Path::new("templates/hv.toml"), &hv()).unwrap();
+        for cell in ["fa_mirror_1", "fa_even_1", "fa_odd_1"] {
+            assert_eq!(template.carry[cell], 2.0, "{cell}");
+        }
+        let text = hv().replace("fa_odd_1 = 2.0", "fa_odd_1 = 0.001");
+        assert_eq!(Template::parse(Path::new("t.toml"), &text).unwrap().carry["fa_odd_1"], 0.001);
+        let text = hv().replace("fa_odd_1 = 2.0", "fa_odd_1 = 3");
+        assert_eq!(Template::parse(Path::new("t.toml"), &text).unwrap().carry["fa_odd_1"], 3.0);
+    }
+
+    #[test]
+    fn bad_carry_budgets_name_their_line() {
+        let line = hv().lines().position(|line| line.starts_with("fa_odd_1 =")).unwrap() + 1;
+        for (value, words) in [
+            ("0.0", "not a positive number"),
+            ("-1.5", "not a positive number"),
+            ("nan", "not a positive number"),
+            ("inf", "not a positive number"),
+            ("\"2 fF\"", "invalid type"),
+        ] {
+            let text = hv().replace("fa_odd_1 = 2.0", &format!("fa_odd_1 = {value}"));
+            let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
+            assert!(error.starts_with(&format!("t.toml:{line}:")), "{value}: {error}");
+            assert!(error.contains(words), "{value}: {error}");
+        }
+        let text = hv().replace("fa_odd_1 = 2.0", "\"fa-odd\" = 2.0");
+        let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
+        assert!(error.starts_with(&format!("t.toml:{line}:")), "{error}");
+        assert!(error.contains("`fa-odd` is not a cell name"), "{error}");
     }
 
     #[test]

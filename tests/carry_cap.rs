@@ -1,8 +1,10 @@
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use lifta::build;
 use lifta::cap::{self, Model};
+use lifta::geom::{CellLayout, Layer};
 use lifta::rules::{self, RuleTable};
 use lifta::stick::Stick;
 use lifta::template::Template;
@@ -36,15 +38,17 @@ fn net_line<'a>(report: &'a str, net: &str) -> &'a str {
         .unwrap_or_else(|| panic!("no {net} line in\n{report}"))
 }
 
-fn estimate() -> std::collections::BTreeMap<String, f64> {
+fn layout(path: &str) -> CellLayout {
     let template = Template::load(&root().join("templates/hv.toml")).unwrap();
-    let tech = rules::tech_path().unwrap();
-    let rules = RuleTable::load(&tech, &template.rules, &template.path).unwrap();
-    let stick = Stick::load(&root().join("cells/fa_mirror_1.stick")).unwrap();
+    let rules = RuleTable::load(&rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+    let stick = Stick::load(&root().join(path)).unwrap();
     let critical = build::critical_costs(&template, &rules, &build::load_caps(&template).unwrap());
     let outcome = build::build_cell(&stick, &template, &rules, &critical).unwrap();
-    let layout = outcome.layout.expect("fa_mirror_1 routes");
-    cap::estimate(&layout, &Model::read(&tech).unwrap())
+    outcome.layout.unwrap_or_else(|| panic!("{path} routes"))
+}
+
+fn estimate(path: &str) -> BTreeMap<String, f64> {
+    cap::estimate(&layout(path), &Model::read(&rules::tech_path().unwrap()).unwrap())
 }
 
 // CIN is the carry net the estimate follows most closely
@@ -56,29 +60,55 @@ fn the_carry_input_estimate_follows_magic() {
 
     let netlist = root().join("build/extracted").join(format!("{CELL}.spice"));
     let extracted = cap::read_netlist(&netlist).unwrap();
-    let estimated = estimate();
+    let estimated = estimate("cells/fa_mirror_1.stick");
     let (measured, value) = (extracted["CIN"], estimated["CIN"]);
     let ratio = value / measured;
     assert!((0.7..=1.4).contains(&ratio), "CIN: estimate {value:.1} aF, extracted {measured:.1} aF, ratio {ratio:.3}");
 
     // the report shows the same pair
-    let report = run(env!("CARGO_BIN_EXE_lifta"), &["report", "hv", "fa_mirror_1"]);
-    let line = net_line(&report, "CIN");
-    let expected = format!("CIN      {:.3} fF  extracted {:.3} fF", value / 1000.0, measured / 1000.0);
-    assert_eq!(line.trim(), expected, "{report}");
-    assert!(report.contains("carry nets "), "{report}");
+    let report = run(env!("CARGO_BIN_EXE_lifta"), &["report", "hv", "fa_mirror_1", "--pending", "signoff/pending"]);
+    let words: Vec<&str> = net_line(&report, "CIN").split_whitespace().collect();
+    let shown = [format!("{:.3}", value / 1000.0), format!("{:.3}", measured / 1000.0)];
+    assert_eq!(words[1..5], [shown[0].as_str(), "fF", shown[1].as_str(), "fF"], "{report}");
 }
 
 #[test]
-fn a_report_without_an_extraction_says_so() {
+fn a_report_without_an_extraction_shows_no_magic_values() {
     let folder = root().join("target").join("carry-cap-tests").join("empty");
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
-    let report = run(env!("CARGO_BIN_EXE_lifta"), &["report", "hv", "fa_mirror_1", "--extracted", &folder.to_string_lossy()]);
+    let output = Command::new(env!("CARGO_BIN_EXE_lifta"))
+        .current_dir(root())
+        .args(["report", "hv", "fa_mirror_1", "--extracted"])
+        .arg(&folder)
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    let report = String::from_utf8_lossy(&output.stdout);
     for net in ["CIN", "con", "COUT"] {
-        let line = net_line(&report, net);
-        assert!(line.ends_with("not extracted"), "{line}");
+        let words: Vec<&str> = net_line(&report, net).split_whitespace().collect();
+        assert_eq!(words[3], "-", "{report}");
     }
+}
+
+// the cell whose carry input has the smaller estimate
+fn lighter<'a>(first: (&'a str, f64), second: (&'a str, f64)) -> &'a str {
+    if second.1 < first.1 {
+        second.0
+    } else {
+        first.0
+    }
+}
+
+#[test]
+fn carry_gates_side_by_side_cost_less_than_gates_apart() {
+    let near = "tests/cases/carry/cin_side_by_side.stick";
+    let far = "tests/cases/carry/cin_apart.stick";
+    let on_met1 = layout(near).shapes.iter().any(|shape| shape.layer == Layer::Met1 && shape.net.as_deref() == Some("CIN"));
+    assert!(!on_met1, "CIN of {near} is joined on li1 alone");
+    let pair = [(near, estimate(near)["CIN"]), (far, estimate(far)["CIN"])];
+    assert_eq!(lighter(pair[0], pair[1]), near, "{pair:?}");
+    assert_eq!(lighter(pair[1], pair[0]), near, "{pair:?}");
 }
 
 #[test]

@@ -78,14 +78,20 @@ fn two_builds_give_identical_files() {
     }
 }
 
+// the scratch folder holds no extraction, so every adder's budget fails as unchecked
 #[test]
 fn the_report_lists_every_cell() {
     let out = scratch("report");
     let result = lifta(&["report", "hv"], &out);
-    assert!(result.status.success());
+    assert!(!result.status.success());
     let text = String::from_utf8_lossy(&result.stdout);
-    for cell in ["lifta_hv__inv_1", "lifta_hv__buf_2", "lifta_hv__tap_1"] {
+    for cell in ["lifta_hv__inv_1", "lifta_hv__buf_2", "lifta_hv__tap_1", "lifta_hv__fa_odd_1"] {
         assert!(text.lines().any(|line| line.starts_with(cell) && line.contains("routed")), "{text}");
+    }
+    let reasons = String::from_utf8_lossy(&result.stderr);
+    for cell in ["fa_mirror_1", "fa_even_1", "fa_odd_1"] {
+        let wanted = format!("lifta: lifta_hv__{cell}: {}", out.join(format!("extracted/lifta_hv__{cell}.spice")).display());
+        assert!(reasons.lines().any(|line| line.starts_with(&wanted) && line.ends_with("is missing, so the carry budget cannot be checked")), "{reasons}");
     }
 }
 

@@ -170,6 +170,14 @@ fn pending_rows_for_views_templates_and_cells_without_template() {
     }
 }
 
+// lifta report reads these rows, and a row stays while its budget is missed even though the cell is built
+#[test]
+fn pending_carry_wiring_rows_stay_while_their_cells_exist() {
+    let root = project("carry_wiring", &["templates/hv.toml", "cells/fa_mirror_1.stick", "cells/fa_odd_1.stick"]);
+    let text = "lifta:figure:carry-wiring-fa_mirror_1  over the budget\nlifta:figure:carry-wiring-fa_odd_1  over the budget\n";
+    assert_eq!(check(&root, "pending", text), Ok(2));
+}
+
 #[test]
 fn pending_garbled_rows_fail() {
     let root = project("garbled", &[]);

@@ -52,6 +52,10 @@ malformed row, an empty reason, a repeated key, an unknown kind, and on a row wh
 A planted fault's patch is therefore named after its row, for example
 tests/faults/router-skips-carry-via.patch.
 
+The rows `lifta:figure:carry-wiring-CELL` are also read by `lifta report hv --pending signoff/pending`,
+which prints a missed carry budget as open while its row stands and fails once the budget is met and
+the row is still there.
+
 ## CI
 
 .ci/run works with an empty or unwritable HOME. It takes the Rust toolchain from RUSTUP_HOME=/root/.rustup

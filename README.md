@@ -74,12 +74,13 @@ that now exists.
 |---|---|
 | `lifta build T [CELL...]` | builds the cells (all of cells/ when none is named) for template T and writes build/T/gds, build/T/lef and build/T/cdl |
 | `lifta rules T` | prints the rule table that template T takes from the tech file |
-| `lifta report T [CELL...]` | lists each cell as routed, routed with aid or not routed, with its open nets, and the wiring capacitance of each critical net beside the extracted figure |
+| `lifta report T [CELL...]` | lists each cell as routed, routed with aid or not routed, with its open nets, and checks the carry path of each adder |
 
 A CELL is a short name, a library name or the path of a .stick file. The options `--cells`,
 `--templates` and `--out` change the source, template and output folders (defaults cells, templates
 and build). `lifta report` reads extracted netlists from build/extracted, which `signoff extract
-signoff/hv.toml` writes, or from the folder given by `--extracted`.
+signoff/hv.toml` writes, or from the folder given by `--extracted`, and a pending list from the file
+given by `--pending`.
 
 A build writes these files for each cell, here for inv_1.
 
@@ -94,8 +95,9 @@ A build writes these files for each cell, here for inv_1.
 
 A cell that fails a design step (for example an open net after routing) is written to build/hv/failed,
 has no views, and the other cells go on, so `lifta build` still exits with 0. Lifta stops with a
-non-zero exit only on bad input or an internal error, with one line that names the file, the line and,
-where known, the column. No partly written view is left behind.
+non-zero exit on bad input or an internal error, with one line that names the file, the line and,
+where known, the column. No partly written view is left behind. `lifta report` also exits non-zero
+when a carry check fails, as described under Carry report.
 
 ## Routing and the carry nets
 
@@ -105,10 +107,74 @@ estimated capacitance from the kit's technology LEF, and other nets pay extra to
 Rip-up and reroute runs for at most the template's count of passes.
 
 `lifta report` estimates each net's wiring capacitance from the drawn shapes with the area, fringe,
-overlap and sidewall values of the tech file's extraction section, the same values Magic uses. For
-the carry nets it prints the extracted figure beside the estimate, and the carry nets' total against
-the template's limit (2 fF on hv). tests/carry_cap.rs holds the estimate of CIN in fa_mirror_1 to
-within a factor of 0.7 to 1.4 of the extraction.
+overlap and sidewall values of the tech file's extraction section, the same values Magic uses.
+tests/carry_cap.rs holds the estimate of CIN in fa_mirror_1 to within a factor of 0.7 to 1.4 of the
+extraction.
+
+## Carry report
+
+For every cell whose stick has a `[carry]` table, `lifta report` prints the speed rule's verdict and
+the carry wiring under the cell's line.
+
+### Speed rule
+
+The carry input must gate the device next to the carry node in every series stack that it is part
+of. The carry arrives last in a ripple chain. With its device beside the carry node, the other inputs
+have already charged or discharged the inner nodes of the stack, and only the carry node has to move
+when the carry arrives.
+
+The rule is applied to the cell's devices as the CDL lists them, one device for each finger. In each
+row, every path of devices from the carry node to the row's supply (pmos to VPWR, nmos to VGND) that
+passes no net twice is a stack. A stack that holds a device gated by the carry input is judged, and it
+passes when its device next to the carry node is gated by the carry input. Stacks without the carry
+input, such as the generate stack A-B of a mirror carry stage, are not judged. The cell passes when
+every judged stack passes and at least one stack is judged, because a cell with no judged stack is
+one the rule could not be applied to. The verdict gives the counts and, for a failure, the first
+offending stack in sorted order, written from the node as nets and gates (`con [A] x2 [CIN] VGND`).
+
+### Carry wiring
+
+The carry wiring is the wiring capacitance between the cell's carry stage and the next cell's carry
+input. Each net below is printed by
+Lifta's estimate and by Magic's extraction, followed by the sum of the counted nets by each.
+
+| net | counted |
+|---|---|
+| the cell's carry input | no, it is printed for information |
+| the carry node | yes |
+| the carry output, where it differs from the node | yes |
+| the carry input of the next cell, from that cell's own layout and extracted netlist | yes |
+
+The next cell is taken from the cells of the run, or else from NEXT.stick in the cells folder, whose
+cell must have the name of its file. The extracted netlist of a cell is LIBRARY__CELL.spice in the
+extraction folder.
+
+The sum by Magic's extraction is held to the cell's budget in the template's `[carry]` table, which
+gives a positive number of fF for each adder by its short name. A sum equal to the budget meets it.
+
+```toml
+[carry]
+fa_mirror_1 = 2.0
+```
+
+### Exit status
+
+`lifta report` prints one line on standard error for each failure below and exits with 1.
+
+| failure | example of the line |
+|---|---|
+| an adder fails the speed rule | `lifta_hv__X: fails the speed rule: ...` |
+| Magic's sum is over the budget | `lifta_hv__X: carry wiring 5.021 fF by Magic's extraction, over the budget of 2 fF` |
+| the template has no budget for the adder | `lifta_hv__X: templates/hv.toml has no carry budget for X` |
+| `next` names no cell source | `cells/X.stick:19: next = "Y" names no cell source (cells/Y.stick does not exist)` |
+| the next cell has no `[carry]` table | `cells/Y.stick: Y has no [carry] table, so the carry input that X drives is unknown` |
+| a cell of the sum is not routed, or its extracted netlist or a counted net in it is missing | `lifta_hv__X: build/extracted/lifta_hv__X.spice is missing, so the carry budget cannot be checked` |
+| a pending row stands for a budget that is met | `lifta_hv__X: carry wiring ... is within the budget of 2 fF, so the row lifta:figure:carry-wiring-X must be removed from signoff/pending` |
+
+A budget that is missed is allowed while the file given by `--pending` holds the row
+`lifta:figure:carry-wiring-CELL`, where CELL is the short name. The sum is then printed as open and
+does not fail. A missing budget, netlist or next cell always fails, because the budget cannot be
+checked without it.
 
 ## Carry penalty
 
