@@ -1,4 +1,5 @@
 pub mod cap;
+pub mod carry;
 pub mod compact;
 pub mod error;
 pub mod geom;
@@ -7,6 +8,7 @@ pub mod place;
 pub mod route;
 pub mod rules;
 pub mod size;
+pub mod speed;
 pub mod stick;
 pub mod template;
 pub mod write;
