@@ -176,6 +176,7 @@ pub fn routing_problem(stick: &Stick, placement: &Placement, template: &Template
         critical_costs: Costs::default(),
         passes: template.router.passes,
         keepout: template.router.keepout,
+        keepout_cost: template.router.keepout_cost,
         critical_order: stick.critical.clone(),
     }
 }

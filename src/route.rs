@@ -5,6 +5,8 @@ use std::collections::{BTreeMap, BTreeSet, BinaryHeap};
 pub const LI1: u8 = 0;
 pub const MET1: u8 = 1;
 
+const PRESSURE_CEILING: u32 = 1 << 16;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Node {
     pub layer: u8,
@@ -51,7 +53,7 @@ pub struct NetRequest {
     /// Groups of nodes already joined by drawn shapes; the route must reach one node of each.
     pub terminals: Vec<Vec<Node>>,
     pub critical: bool,
-    /// Kept clear of the critical nets' wires by the problem's keep-out distance.
+    /// Every net routed after this one keeps the problem's keep-out distance from its wires.
     pub keepout: bool,
 }
 
@@ -67,9 +69,10 @@ pub struct Problem {
     pub costs: Costs,
     pub critical_costs: Costs,
     pub passes: usize,
-    /// Grid steps on one layer, and the node above or below, that a keep-out net leaves free
-    /// around every node of a critical net.
+    /// Grid steps on the same layer around every node of a keep-out net's route, and the price
+    /// another net pays for each such node it takes.
     pub keepout: usize,
+    pub keepout_cost: u32,
     /// Critical nets by name, in the order they are routed.
     pub critical_order: Vec<String>,
 }
@@ -94,7 +97,7 @@ struct Search<'a> {
     history: Vec<u32>,
     usage: Vec<BTreeSet<usize>>,
     pressure: u32,
-    /// Nodes near a critical net's route in this pass, barred to keep-out nets.
+    /// Nodes near the keep-out nets' routes in this pass, barred to the net being routed.
     zone: Vec<bool>,
 }
 
@@ -149,22 +152,31 @@ impl Problem {
 
 impl<'a> Search<'a> {
     fn node_cost(&self, index: usize, net: usize) -> u32 {
-        let others = self.usage[index].iter().filter(|&&user| user != net).count() as u32;
-        let mut cost = self.history[index] + others * self.pressure;
         let problem = self.problem;
         let request = &problem.nets[net];
+        let others = self.usage[index].iter().filter(|&&user| user != net).count() as u32;
+
+        // critical nets price their steps in aF, so their share of the congestion history is
+        // scaled by the ratio of the via costs to weigh as much as it does for the other nets
+        let history = if request.critical {
+            self.history[index].saturating_mul(problem.critical_costs.via.div_ceil(problem.costs.via.max(1)))
+        } else {
+            self.history[index]
+        };
+        let mut cost = history.saturating_add(others.saturating_mul(self.pressure));
         let halo = if request.critical { problem.critical_costs.halo } else { problem.costs.halo };
         if halo == 0 {
             return cost;
         }
 
-        // beside, above or below a node of another critical net
+        // above or below a node of another critical net, and for other nets beside one too
         let node = problem.node(index);
+        let same_layer = !request.critical;
         let beside = [
-            node.track.checked_sub(1).map(|track| Node::new(node.column, track, node.layer)),
-            (node.track + 1 < problem.tracks).then(|| Node::new(node.column, node.track + 1, node.layer)),
-            node.column.checked_sub(1).map(|column| Node::new(column, node.track, node.layer)),
-            (node.column + 1 < problem.columns).then(|| Node::new(node.column + 1, node.track, node.layer)),
+            node.track.checked_sub(1).filter(|_| same_layer).map(|track| Node::new(node.column, track, node.layer)),
+            (same_layer && node.track + 1 < problem.tracks).then(|| Node::new(node.column, node.track + 1, node.layer)),
+            node.column.checked_sub(1).filter(|_| same_layer).map(|column| Node::new(column, node.track, node.layer)),
+            (same_layer && node.column + 1 < problem.columns).then(|| Node::new(node.column + 1, node.track, node.layer)),
             Some(Node::new(node.column, node.track, 1 - node.layer)),
         ];
         let near_critical = beside.into_iter().flatten().any(|next| {
@@ -173,7 +185,7 @@ impl<'a> Search<'a> {
                 .any(|&user| user != net && problem.nets[user].critical && problem.nets[user].name != request.name)
         });
         if near_critical && problem.owner.get(&node) != Some(&request.name) {
-            cost += halo;
+            cost = cost.saturating_add(halo);
         }
         cost
     }
@@ -225,11 +237,11 @@ impl<'a> Search<'a> {
                 if !problem.usable(next, &request.name) {
                     continue;
                 }
-                if request.keepout && self.zone[problem.index(next)] && problem.owner.get(&next) != Some(&request.name) {
-                    continue;
-                }
                 let next_index = problem.index(next);
-                let total = cost + step + self.node_cost(next_index, net);
+                let mut total = cost.saturating_add(step).saturating_add(self.node_cost(next_index, net));
+                if self.zone[next_index] && problem.owner.get(&next) != Some(&request.name) {
+                    total = total.saturating_add(problem.keepout_cost);
+                }
                 if total < best[next_index] {
                     best[next_index] = total;
                     came_from[next_index] = Some(index);
@@ -240,16 +252,24 @@ impl<'a> Search<'a> {
         None
     }
 
-    /// Bars the nodes within the keep-out distance of every node that a critical net now uses.
-    fn mark_zone(&mut self) {
+    /// Bars the nodes within the keep-out distance of every node that another keep-out net's route
+    /// now adds to its drawn shapes.
+    fn mark_zone(&mut self, net: usize) {
         let problem = self.problem;
         let reach = problem.keepout;
+        self.zone.iter_mut().for_each(|barred| *barred = false);
+        if reach == 0 {
+            return;
+        }
         for index in 0..problem.size() {
-            if !self.usage[index].iter().any(|&user| problem.nets[user].critical) {
+            let node = problem.node(index);
+            let kept = self.usage[index].iter().any(|&user| {
+                let other = &problem.nets[user];
+                user != net && other.keepout && problem.owner.get(&node) != Some(&other.name)
+            });
+            if !kept {
                 continue;
             }
-            let node = problem.node(index);
-            self.zone[problem.index(Node::new(node.column, node.track, 1 - node.layer))] = true;
             let columns = node.column.saturating_sub(reach)..=(node.column + reach).min(problem.columns - 1);
             for column in columns {
                 let tracks = node.track.saturating_sub(reach)..=(node.track + reach).min(problem.tracks - 1);
@@ -329,11 +349,8 @@ pub fn route(problem: &Problem) -> Routed {
         for set in search.usage.iter_mut() {
             set.clear();
         }
-        search.zone.iter_mut().for_each(|barred| *barred = false);
         for &net in &order {
-            if problem.nets[net].keepout && problem.keepout > 0 {
-                search.mark_zone();
-            }
+            search.mark_zone(net);
             match search.route_net(net) {
                 Some(route) => {
                     for node in &route.nodes {
@@ -351,9 +368,10 @@ pub fn route(problem: &Problem) -> Routed {
             break;
         }
         for index in shared {
-            search.history[index] += 2 * (search.usage[index].len() as u32 - 1);
+            search.history[index] = search.history[index].saturating_add(2 * (search.usage[index].len() as u32 - 1));
         }
-        search.pressure *= 2;
+        // the price of sharing doubles each pass, up to a ceiling that keeps path costs far from overflow
+        search.pressure = (search.pressure * 2).min(PRESSURE_CEILING);
     }
 
     let mut open: BTreeSet<usize> = unreachable;
@@ -391,6 +409,7 @@ mod tests {
             critical_costs: Costs::default(),
             passes: 8,
             keepout: 0,
+            keepout_cost: 0,
             critical_order: Vec::new(),
         }
     }
@@ -493,5 +512,18 @@ mod tests {
         // with one pass and a single track each, both fit on their own layer
         assert!(routed.open.is_empty());
         assert!(routed.nets["carry"].nodes.iter().all(|node| node.layer == MET1));
+    }
+
+    // the price of sharing doubles each pass; forty passes would carry it past u32 without a ceiling
+    #[test]
+    fn many_passes_on_a_blocked_grid_end_with_open_nets() {
+        let mut p = problem(3, 1);
+        p.passes = 40;
+        p.blocked.insert(Node::new(1, 0, MET1));
+        p.nets.push(net("a", vec![vec![Node::new(0, 0, LI1)], vec![Node::new(2, 0, LI1)]]));
+        p.nets.push(net("b", vec![vec![Node::new(0, 0, MET1)], vec![Node::new(2, 0, MET1)]]));
+        let routed = route(&p);
+        assert_eq!(routed.passes, 40);
+        assert_eq!(routed.open, vec!["a".to_string(), "b".to_string()]);
     }
 }

@@ -52,7 +52,7 @@ pub struct Stick {
     /// Output name to its expression over the inputs, as written.
     pub function: BTreeMap<String, String>,
     pub critical: Vec<String>,
-    /// Nets whose wires keep clear of the critical nets' wires.
+    /// Critical nets whose wires every later net keeps clear of.
     pub keepout: Vec<String>,
     pub p: Vec<Token>,
     pub n: Vec<Token>,
@@ -415,17 +415,14 @@ impl Stick {
             }
         }
 
-        // nets kept clear of the critical ones
+        // critical nets with a keep-out around their wires
         let keepout = match keys.get("keepout") {
             Some((key, node)) => names_of(&source, key, node, "`keepout`")?,
             None => Vec::new(),
         };
         for net in &keepout {
-            if !terminals.contains_key(net.name.as_str()) || SUPPLIES.contains(&net.name.as_str()) {
-                return Err(net.error(path, format!("keep-out net `{}` is not a signal net of the cell", net.name)));
-            }
-            if critical.iter().any(|other| other.name == net.name) {
-                return Err(net.error(path, format!("net `{}` is both critical and kept out", net.name)));
+            if !critical.iter().any(|other| other.name == net.name) {
+                return Err(net.error(path, format!("keep-out net `{}` is not in `critical`; only a critical net, routed first, can be kept clear", net.name)));
             }
         }
 

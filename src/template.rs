@@ -80,8 +80,9 @@ pub struct Wells {
 #[derive(Clone, Debug)]
 pub struct Router {
     pub passes: usize,
-    /// Grid steps that a stick's keep-out nets leave free around the critical nets' wires.
+    /// Grid steps around a keep-out net's wires, and what another net pays for each node there.
     pub keepout: usize,
+    pub keepout_cost: u32,
     /// Technology LEF whose capacitance values price the critical nets' routes.
     pub capacitance: String,
 }
@@ -161,6 +162,7 @@ struct RawWells {
 struct RawRouter {
     passes: usize,
     keepout: usize,
+    keepout_cost: u32,
     capacitance: String,
 }
 
@@ -316,6 +318,7 @@ impl Template {
         let router = Router {
             passes: raw.router.passes,
             keepout: raw.router.keepout,
+            keepout_cost: raw.router.keepout_cost,
             capacitance: raw.router.capacitance,
         };
         if router.passes == 0 {
