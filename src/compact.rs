@@ -66,11 +66,13 @@ impl Item {
     }
 }
 
-/// Shapes of one strip do not keep spacing from each other, and a gate does not keep spacing from
-/// the diffusion it crosses.
+/// Diffusion of one strip, contacted or shared between two series gates, keeps no spacing from
+/// itself, and a gate keeps none from the channel it crosses. Shared diffusion still keeps the
+/// gate's own spacing to it, which is what holds it at poly.7's extension.
 fn exempt(a: &Item, b: &Item) -> bool {
     let diffusion = |kind: Kind| matches!(kind, Kind::Diff | Kind::Shared);
-    let joined = (diffusion(a.kind) || a.kind == Kind::Poly) && diffusion(b.kind) || diffusion(a.kind) && b.kind == Kind::Poly;
+    let pair = |x: Kind, y: Kind| (a.kind == x && b.kind == y) || (a.kind == y && b.kind == x);
+    let joined = (diffusion(a.kind) && diffusion(b.kind)) || pair(Kind::Poly, Kind::Diff);
     joined && !a.strips.is_disjoint(&b.strips)
 }
 
@@ -222,5 +224,33 @@ mod tests {
         assert_eq!(round_up(481, 480), 960);
         assert_eq!(round_up(480, 480), 480);
         assert_eq!(round_up(-3, 5), 0);
+    }
+
+    fn series(strip: usize) -> Vec<Item> {
+        vec![Item::new(Kind::Shared, -125, 125, 580, 1330).in_strip(strip)]
+    }
+
+    // gate | shared | gate of one strip: the shared diffusion is as wide as poly.7's 250, so the
+    // gates sit 250 + 500 apart, centre to centre 750
+    #[test]
+    fn series_gates_close_to_the_diffusion_extension() {
+        let mut rules = spacings();
+        rules.set(Kind::Poly, Kind::Shared, 0);
+        rules.set(Kind::Shared, Kind::Diff, 300);
+        let columns = vec![gate(0), series(0), gate(0)];
+        let result = compact(&columns, &rules, 480, 5);
+        assert_eq!(result.x[1] - result.x[0], 375);
+        assert_eq!(result.x[2] - result.x[1], 375);
+    }
+
+    // shared diffusion of another strip keeps the diffusion spacing from a gate's channel
+    #[test]
+    fn shared_diffusion_of_another_strip_keeps_its_spacing() {
+        let mut rules = spacings();
+        rules.set(Kind::Poly, Kind::Shared, 0);
+        rules.set(Kind::Shared, Kind::Diff, 300);
+        assert_eq!(separation(&gate(0), &series(1), &rules), 250 + 300 + 125);
+        assert_eq!(separation(&series(1), &gate(0), &rules), 125 + 300 + 250);
+        assert_eq!(separation(&gate(0), &series(0), &rules), 250 + 125);
     }
 }

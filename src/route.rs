@@ -526,4 +526,90 @@ mod tests {
         assert_eq!(routed.passes, 40);
         assert_eq!(routed.open, vec!["a".to_string(), "b".to_string()]);
     }
+
+    fn keepout_problem(cost: u32) -> Problem {
+        // a keep-out net on li1 along track 1, and another net from column 0 to 4 on track 0,
+        // which can stay on li1 beside it or climb to met1
+        let mut p = problem(5, 3);
+        p.passes = 1;
+        p.costs.halo = 0;
+        p.keepout = 1;
+        p.keepout_cost = cost;
+        let mut carry = net("carry", vec![vec![Node::new(0, 1, LI1)], vec![Node::new(4, 1, LI1)]]);
+        carry.critical = true;
+        carry.keepout = true;
+        p.critical_order = vec!["carry".to_string()];
+        p.nets.push(carry);
+        p.nets.push(net("other", vec![vec![Node::new(0, 0, LI1)], vec![Node::new(4, 0, LI1)]]));
+        p
+    }
+
+    #[test]
+    fn a_priced_keepout_moves_the_other_net_away() {
+        let routed = route(&keepout_problem(60));
+        assert!(routed.open.is_empty(), "open: {:?}", routed.open);
+        let carry = &routed.nets["carry"].nodes;
+        let other = &routed.nets["other"].nodes;
+        for node in other.iter().filter(|node| node.layer == LI1 && (1..4).contains(&node.column)) {
+            assert!(carry.iter().all(|kept| kept.layer != LI1 || kept.track.abs_diff(node.track) > 1 || kept.column.abs_diff(node.column) > 1), "{node:?} beside the carry net");
+        }
+        assert!(other.iter().any(|node| node.layer == MET1));
+    }
+
+    #[test]
+    fn without_the_price_the_other_net_runs_beside() {
+        let routed = route(&keepout_problem(0));
+        let other = &routed.nets["other"].nodes;
+        assert!(other.iter().all(|node| node.layer == LI1 && node.track == 0), "{other:?}");
+    }
+
+    #[test]
+    fn a_keepout_with_no_way_round_is_crossed() {
+        let mut p = keepout_problem(60);
+        for column in 1..4 {
+            for track in 0..3 {
+                p.blocked.insert(Node::new(column, track, MET1));
+            }
+        }
+        let routed = route(&p);
+        assert!(routed.open.is_empty(), "open: {:?}", routed.open);
+    }
+
+    // two critical nets want the one free node; the first of the stick's list takes it
+    #[test]
+    fn critical_nets_route_in_the_given_order() {
+        for order in [["a", "b"], ["b", "a"]] {
+            let mut p = problem(3, 1);
+            p.passes = 1;
+            p.blocked.insert(Node::new(1, 0, MET1));
+            for name in ["a", "b"] {
+                let mut request = net(name, vec![vec![Node::new(0, 0, LI1)], vec![Node::new(2, 0, LI1)]]);
+                request.critical = true;
+                p.nets.push(request);
+            }
+            p.critical_order = order.iter().map(|name| name.to_string()).collect();
+            let routed = route(&p);
+            assert_eq!(routed.passes, 1);
+            assert_eq!(routed.open, vec!["a".to_string(), "b".to_string()]);
+            let search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+            let first = p.nets.iter().position(|request| request.name == order[0]).unwrap();
+            assert!(search.route_net(first).is_some());
+        }
+    }
+
+    #[test]
+    fn a_critical_net_weighs_the_history_by_the_via_ratio() {
+        let mut p = problem(2, 1);
+        p.costs.via = 6;
+        p.critical_costs.via = 44;
+        let mut carry = net("carry", vec![vec![Node::new(0, 0, LI1)]]);
+        carry.critical = true;
+        p.nets.push(carry);
+        p.nets.push(net("other", vec![vec![Node::new(1, 0, LI1)]]));
+        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+        let index = p.index(Node::new(0, 0, MET1));
+        search.history[index] = 10;
+        assert_eq!(search.node_cost(index, 1), 10);
+        assert_eq!(search.node_cost(index, 0), 80);
+    }
 }

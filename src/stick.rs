@@ -291,6 +291,20 @@ impl Stick {
             }
         }
 
+        // diffusion of two nets side by side
+        for (row, tokens) in [("p", &p), ("n", &n)] {
+            for pair in tokens.windows(2) {
+                if let (TokenKind::Diff(left), TokenKind::Diff(right)) = (&pair[0].kind, &pair[1].kind) {
+                    if left != right {
+                        return Err(pair[1].error(
+                            path,
+                            format!("diffusion `{}` in row {} touches `{}` with no gate between, which shorts them", right, row, left),
+                        ));
+                    }
+                }
+            }
+        }
+
         for input in &inputs {
             if !gated.contains(input.name.as_str()) {
                 return Err(input.error(path, format!("input `{}` drives no gate", input.name)));
@@ -1234,6 +1248,31 @@ n = "{VGND}"
             Some(12),
             "holds an integer",
         );
+    }
+
+    #[test]
+    fn stick_refuses_touching_diffusion_of_two_nets() {
+        refused(
+            &edit(INV, r#"p = "VPWR [A] Y"
+n = "VGND [A] Y""#, r#"p = "VPWR [A] Y Y"
+n = "VGND [A] Y VGND""#),
+            8,
+            Some(17),
+            "`VGND` in row n touches `Y`",
+        );
+        // the same net twice is one wider contact
+        parse(&edit(INV, r#"p = "VPWR [A] Y"
+n = "VGND [A] Y""#, r#"p = "VPWR [A] Y Y"
+n = "VGND [A] Y Y""#)).unwrap();
+    }
+
+    #[test]
+    fn stick_keeps_out_only_critical_nets() {
+        let base = edit(INV, "function = { Y = \"!A\" }", "function = { Y = \"!A\" }\ncritical = [\"Y\"]");
+        let kept = parse(&edit(&base, "critical = [\"Y\"]", "critical = [\"Y\"]\nkeepout = [\"Y\"]")).unwrap();
+        assert_eq!(kept.keepout, vec!["Y".to_string()]);
+        refused(&edit(&base, "critical = [\"Y\"]", "critical = [\"Y\"]\nkeepout = [\"A\"]"), 6, Some(12), "keep-out net `A` is not in `critical`");
+        refused(&edit(&base, "critical = [\"Y\"]", "critical = [\"Y\"]\nkeepout = \"Y\""), 6, Some(1), "`keepout` must be an array");
     }
 
     #[test]

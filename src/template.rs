@@ -484,4 +484,16 @@ mod tests {
         let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
         assert!(error.starts_with("t.toml:4:"), "{error}");
     }
+
+    #[test]
+    fn reads_the_keepout_and_refuses_it_missing() {
+        let template = Template::parse(Path::new("templates/hv.toml"), &hv()).unwrap();
+        assert_eq!((template.router.keepout, template.router.keepout_cost), (1, 60));
+        let text = hv().replace("keepout_cost = 60\n", "");
+        let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
+        assert!(error.starts_with("t.toml:") && error.contains("keepout_cost"), "{error}");
+        let text = hv().replace("keepout = 1\n", "keepout = -1\n");
+        let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
+        assert!(error.starts_with("t.toml:"), "{error}");
+    }
 }

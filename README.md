@@ -103,9 +103,27 @@ when a carry check fails, as described under Carry report.
 ## Routing and the carry nets
 
 The router searches a grid of the cell's columns and the met1 tracks on li1 and met1, with mcon
-between them. Nets named in a stick's `critical` list are routed first, each step priced by its
-estimated capacitance from the kit's technology LEF, and other nets pay extra to run beside them.
-Rip-up and reroute runs for at most the template's count of passes.
+between them. Nets named in a stick's `critical` list are routed first, in the order of the list, each
+step priced by its estimated capacitance from the kit's technology LEF. Other nets pay extra to run
+beside a critical net, and a critical net pays extra to run over or under another one. Rip-up and
+reroute runs for at most the template's count of passes, and the congestion history that it builds
+up is weighed for the critical nets by the ratio of their via cost to the other nets' via cost, so that
+a critical net gives way at a real bottleneck.
+
+Gate columns that stand side by side are joined on li1 over their gate contacts, on the gate-contact
+track, when nothing else needs that track between them. This is how a carry input whose gates are
+placed together is routed with no met1 at all.
+
+A critical net named in the stick's `keepout` list has a keep-out around its routed wires: every net
+routed after it pays the template's `keepout_cost` for each node within `keepout` grid steps of those
+wires on the same layer. The net's own contacts and gate pads make no keep-out, because the shapes
+beside them are fixed. The price moves the other nets away where there is room and lets them through
+where there is none, so a keep-out never leaves a cell unrouted.
+
+Diffusion contacts are stacked as high as the row allows, except on a critical net and beside a gate
+of a critical net. There a single contact is placed, in the middle of the row or, for VPWR and VGND,
+at the rail end, because li1 running along a gate couples to it. Diffusion shared by two series gates
+has no contact and is made as narrow as poly.7 allows.
 
 `lifta report` estimates each net's wiring capacitance from the drawn shapes with the area, fringe,
 overlap and sidewall values of the tech file's extraction section, the same values Magic uses.
@@ -232,7 +250,8 @@ n = { default = 1.0 }
 | class | `core` (the default) or `welltap` |
 | inputs, outputs | signal ports, never VPWR, VGND, VPB or VNB |
 | function | one expression for each output over the inputs, with `!`, `&`, `^`, `\|` (in that order of precedence) and parentheses |
-| critical | nets routed first, on the path of least estimated capacitance |
+| critical | nets routed first, in the order given, on the path of least estimated capacitance |
+| keepout | critical nets with a keep-out around their routed wires |
 | rows.p, rows.n | the two device rows |
 | size.p, size.n | device widths in multiples of the template's unit width, as `default`, by gate net or by column (`"#2"`, counted from 0) |
 | aids | router hints by net, and a cell that has any is reported as routed with aid |
@@ -249,8 +268,8 @@ Tokens in a row are separated by spaces and aligned by position, so column i is 
 | `.` | an empty slot |
 
 A gate column shared by the p and n rows is one poly line. VPWR and VGND are the supplies. Lifta refuses
-rows of unequal length, a gate on an unknown net, a poly line whose rows disagree, a net with one
-terminal, an input that gates nothing, an output that touches no diffusion, a function that names an
+rows of unequal length, a gate on an unknown net, a poly line whose rows disagree, diffusion of two
+nets side by side with no gate between them, a net with one terminal, an input that gates nothing, an output that touches no diffusion, a function that names an
 unknown port, a size that is not a positive number, and a device narrower than the least transistor
 width of the rule table (diff/tap.2). A device wider than its row is folded into fingers that share
 their source and drain diffusion.
