@@ -19,11 +19,14 @@ test:
 	begin=$$(date +%s); \
 	$(MAKE) --no-print-directory cells || { status=1; built=no; }; \
 	cells=$$(( $$(date +%s) - begin )); \
-	begin=$$(date +%s); mag=0; benches=0; \
+	begin=$$(date +%s); mag=0; benches=0; report=0; \
 	if [ $$built = yes ]; then \
 		python3 -m unittest benches/test_carry.py || status=1; \
 		benches=$$(( $$(date +%s) - begin )); \
 		signoff extract signoff/hv.toml || status=1; \
+		started=$$(date +%s); \
+		$(LIFTA) report hv --pending signoff/pending || status=1; \
+		report=$$(( $$(date +%s) - started )); \
 		signoff run signoff/hv.toml || status=1; \
 		started=$$(date +%s); \
 		signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef || status=1; \
@@ -32,8 +35,9 @@ test:
 	else \
 		echo "make test: signoff run signoff/hv.toml not started, because make cells failed"; \
 	fi; \
-	signoff=$$(( $$(date +%s) - begin - mag - benches )); \
+	signoff=$$(( $$(date +%s) - begin - mag - benches - report )); \
 	echo; echo "open items in signoff/pending:"; cat signoff/pending; \
 	echo; echo "stage times:"; \
-	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "bench tests" $$benches "signoff run hv" $$signoff "signoff run mag" $$mag; \
+	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "bench tests" $$benches "carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
+		"total" $$(( tests + cells + benches + report + signoff + mag )); \
 	exit $$status
