@@ -146,12 +146,12 @@ def deck(cell, side, netlists, header, vdd):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
+def simulate(folder, text, env=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     try:
         run = subprocess.run(
-            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1200
+            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1200, env=env
         )
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice did not finish in {folder}") from None
@@ -191,10 +191,14 @@ def measure(cell, folder, header, netlist, vdd):
         outputs = list(pool.map(lambda run: simulate(run[2], run[3]), runs))
     delays = {"plain": {}, "extracted": {}}
     for (kind, side, _, _), output in zip(runs, outputs):
-        values = read_measures(output, ["d_rise", "d_fall"])
-        for edge in EDGES:
-            delays[kind][f"cin_{edge}_{side}"] = values[f"d_{edge}"] * 1e12
+        delays[kind].update(case_delays(output, side))
     return delays["plain"], delays["extracted"]
+
+
+def case_delays(output, side):
+    """The delays of one run in ps, by case name (cin_rise_a1b0)."""
+    values = read_measures(output, ["d_rise", "d_fall"])
+    return {f"cin_{edge}_{side}": values[f"d_{edge}"] * 1e12 for edge in EDGES}
 
 
 def read_waves(path):
