@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells test
+.PHONY: all cells test split
 
 all: cells
 
@@ -28,6 +28,9 @@ test:
 		started=$$(date +%s); \
 		signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef || status=1; \
 		mag=$$(( $$(date +%s) - started )); \
+		started=$$(date +%s); \
+		python3 -m unittest benches/test_carry_split.py || status=1; \
+		benches=$$(( benches + $$(date +%s) - started )); \
 		test -s build/signoff/hv-gds/report.json || { echo "make test: no build/signoff/hv-gds/report.json"; status=1; }; \
 	else \
 		echo "make test: signoff run signoff/hv.toml not started, because make cells failed"; \
@@ -37,3 +40,9 @@ test:
 	echo; echo "stage times:"; \
 	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "bench tests" $$benches "signoff run hv" $$signoff "signoff run mag" $$mag; \
 	exit $$status
+
+# the carry penalty split into junctions and wiring, with each adder's carry-wiring budget. It is
+# not part of make test, and it extracts the cells again so that the table matches the commit.
+split: cells
+	signoff extract signoff/hv.toml
+	python3 benches/carry_split.py --write doc/carry_split.md fa_mirror_1 fa_even_1 fa_odd_1

@@ -194,6 +194,17 @@ the figures of a run to doc/carry_cases.md, and benches/test_carry.py tests the 
 chains it builds, its reading of ngspice's output, and one plain delay against the waveform and
 against a second simulation of the cell alone.
 
+benches/carry_split.py splits each adder's penalty into its junctions and its wiring, and the carry-wiring
+budgets of the template are set from it. It runs the bench's chain decks at both corners on the CDL,
+on the extracted netlists, on them with every capacitor removed (junctions alone) and on them with every
+ad, as, pd and ps set to 0 (wiring alone). The slope is (both - junctions alone) / carry wiring in % per
+fF, where the carry wiring is the sum that `lifta report` checks, and the budget is (15 - junctions
+alone) / slope in fF. The script writes its model header and ngspice's start-up file as signoff does,
+because the bench's delays depend on signoff's `ngbehavior=hsa`. `make split` builds and
+extracts the cells and writes doc/carry_split.md, with the runs in build/carry_split.
+benches/test_carry_split.py compares the plain delays with the bench's log of the last signoff run,
+so `make test` runs it after signoff.
+
 ## Planted bugs
 
 Four bugs are kept as patches in tests/faults, and signoff's faults check applies each to a copy of
@@ -295,7 +306,7 @@ n = "{VGND}"
 | cells/ | one .stick file for each cell |
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
-| doc/ | the design review table, the characterisation rules and the table of the carry cases |
+| doc/ | the design review table, the characterisation rules and the tables of the carry cases and the carry split |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |
 | .ci/run | the CI entry point |
 | build/ | everything that is built (not committed) |
