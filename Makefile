@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells test
+.PHONY: all cells test split
 
 all: cells
 
@@ -31,6 +31,9 @@ test:
 		started=$$(date +%s); \
 		signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef || status=1; \
 		mag=$$(( $$(date +%s) - started )); \
+		started=$$(date +%s); \
+		python3 -m unittest benches/test_carry_split.py || status=1; \
+		benches=$$(( benches + $$(date +%s) - started )); \
 		test -s build/signoff/hv-gds/report.json || { echo "make test: no build/signoff/hv-gds/report.json"; status=1; }; \
 	else \
 		echo "make test: signoff run signoff/hv.toml not started, because make cells failed"; \
@@ -41,3 +44,9 @@ test:
 	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "bench tests" $$benches "carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
 		"total" $$(( tests + cells + benches + report + signoff + mag )); \
 	exit $$status
+
+# the carry penalty split into junctions and wiring, with each adder's carry-wiring budget. It is
+# not part of make test, and it extracts the cells again so that the table matches the commit.
+split: cells
+	signoff extract signoff/hv.toml
+	python3 benches/carry_split.py --write doc/carry_split.md fa_mirror_1 fa_even_1 fa_odd_1
