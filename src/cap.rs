@@ -104,6 +104,16 @@ pub enum Level {
 }
 
 impl Level {
+    pub fn name(self) -> &'static str {
+        match self {
+            Level::Well => "well",
+            Level::Diff => "diffusion",
+            Level::Poly => "poly",
+            Level::Li1 => "li1",
+            Level::Met1 => "met1",
+        }
+    }
+
     fn plane(self) -> u8 {
         match self {
             Level::Well => 0,
@@ -575,6 +585,18 @@ fn grid(layout: &CellLayout, nets: &mut Nets) -> Grid {
 /// below, and sidewall coupling to the next shape on the same layer. Each key is an ordered pair
 /// of names, and coupling to the substrate is keyed with the substrate's net.
 pub fn couplings(layout: &CellLayout, model: &Model) -> BTreeMap<(String, String), f64> {
+    tally(layout, model).0
+}
+
+/// Each net's estimated wiring capacitance in aF, split by the level of its own shape that each
+/// part of it touches: gate poly counts as poly, and a diffusion contact's region as diffusion.
+pub fn estimate_by_level(layout: &CellLayout, model: &Model) -> BTreeMap<String, BTreeMap<Level, f64>> {
+    tally(layout, model).1
+}
+
+type Tally = (BTreeMap<(String, String), f64>, BTreeMap<String, BTreeMap<Level, f64>>);
+
+fn tally(layout: &CellLayout, model: &Model) -> Tally {
     let mut nets = Nets {
         names: Vec::new(),
         ids: BTreeMap::new(),
@@ -590,9 +612,12 @@ pub fn couplings(layout: &CellLayout, model: &Model) -> BTreeMap<(String, String
     let um = |value: i64| value as f64 / 1000.0;
 
     let mut pairs: BTreeMap<(usize, usize), f64> = BTreeMap::new();
-    let mut add = |a: usize, b: usize, value: f64| {
+    let mut levels: BTreeMap<(usize, Level), f64> = BTreeMap::new();
+    let mut add = |a: usize, a_level: Level, b: usize, b_level: Level, value: f64| {
         if a != b && value != 0.0 {
             *pairs.entry((a.min(b), a.max(b))).or_default() += value;
+            *levels.entry((a, a_level)).or_default() += value;
+            *levels.entry((b, b_level)).or_default() += value;
         }
     };
 
@@ -606,8 +631,8 @@ pub fn couplings(layout: &CellLayout, model: &Model) -> BTreeMap<(String, String
 
                 // area, to the nearest conductor below or to the substrate
                 match grid.below(level, cell) {
-                    Some((other, other_net)) => add(net, other_net, model.overlap[&(level, other)] * width * height),
-                    None => add(net, substrate, wire.area * width * height),
+                    Some((other, other_net)) => add(net, level, other_net, other, model.overlap[&(level, other)] * width * height),
+                    None => add(net, level, substrate, Level::Well, wire.area * width * height),
                 }
 
                 // each edge facing space, with its fringe spread over the cells beside it
@@ -640,30 +665,30 @@ pub fn couplings(layout: &CellLayout, model: &Model) -> BTreeMap<(String, String
                             fringe_left -= 1.0 - fringe_share(wire.area, near);
                             if let Some(other_net) = grid.wire(level, beside) {
                                 // half from each of the two facing edges
-                                add(net, other_net, 0.5 * wire.sidewall * length / (near + wire.offset));
+                                add(net, level, other_net, level, 0.5 * wire.sidewall * length / (near + wire.offset));
                             }
                             break;
                         }
                         if let Some((other, other_net)) = grid.below(level, beside) {
                             let reach = model.overlap[&(level, other)];
                             let share = fringe_share(reach, far) - fringe_share(reach, near);
-                            add(net, other_net, model.side_overlap[&(level, other)] * length * share);
+                            add(net, level, other_net, other, model.side_overlap[&(level, other)] * length * share);
                             fringe_left -= fringe_share(wire.area, far) - fringe_share(wire.area, near);
                         }
                         if let Some((other, other_net)) = grid.above(level, beside) {
                             let reach = model.overlap[&(other, level)];
                             let share = fringe_share(reach, far) - fringe_share(reach, near);
-                            add(net, other_net, model.side_overlap[&(level, other)] * length * share);
+                            add(net, level, other_net, other, model.side_overlap[&(level, other)] * length * share);
                         }
                         step += 1;
                     }
-                    add(net, substrate, wire.perimeter * length * fringe_left);
+                    add(net, level, substrate, Level::Well, wire.perimeter * length * fringe_left);
                 }
             }
         }
     }
 
-    pairs
+    let pairs = pairs
         .into_iter()
         .map(|((a, b), value)| {
             let (a, b) = (nets.names[a].clone(), nets.names[b].clone());
@@ -672,7 +697,12 @@ pub fn couplings(layout: &CellLayout, model: &Model) -> BTreeMap<(String, String
         .fold(BTreeMap::new(), |mut map, (key, value)| {
             *map.entry(key).or_insert(0.0) += value;
             map
-        })
+        });
+    let mut by_level: BTreeMap<String, BTreeMap<Level, f64>> = BTreeMap::new();
+    for ((net, level), value) in levels {
+        *by_level.entry(nets.names[net].clone()).or_default().entry(level).or_default() += value;
+    }
+    (pairs, by_level)
 }
 
 /// Estimated wiring capacitance of each net in aF: its coupling to the substrate, the well and
@@ -933,6 +963,28 @@ end
     //   C: area off the wires 25 * 0.68 = 17; edges along the wires keep
     //      2 * 2 * 40 * 0.2 * (1 - F(25, 1)) = 22.555; the rest of the edges 40 * (2 * 3.4 + 0.4)
     //      = 288; 327.555 in all
+    #[test]
+    fn the_split_by_level_adds_up_to_the_estimate_and_names_each_side() {
+        let layout = layout(&[
+            (Layer::Li1, [0, 0, 10_000, 200], "A"),
+            (Layer::Li1, [0, 600, 10_000, 800], "B"),
+            (Layer::Met1, [4_900, -1_500, 5_100, 2_300], "C"),
+            (Layer::Poly, [2_000, -1_000, 2_500, 1_500], "A"),
+        ]);
+        let total = estimate(&layout, &model());
+        let split = estimate_by_level(&layout, &model());
+        for (net, value) in &total {
+            let sum: f64 = split[net].values().sum();
+            assert!(close(sum, *value), "{net}: {sum} against {value}");
+        }
+        // A's poly and li1 both count, and C is met1 alone
+        assert!(split["A"][&Level::Poly] > 0.0 && split["A"][&Level::Li1] > 0.0, "{split:?}");
+        assert_eq!(split["C"].keys().collect::<Vec<_>>(), vec![&Level::Met1], "{split:?}");
+        // B's li1 over A's poly is B's li1 and A's poly
+        let caps = couplings(&layout, &model());
+        assert!(pair(&caps, "A", "B") > 400.0, "{caps:?}");
+    }
+
     #[test]
     fn two_parallel_wires_and_a_crossing_against_a_hand_calculation() {
         let layout = layout(&[

@@ -1,6 +1,7 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
+use crate::cap::Level;
 use crate::error::{Error, Result};
 
 /// One net of a carry path, in aF. A value is None where the layout or the extraction is missing.
@@ -10,6 +11,8 @@ pub struct Term {
     pub estimate: Option<f64>,
     pub extracted: Option<f64>,
     pub counted: bool,
+    /// The estimate split by the level of the net's own shapes, in aF.
+    pub levels: Vec<(Level, f64)>,
 }
 
 /// The counted terms' totals by Lifta's estimate and by Magic's extraction. A total is None when
@@ -81,7 +84,7 @@ mod tests {
     use super::*;
 
     fn term(label: &str, estimate: Option<f64>, extracted: Option<f64>, counted: bool) -> Term {
-        Term { label: label.to_string(), estimate, extracted, counted }
+        Term { label: label.to_string(), estimate, extracted, counted, levels: Vec::new() }
     }
 
     #[test]

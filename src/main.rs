@@ -188,12 +188,16 @@ impl Report<'_> {
             Err(reason) => {
                 self.failures.push(reason.clone());
                 let label = format!("carry input of {}", carry.next);
-                terms.push(Term { label, estimate: None, extracted: None, counted: true });
+                terms.push(Term { label, estimate: None, extracted: None, counted: true, levels: Vec::new() });
             }
         }
         for term in &terms {
             let note = if term.counted { "" } else { "  carry input, not counted" };
             println!("    {:<22}{}{}{}", term.label, femto(term.estimate), femto(term.extracted), note);
+            if !term.levels.is_empty() {
+                let parts: Vec<String> = term.levels.iter().map(|(level, value)| format!("{} {:.3}", level.name(), value / 1000.0)).collect();
+                println!("      {}", parts.join(", "));
+            }
         }
 
         // budget
@@ -276,6 +280,7 @@ impl Report<'_> {
         Ok(Nets {
             cell: outcome.name.clone(),
             estimate: outcome.layout.as_ref().map(|layout| lifta::cap::estimate(layout, self.model)),
+            levels: outcome.layout.as_ref().map(|layout| lifta::cap::estimate_by_level(layout, self.model)),
             netlist,
             extracted,
         })
@@ -285,6 +290,7 @@ impl Report<'_> {
 struct Nets {
     cell: String,
     estimate: Option<BTreeMap<String, f64>>,
+    levels: Option<BTreeMap<String, BTreeMap<lifta::cap::Level, f64>>>,
     netlist: PathBuf,
     extracted: Option<BTreeMap<String, f64>>,
 }
@@ -294,7 +300,8 @@ impl Nets {
     /// counts as missing too, because its extracted netlist would be left from an earlier build.
     fn term(&self, net: &str, label: String, counted: bool, missing: &mut Vec<String>) -> Term {
         let value = |values: &Option<BTreeMap<String, f64>>| values.as_ref().and_then(|values| values.get(net).copied());
-        let term = Term { label, estimate: value(&self.estimate), extracted: value(&self.extracted), counted };
+        let levels = self.levels.as_ref().and_then(|levels| levels.get(net)).map(|split| split.iter().map(|(level, value)| (*level, *value)).collect()).unwrap_or_default();
+        let term = Term { label, estimate: value(&self.estimate), extracted: value(&self.extracted), counted, levels };
         if counted {
             if self.estimate.is_none() {
                 missing.push(format!("{} is not routed", self.cell));
