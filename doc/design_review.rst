@@ -143,9 +143,12 @@ shown in the same way.
      - Blocks release 1
      - Each adder gets a wiring budget of its own, set from its measured slope at ss and counting the
        next cell's carry-input wiring, and ``lifta report`` holds the budget against Magic's
-       extraction. fa_odd_1's plan cuts the diffusion of the carry node.
-     - The carry penalty rows at tt and ss, and the split and slope table of the carry study.
-     - Penalty rows now, the split and slope table with the carry study
+       extraction. The carry node keeps one contacted region in each row, with one contact, and the
+       series diffusion beside it is as narrow as poly.7 allows.
+     - The carry penalty rows at tt and ss, the budgets in ``lifta report hv`` and the split and
+       slope table *Carry penalty by kind*. The budgets are missed, and the study *Carry path* gives
+       the limiting cause.
+     - Now
    * - 14
      - A delay bound taken from the worst-penalty case follows that case from one edge to the other.
        With rise 399 ps plain and 455 ps extracted and fall 330 ps plain and 378 ps extracted, the fall
@@ -177,7 +180,7 @@ shown in the same way.
      - Only stacks that hold a carry-input device are judged.
      - ``lifta report`` tests on the stick of fa_mirror_1, which passes, and on a stick with the carry
        input at the supply end of its stack, which fails.
-     - Later, with that check in ``lifta report``
+     - Now
 
 Cases on characterisation
 -------------------------

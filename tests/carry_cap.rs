@@ -51,24 +51,37 @@ fn estimate(path: &str) -> BTreeMap<String, f64> {
     cap::estimate(&layout(path), &Model::read(&rules::tech_path().unwrap()).unwrap())
 }
 
-// CIN is the carry net the estimate follows most closely
+// every carry net of the three adders, against the extraction
 #[test]
-fn the_carry_input_estimate_follows_magic() {
+fn the_carry_estimates_follow_magic() {
     assert!(std::env::var_os("PDK_ROOT").is_some_and(|root| !root.is_empty()), "PDK_ROOT must name the kit for this test");
-    run(env!("CARGO_BIN_EXE_lifta"), &["build", "hv", "fa_mirror_1"]);
-    run("signoff", &["extract", "signoff/hv.toml", CELL]);
+    let adders = ["fa_mirror_1", "fa_even_1", "fa_odd_1"];
+    let mut args = vec!["build", "hv"];
+    args.extend(adders);
+    run(env!("CARGO_BIN_EXE_lifta"), &args);
+    let cells: Vec<String> = adders.iter().map(|cell| format!("lifta_hv__{cell}")).collect();
+    let mut args = vec!["extract", "signoff/hv.toml"];
+    args.extend(cells.iter().map(String::as_str));
+    run("signoff", &args);
 
-    let netlist = root().join("build/extracted").join(format!("{CELL}.spice"));
-    let extracted = cap::read_netlist(&netlist).unwrap();
-    let estimated = estimate("cells/fa_mirror_1.stick");
-    let (measured, value) = (extracted["CIN"], estimated["CIN"]);
-    let ratio = value / measured;
-    assert!((0.7..=1.4).contains(&ratio), "CIN: estimate {value:.1} aF, extracted {measured:.1} aF, ratio {ratio:.3}");
+    for (adder, cell) in adders.iter().zip(&cells) {
+        let path = format!("cells/{adder}.stick");
+        let carry = Stick::load(&root().join(&path)).unwrap().carry.expect("an adder has a [carry] table");
+        let extracted = cap::read_netlist(&root().join("build/extracted").join(format!("{cell}.spice"))).unwrap();
+        let estimated = estimate(&path);
+        for net in [&carry.input, &carry.node, &carry.output] {
+            let (measured, value) = (extracted[net.as_str()], estimated[net.as_str()]);
+            let ratio = value / measured;
+            assert!((0.7..=1.4).contains(&ratio), "{adder} {net}: estimate {value:.1} aF, extracted {measured:.1} aF, ratio {ratio:.3}");
+        }
+    }
 
     // the report shows the same pair
+    let extracted = cap::read_netlist(&root().join("build/extracted").join(format!("{CELL}.spice"))).unwrap();
+    let value = estimate("cells/fa_mirror_1.stick")["CIN"];
     let report = run(env!("CARGO_BIN_EXE_lifta"), &["report", "hv", "fa_mirror_1", "--pending", "signoff/pending"]);
     let words: Vec<&str> = net_line(&report, "CIN").split_whitespace().collect();
-    let shown = [format!("{:.3}", value / 1000.0), format!("{:.3}", measured / 1000.0)];
+    let shown = [format!("{:.3}", value / 1000.0), format!("{:.3}", extracted["CIN"] / 1000.0)];
     assert_eq!(words[1..5], [shown[0].as_str(), "fF", shown[1].as_str(), "fF"], "{report}");
 }
 

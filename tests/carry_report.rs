@@ -48,9 +48,16 @@ fn magic_sum() -> f64 {
 fn templates(name: &str, budget: Option<f64>) -> PathBuf {
     let folder = scratch(name);
     let text = std::fs::read_to_string(root().join("templates/hv.toml")).unwrap();
-    assert!(text.contains("\nfa_mirror_1 = 2.0\n"), "templates/hv.toml no longer holds fa_mirror_1 = 2.0");
-    let line = budget.map(|value| format!("\nfa_mirror_1 = {value}\n")).unwrap_or_else(|| "\n".to_string());
-    std::fs::write(folder.join("hv.toml"), text.replace("\nfa_mirror_1 = 2.0\n", &line)).unwrap();
+    let lines: Vec<&str> = text.lines().collect();
+    let at = lines.iter().position(|line| line.starts_with("fa_mirror_1 = ")).expect("templates/hv.toml holds a budget for fa_mirror_1");
+    let mut edited: Vec<String> = lines.iter().map(|line| line.to_string()).collect();
+    match budget {
+        Some(value) => edited[at] = format!("fa_mirror_1 = {value}"),
+        None => {
+            edited.remove(at);
+        }
+    }
+    std::fs::write(folder.join("hv.toml"), edited.join("\n") + "\n").unwrap();
     folder
 }
 
@@ -98,7 +105,7 @@ fn a_listed_row_leaves_a_missed_budget_open() {
     let output = report(&["fa_mirror_1", "--pending", &list.to_string_lossy()], None, &extracted());
     let (stdout, stderr) = text(&output);
     assert!(output.status.success(), "{stderr}");
-    assert!(stdout.contains(&format!("over the budget of 2 fF, open in {}", list.display())), "{stdout}");
+    assert!(stdout.contains(&format!("over the budget of 2.81 fF, open in {}", list.display())), "{stdout}");
 }
 
 #[test]
@@ -120,7 +127,7 @@ fn a_missing_extraction_fails_even_when_listed() {
     assert!(!output.status.success(), "{stdout}");
     let netlist = empty.join(format!("{CELL}.spice"));
     assert!(stderr.contains(&format!("{} is missing, so the carry budget cannot be checked", netlist.display())), "{stderr}");
-    assert!(stdout.contains("the budget of 2 fF cannot be checked"), "{stdout}");
+    assert!(stdout.contains("the budget of 2.81 fF cannot be checked"), "{stdout}");
 }
 
 #[test]

@@ -173,7 +173,7 @@ gives a positive number of fF for each adder by its short name. A sum equal to t
 
 ```toml
 [carry]
-fa_mirror_1 = 2.0
+fa_mirror_1 = 2.81
 ```
 
 ### Exit status
@@ -183,12 +183,12 @@ fa_mirror_1 = 2.0
 | failure | example of the line |
 |---|---|
 | an adder fails the speed rule | `lifta_hv__X: fails the speed rule: ...` |
-| Magic's sum is over the budget | `lifta_hv__X: carry wiring 5.021 fF by Magic's extraction, over the budget of 2 fF` |
+| Magic's sum is over the budget | `lifta_hv__X: carry wiring 3.937 fF by Magic's extraction, over the budget of 2.81 fF` |
 | the template has no budget for the adder | `lifta_hv__X: templates/hv.toml has no carry budget for X` |
 | `next` names no cell source | `cells/X.stick:19: next = "Y" names no cell source (cells/Y.stick does not exist)` |
 | the next cell has no `[carry]` table | `cells/Y.stick: Y has no [carry] table, so the carry input that X drives is unknown` |
 | a cell of the sum is not routed, or its extracted netlist or a counted net in it is missing | `lifta_hv__X: build/extracted/lifta_hv__X.spice is missing, so the carry budget cannot be checked` |
-| a pending row stands for a budget that is met | `lifta_hv__X: carry wiring ... is within the budget of 2 fF, so the row lifta:figure:carry-wiring-X must be removed from signoff/pending` |
+| a pending row stands for a budget that is met | `lifta_hv__X: carry wiring ... is within the budget of 2.81 fF, so the row lifta:figure:carry-wiring-X must be removed from signoff/pending` |
 
 A budget that is missed is allowed while the file given by `--pending` holds the row
 `lifta:figure:carry-wiring-CELL`, where CELL is the short name. The sum is then printed as open and

@@ -1,0 +1,133 @@
+# Carry path
+
+A ripple adder's carry passes through the carry stage of every cell, so the carry-in to carry-out
+delay after extraction is the figure that the adders of the library are designed for. The
+specification allows this delay to be at most 15 % above the delay of the same sized netlist
+without parasitics (the carry penalty), at tt_025C_3v30 and ss_100C_3v00. The slowest extracted
+delay of the four carry cases is bounded for each adder and corner at its best figure so far, so
+that a plan which lowers the penalty by slowing the plain netlist cannot pass.
+
+The figures below come from the carry bench, which places each adder third in a chain of four and
+measures its carry-in to carry-out delay on Magic's extraction and on the CDL, for a rising and a
+falling carry with A = 1, B = 0 and with A = 0, B = 1. fa_mirror_1 is chained with itself, and
+fa_even_1 and fa_odd_1 alternate. The four cases of the last plan are listed in the generated table
+*Carry-in to carry-out delay*.
+
+## Where the penalty comes from
+
+The penalty of each adder is split by simulating the bench's chain with the junctions alone (every
+capacitor removed) and with the wiring alone (every diffusion area and perimeter set to zero), as in
+the generated table *Carry penalty by kind*. For the last plan at ss_100C_3v00 the junctions give
+about 4 % in every adder. The rest is the wiring of the carry nets, at 3.8 % per fF in fa_mirror_1,
+5.8 % per fF in fa_even_1 and 6.3 % per fF in fa_odd_1. A femtofarad costs more in the inverting
+adders because each of their cells has a single carry stage, which drives the next cell's carry
+input directly.
+
+`lifta report hv` splits each carry net's wiring by the level of its own shapes. In every adder more
+than half of the counted carry wiring is gate poly outside the diffusion, together with the contact
+li1 beside the gates that couples to it. Each gate column on a carry net adds about 0.37 fF in this
+way, and a carry input has three columns.
+
+| adder | counted carry wiring (fF) | of it gate poly (fF) | junctions and gate poly alone at ss (%) | li1 and met1 that 15 % would leave (fF) |
+|---|---|---|---|---|
+| fa_mirror_1 | 3.94 | 2.26 | 12.9 | 0.55 |
+| fa_even_1 | 2.79 | 1.56 | 13.0 | 0.35 |
+| fa_odd_1 | 2.63 | 1.52 | 13.7 | 0.21 |
+
+The carry input alone needs 0.34 to 0.39 fF of li1 for its gate pads and the strap between them.
+That is more than the inverting adders' allowance, and in fa_mirror_1 it leaves 0.18 fF for the li1
+and met1 of con and COUT, which hold 1.23 fF in plan 7. None of the adders can therefore meet 15 % at
+ss with this template's rows and thick-oxide devices and a one-row cell. The gate
+poly outside the diffusion is set by the gate length, the poly end cap (poly.8) and the gap between
+the rows, which the n-well's enclosure and spacing (diff/tap.17 and diff/tap.9) hold at 0.67 um
+around the gate contacts. The rows themselves were made as tall as the rules allow in plan 7.
+
+## Plans
+
+| plan | commit | change |
+|---|---|---|
+| 0 | a1e0969 | release 1 as landed. fa_odd_1 was measured beside fa_mirror_1 and inv_1 standing in for the even cell |
+| 1 | ffdd68d | Lifta only: diffusion between series gates as narrow as poly.7 allows, a single contact on every diffusion beside a carry gate, and fa_even_1 with the even-odd chain |
+| 2 | ada9b61 | the sum stage's two carry-input devices beside the carry stage's, joined on one li1 strap, and the carry node beside the carry stage's series devices |
+| 3 | 617dd35 | plan 2 with a keep-out around each carry node |
+| 4 | d5e34e2 | plan 2 with the carry stage's CIN, A and B devices of the propagate path at twice the width, folded into two fingers each |
+| 5 | ea9d7c6 | placements from a search over the device orders of both stages, ranked by `lifta report`'s estimate of the counted carry wiring, with the sum stage's carry gate beside the carry stage's series devices |
+| 6 | a6a1961 | plan 5 with a searched placement of its own for fa_odd_1 |
+| 7 | 988344d | plan 6 on taller diffusion rows (n from 0.535 um, p to 3.655 um, unit widths 0.795 and 1.655 um) |
+
+Plan 7 is kept. Each row of the next table names its run. Run M is `make test`. Run S is
+`make cells`, `signoff extract signoff/hv.toml`, `signoff run signoff/hv.toml --only spec,lvs,pex`
+and `lifta report hv --pending signoff/pending`. The delays are those of the worst-penalty case, plain
+and extracted, with the slowest extracted delay after them. The carry wiring is the carry node, the
+carry output and the next cell's carry input, by Lifta's estimate and by Magic's extraction. The
+area is signoff's area_um2.
+
+| plan, run | adder | ss_100C_3v00 | tt_025C_3v30 | carry wiring (fF) | area (um2) |
+|---|---|---|---|---|---|
+| 0, M | fa_mirror_1 | 399 / 517 ps, 29.5 %, slowest 619 ps | 281 / 360 ps, 28.3 %, slowest 440 ps | 5.51 / 5.50 | 60.6 |
+| 0, M | fa_odd_1 | 326 / 429 ps, 31.9 %, slowest 534 ps | 225 / 294 ps, 30.7 %, slowest 389 ps | 3.68 / 3.68 (own nets, beside the stand-in) | 60.6 |
+| 1, S | fa_mirror_1 | 399 / 508 ps, 27.4 %, slowest 606 ps | 281 / 355 ps, 26.3 %, slowest 431 ps | 5.15 / 5.16 | 52.7 |
+| 1, S | fa_even_1 | 402 / 517 ps, 28.5 %, slowest 644 ps | 274 / 349 ps, 27.5 %, slowest 463 ps | 3.46 / 3.46 | 46.9 |
+| 1, S | fa_odd_1 | 395 / 508 ps, 28.7 %, slowest 635 ps | 268 / 343 ps, 27.7 %, slowest 458 ps | 3.45 / 3.45 | 52.7 |
+| 2, S | fa_mirror_1 | 399 / 506 ps, 26.7 %, slowest 603 ps | 281 / 353 ps, 25.7 %, slowest 429 ps | 4.82 / 4.83 | 62.5 |
+| 2, S | fa_even_1 | 402 / 496 ps, 23.3 %, slowest 619 ps | 274 / 335 ps, 22.4 %, slowest 446 ps | 2.90 / 2.90 | 52.7 |
+| 2, S | fa_odd_1 | 395 / 489 ps, 23.8 %, slowest 614 ps | 268 / 330 ps, 23.0 %, slowest 443 ps | 3.07 / 3.07 | 56.7 |
+| 3, S | fa_mirror_1 | 399 / 505 ps, 26.6 %, slowest 603 ps | 281 / 353 ps, 25.6 %, slowest 429 ps | 4.90 / 4.91 | 62.5 |
+| 3, S | fa_even_1 | not measured, because fa_odd_1 is not routed | not measured | - | 52.7 |
+| 3, S | fa_odd_1 | not routed: t2 and x2 stay open | - | - | - |
+| 4, `lifta build hv` | all three | not routed: s2 and x2 stay open in fa_mirror_1, A, s2 and x2 in fa_even_1, t2 and z in fa_odd_1 | - | - | - |
+| 5, S | fa_mirror_1 | 399 / 481 ps, 20.6 %, slowest 571 ps | 281 / 336 ps, 19.7 %, slowest 407 ps | 3.92 / 3.93 | 64.5 |
+| 5, S | fa_even_1 | 402 / 490 ps, 21.9 %, slowest 611 ps | 274 / 331 ps, 21.0 %, slowest 440 ps | 2.67 / 2.68 | 58.6 |
+| 5, S | fa_odd_1 | 395 / 486 ps, 23.2 %, slowest 604 ps | 268 / 328 ps, 22.4 %, slowest 435 ps | 2.83 / 2.83 | 64.5 |
+| 6, S | fa_mirror_1 | 399 / 481 ps, 20.6 %, slowest 571 ps | 281 / 336 ps, 19.7 %, slowest 407 ps | 3.92 / 3.93 | 64.5 |
+| 6, S | fa_even_1 | 402 / 490 ps, 21.8 %, slowest 606 ps | 274 / 331 ps, 21.1 %, slowest 436 ps | 2.70 / 2.70 | 58.6 |
+| 6, S | fa_odd_1 | 395 / 481 ps, 21.8 %, slowest 597 ps | 268 / 325 ps, 21.0 %, slowest 431 ps | 2.62 / 2.63 | 64.5 |
+| 7, S | fa_mirror_1 | 402 / 479 ps, 19.3 %, slowest 561 ps | 283 / 336 ps, 18.5 %, slowest 401 ps | 3.93 / 3.94 | 64.5 |
+| 7, S | fa_even_1 | 406 / 488 ps, 20.2 %, slowest 595 ps | 277 / 331 ps, 19.5 %, slowest 429 ps | 2.79 / 2.79 | 58.6 |
+| 7, S | fa_odd_1 | 398 / 480 ps, 20.6 %, slowest 586 ps | 272 / 326 ps, 19.9 %, slowest 423 ps | 2.63 / 2.63 | 64.5 |
+
+Plan 0's carry wiring counts the cell's own carry input, carry node and carry output, as the report
+did then. For fa_mirror_1 this is the same sum as the later one, and for fa_odd_1 it is not
+comparable, because its neighbour was a stand-in.
+
+What moved the figure was the placement of the carry path. The narrower series diffusion and the
+single contacts beside the carry gates (plan 1) took 2.1 points off fa_mirror_1 at ss. Putting the
+carry-input gates side by side on one li1 strap (plan 2) took 0.5 to 0.7 fF off each carry input and
+5 points off the inverting adders, but fa_mirror_1's carry node grew from 2.74 to 2.88 fF and its
+penalty fell by only 0.7 points. The searched placements (plans 5 and 6), which bring the sum stage's
+gate on the carry node next to the carry stage, cut fa_mirror_1's carry node to 2.06 fF and took
+another 6 points off it and 1.5 to 2 points off the inverting adders. The taller rows (plan 7) took
+1.2 to 1.6 points off every adder. A keep-out around the carry node changed fa_mirror_1 by 0.1
+point and left fa_odd_1 unrouted, and the doubled propagate path could not be routed in one row of
+nine met1 tracks.
+
+## Budgets
+
+Each adder's carry-wiring budget is the wiring at which its junction share and its cost per fF at
+ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit 988344d (`make
+split`). The budgets are held against Magic's extraction by `lifta report hv`, and every adder
+misses its budget.
+
+| adder | junctions at ss (%) | slope at ss (% per fF) | budget (fF) | Magic's extraction (fF) |
+|---|---|---|---|---|
+| fa_mirror_1 | 4.19 | 3.84 | 2.81 | 3.94 |
+| fa_even_1 | 3.87 | 5.84 | 1.90 | 2.79 |
+| fa_odd_1 | 4.15 | 6.26 | 1.73 | 2.63 |
+
+## Area and delay
+
+Release 1 (a1e0969) is the state before this study, and plan 1 (ffdd68d) the first run of all three
+adders on the chains they are used in.
+
+| adder | area (um2), release 1 / plan 1 / plan 7 | slowest extracted delay at ss (ps), release 1 / plan 1 / plan 7 | at tt (ps), release 1 / plan 1 / plan 7 |
+|---|---|---|---|
+| fa_mirror_1 | 60.6 / 52.7 / 64.5 | 619 / 606 / 561 | 440 / 431 / 401 |
+| fa_even_1 | - / 46.9 / 58.6 | - / 644 / 595 | - / 463 / 429 |
+| fa_odd_1 | 60.6 / 52.7 / 64.5 | 534 / 635 / 586 | 389 / 458 / 423 |
+
+fa_odd_1's release-1 delay was measured beside a stand-in for the even cell, whose carry edge was
+faster than the real neighbour's, so only its plan 1 figure compares with plan 7. Against release 1,
+fa_mirror_1 grew by 6.5 % for a carry 9 % faster at ss. Against plan 1, fa_even_1 and fa_odd_1 grew
+by 25 % and 22 % for carries 8 % faster. The growth comes from the breaks between the groups of
+devices, five in fa_mirror_1's and fa_even_1's p row and six in fa_odd_1's, where plan 1 had one,
+one and two.
