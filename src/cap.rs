@@ -1011,6 +1011,12 @@ end
         let total = estimate(&layout, &model());
         assert!(close(total["A"], a_substrate + 400.0 + a_c), "{total:?}");
         assert!(close(total["C"], c_substrate + 2.0 * a_c), "{total:?}");
+
+        // the same figures by level: A is li1 alone and C met1 alone
+        let split = estimate_by_level(&layout, &model());
+        assert!(close(split["A"][&Level::Li1], a_substrate + 400.0 + a_c), "{split:?}");
+        assert!(close(split["C"][&Level::Met1], c_substrate + 2.0 * a_c), "{split:?}");
+        assert_eq!(split["A"].len() + split["C"].len(), 2, "{split:?}");
     }
 
     #[test]

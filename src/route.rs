@@ -612,4 +612,34 @@ mod tests {
         assert_eq!(search.node_cost(index, 1), 10);
         assert_eq!(search.node_cost(index, 0), 80);
     }
+
+    // a keep-out of one step bars the nodes one step from the route on its layer, and no further
+    #[test]
+    fn the_keepout_reaches_its_distance_and_no_further() {
+        let mut p = problem(7, 5);
+        p.keepout = 1;
+        let mut carry = net("carry", vec![vec![Node::new(0, 2, LI1)], vec![Node::new(6, 2, LI1)]]);
+        carry.critical = true;
+        carry.keepout = true;
+        p.nets.push(carry);
+        p.nets.push(net("other", vec![vec![Node::new(0, 0, LI1)]]));
+        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+        search.usage[p.index(Node::new(3, 2, LI1))].insert(0);
+        search.mark_zone(1);
+        let barred = |column, track, layer| search.zone[p.index(Node::new(column, track, layer))];
+        assert!(barred(3, 1, LI1) && barred(3, 3, LI1) && barred(2, 2, LI1) && barred(4, 3, LI1));
+        assert!(!barred(3, 0, LI1) && !barred(3, 4, LI1) && !barred(1, 2, LI1) && !barred(5, 2, LI1));
+        assert!(!barred(3, 2, MET1));
+
+        // the net's own terminals make no keep-out, and a net is never barred by itself
+        search.usage[p.index(Node::new(3, 2, LI1))].clear();
+        p.owner.insert(Node::new(0, 2, LI1), "carry".to_string());
+        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+        search.usage[p.index(Node::new(0, 2, LI1))].insert(0);
+        search.mark_zone(1);
+        assert!(!search.zone[p.index(Node::new(0, 1, LI1))]);
+        search.usage[p.index(Node::new(3, 2, LI1))].insert(0);
+        search.mark_zone(0);
+        assert!(!search.zone[p.index(Node::new(3, 1, LI1))]);
+    }
 }
