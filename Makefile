@@ -1,12 +1,20 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells test split
+.PHONY: all cells block test split
 
-all: cells
+all: cells block
 
 cells:
 	cargo build --release
 	$(LIFTA) build hv
+
+# adder8 placed and routed by OpenROAD, streamed to GDS by KLayout, and its logic simulated on the
+# cells' CDL
+block: cells
+	@mkdir -p build/block
+	openroad -exit -no_init block/adder8.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; echo "make block: openroad failed, see build/block/openroad.log"; exit 1; }
+	python3 block/stream.py
+	python3 benches/adder8.py
 
 # a failed stage fails the target only at the end, so that CI still prints the open
 # items and the times. signoff is not started after a failed build, to avoid judging

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Logic of block/adder8.v on its cells' CDL, by ngspice, against the sums computed here."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "block" / "adder8.v"
+CDL = ROOT / "build" / "hv" / "cdl"
+FOLDER = ROOT / "build" / "block" / "function"
+MODELS = "libs.tech/combined/sky130.lib.spice"
+SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+VDD = 3.3
+PERIOD = 20.0
+SLEW = 0.2
+
+# (a, b, cin): a carry through all eight bits, both carry-in values, the skip taken and not, and
+# others; p_hi, the upper nibble's group propagate, follows from a and b
+VECTORS = [
+    (0xFF, 0x00, 1),
+    (0xFF, 0x00, 0),
+    (0x0F, 0xF0, 1),
+    (0x80, 0x80, 0),
+    (0x55, 0xAA, 0),
+    (0x55, 0xAA, 1),
+    (0x3C, 0x5A, 1),
+    (0xA7, 0x6D, 0),
+    (0x00, 0x00, 0),
+    (0xFF, 0xFF, 1),
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+def expected(a, b, cin):
+    """sum and carry out of one vector, and the group propagate the block is given"""
+    total = a + b + cin
+    p_hi = int(all(((a ^ b) >> bit) & 1 for bit in range(4, 8)))
+    return total & 0xFF, total >> 8, p_hi
+
+
+def net_name(text):
+    match = re.fullmatch(r"\s*(\w+)\s*(?:\[(\d+)\])?\s*", text)
+    if not match:
+        raise BenchError(f"cannot read the net '{text.strip()}'")
+    name, bit = match.groups()
+    return f"{name}_{bit}" if bit is not None else name
+
+
+def read_netlist(text, path="adder8.v"):
+    """Instances of a structural module: (cell, name, {port: net})."""
+    body = re.sub(r"//[^\n]*", "", text)
+    instances = []
+    for match in re.finditer(r"\b(lifta_\w+)\s+(\w+)\s*\((.*?)\)\s*;", body, re.S):
+        cell, name, ports = match.groups()
+        connections = {}
+        for item in ports.split(","):
+            port = re.fullmatch(r"\s*\.(\w+)\s*\((.*)\)\s*", item, re.S)
+            if not port:
+                raise BenchError(f"{path}: instance {name}: cannot read '{item.strip()}'")
+            connections[port.group(1)] = net_name(port.group(2))
+        instances.append((cell, name, connections))
+    if not instances:
+        raise BenchError(f"{path}: no instance of a library cell")
+    return instances
+
+
+def subckt_ports(text, cell, path):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].upper() == ".SUBCKT" and words[1] == cell:
+            return words[2:]
+    raise BenchError(f"{path}: no .SUBCKT {cell}")
+
+
+def deck(instances, ports, vectors, models):
+    lines = ["* adder8 on its cells' CDL", f".lib {models} tt", ".temp 25", f"Vpwr vpwr 0 {VDD}"]
+    for cell in sorted(ports):
+        lines.append(f".include {CDL / (cell + '.cdl')}")
+
+    # one period per vector, inputs switching at its start
+    waves = {}
+    for index, (a, b, cin) in enumerate(vectors):
+        _, _, p_hi = expected(a, b, cin)
+        levels = {f"a_{bit}": (a >> bit) & 1 for bit in range(8)}
+        levels.update({f"b_{bit}": (b >> bit) & 1 for bit in range(8)})
+        levels.update({"cin": cin, "p_hi": p_hi})
+        for net, level in levels.items():
+            waves.setdefault(net, []).append(level)
+    for net, levels in sorted(waves.items()):
+        points = [f"0 {levels[0] * VDD}"]
+        for index in range(1, len(levels)):
+            start = index * PERIOD
+            points.append(f"{start}n {levels[index - 1] * VDD}")
+            points.append(f"{start + SLEW}n {levels[index] * VDD}")
+        lines.append(f"V{net} {net} 0 PWL({' '.join(points)})")
+
+    for cell, name, connections in instances:
+        nets = []
+        for port in ports[cell]:
+            if port in SUPPLIES:
+                nets.append(SUPPLIES[port])
+            elif port in connections:
+                nets.append(connections[port])
+            else:
+                raise BenchError(f"instance {name}: port {port} of {cell} is not connected")
+        lines.append(f"X{name} {' '.join(nets)} {cell}")
+
+    outputs = [f"sum_{bit}" for bit in range(8)] + ["cout"]
+    lines += [".options savecurrents=0", ".control", "set num_threads=1", f"tran 100p {len(vectors) * PERIOD}n"]
+    for index in range(len(vectors)):
+        at = (index + 1) * PERIOD - 1.0
+        for net in outputs:
+            lines.append(f"meas tran {net}_v{index} find v({net}) at={at}n")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+MEASURE = re.compile(r"^(\w+_v\d+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_measures(text, count):
+    """Output levels by vector: {index: {net: volts}}; every output of every vector must be there."""
+    found = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not re.match(r"^(sum_\d|cout)_v\d+\b", stripped):
+            continue
+        match = MEASURE.match(stripped)
+        if not match:
+            raise BenchError(f"cannot read '{stripped}'")
+        name, value = match.groups()
+        net, index = name.rsplit("_v", 1)
+        found.setdefault(int(index), {})[net] = float(value)
+    outputs = [f"sum_{bit}" for bit in range(8)] + ["cout"]
+    for index in range(count):
+        missing = [net for net in outputs if net not in found.get(index, {})]
+        if missing:
+            raise BenchError(f"vector {index}: ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+def bits(levels):
+    """sum and carry out read from output voltages; a level near half the supply is an error"""
+    value = 0
+    for bit in range(8):
+        value |= logic(levels[f"sum_{bit}"], f"sum_{bit}") << bit
+    return value, logic(levels["cout"], "cout")
+
+
+def logic(volts, net):
+    if volts > 0.8 * VDD:
+        return 1
+    if volts < 0.2 * VDD:
+        return 0
+    raise BenchError(f"{net} sits at {volts:.3f} V, neither 0 nor 1")
+
+
+def main():
+    models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / MODELS
+    try:
+        if not models.exists():
+            raise BenchError(f"{models} is missing; PDK_ROOT must name the kit")
+        instances = read_netlist(NETLIST.read_text(), str(NETLIST))
+        ports = {}
+        for cell in sorted({cell for cell, _, _ in instances}):
+            path = CDL / f"{cell}.cdl"
+            if not path.exists():
+                raise BenchError(f"{path} is missing; run make cells")
+            ports[cell] = subckt_ports(path.read_text(), cell, path)
+        FOLDER.mkdir(parents=True, exist_ok=True)
+        (FOLDER / "deck.sp").write_text(deck(instances, ports, VECTORS, models))
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=FOLDER, capture_output=True, text=True, timeout=1800)
+        output = run.stdout + run.stderr
+        (FOLDER / "ngspice.log").write_text(output)
+        if run.returncode != 0:
+            raise BenchError(f"ngspice exited with {run.returncode} in {FOLDER}")
+        measured = read_measures(output, len(VECTORS))
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"adder8.py: {error}", file=sys.stderr)
+        return 1
+
+    wrong = 0
+    for index, (a, b, cin) in enumerate(VECTORS):
+        total, carry, p_hi = expected(a, b, cin)
+        try:
+            got = bits(measured[index])
+        except BenchError as error:
+            print(f"vector {index}: {error}")
+            wrong += 1
+            continue
+        verdict = "ok" if got == (total, carry) else "WRONG"
+        wrong += verdict != "ok"
+        print(f"a={a:02x} b={b:02x} cin={cin} p_hi={p_hi}: sum {got[0]:02x} cout {got[1]}, expected {total:02x} {carry}  {verdict}")
+    print(f"{len(VECTORS) - wrong} of {len(VECTORS)} vectors right")
+    return 1 if wrong else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,31 @@
+// 8-bit ripple adder of the hv library: a mirror cell takes the carry in, even and odd cells
+// alternate up the chain, and a carry-skip mux over the upper nibble picks the carry out
+module adder8 (
+    input  [7:0] a,
+    input  [7:0] b,
+    input        cin,
+    input        p_hi,
+    output [7:0] sum,
+    output       cout
+);
+
+    // c1, c3, c5 and c7 are true carries, c2n, c4n, c6n and c8n inverted ones
+    wire c1, c2n, c3, c4n, c5, c6n, c7, c8n;
+    wire carry_n, carry;
+
+    lifta_hv__fa_mirror_1 bit0 (.A(a[0]), .B(b[0]), .CIN(cin), .SUM(sum[0]), .COUT(c1));
+    lifta_hv__fa_even_1 bit1 (.A(a[1]), .B(b[1]), .CIN(c1), .SUM(sum[1]), .COUT_N(c2n));
+    lifta_hv__fa_odd_1 bit2 (.A(a[2]), .B(b[2]), .CIN_N(c2n), .SUM(sum[2]), .COUT(c3));
+    lifta_hv__fa_even_1 bit3 (.A(a[3]), .B(b[3]), .CIN(c3), .SUM(sum[3]), .COUT_N(c4n));
+    lifta_hv__fa_odd_1 bit4 (.A(a[4]), .B(b[4]), .CIN_N(c4n), .SUM(sum[4]), .COUT(c5));
+    lifta_hv__fa_even_1 bit5 (.A(a[5]), .B(b[5]), .CIN(c5), .SUM(sum[5]), .COUT_N(c6n));
+    lifta_hv__fa_odd_1 bit6 (.A(a[6]), .B(b[6]), .CIN_N(c6n), .SUM(sum[6]), .COUT(c7));
+    lifta_hv__fa_even_1 bit7 (.A(a[7]), .B(b[7]), .CIN(c7), .SUM(sum[7]), .COUT_N(c8n));
+
+    // p_hi is the upper nibble's group propagate, computed outside until ha_1 and min3_1 exist.
+    // With it asserted the carry skips from bit 4's input; both carries are inverted here.
+    lifta_hv__mux2_1 skip (.A0(c8n), .A1(c4n), .S(p_hi), .X(carry_n));
+    lifta_hv__inv_1 restore (.A(carry_n), .Y(carry));
+    lifta_hv__buf_2 drive (.A(carry), .X(cout));
+
+endmodule
