@@ -57,7 +57,7 @@ pub fn build_cell(stick: &Stick, template: &Template, rules: &RuleTable, critica
             layout: None,
         });
     }
-    let layout = realize(stick, &sized, &placement, &routed, template, rules);
+    let layout = realize(stick, &sized, &placement, &routed, template, rules)?;
     Ok(Outcome {
         name,
         status: if aided { Status::RoutedWithAid } else { Status::Routed },
@@ -271,6 +271,27 @@ fn ports_of(stick: &Stick) -> Vec<String> {
     ports
 }
 
+/// A spacer's width from its `sites`, refused where its bands would reach past the GDS's 32-bit
+/// coordinates. Other cells take their width from compaction.
+pub fn spacer_width(stick: &Stick, template: &Template) -> Result<Option<i64>> {
+    let Some(sites) = stick.sites else { return Ok(None) };
+    let width = sites.count.checked_mul(template.site.width);
+    let reach = width.and_then(|width| width.checked_add(template.wells.side_overhang));
+    match (width, reach) {
+        (Some(width), Some(reach)) if reach <= i64::from(i32::MAX) => Ok(Some(width)),
+        _ => Err(Error::input(
+            &stick.path,
+            sites.line,
+            Some(sites.column),
+            format!(
+                "`sites` = {} takes the cell's bands past {} nm, the reach of GDS coordinates",
+                sites.count,
+                i32::MAX
+            ),
+        )),
+    }
+}
+
 /// Compacts the routed columns and draws the finished cell.
 pub fn realize(
     stick: &Stick,
@@ -279,14 +300,14 @@ pub fn realize(
     routed: &Routed,
     template: &Template,
     rules: &RuleTable,
-) -> CellLayout {
+) -> Result<CellLayout> {
     let values = &placement.values;
     let columns = routed_columns(placement, routed);
     let items: Vec<Vec<Item>> = columns.iter().map(|parts| parts.iter().filter_map(Part::item).collect()).collect();
     let spacings = place::spacings(rules);
     let compacted = compact(&items, &spacings, template.site.width, 5);
     let x = &compacted.x;
-    let width = compacted.width;
+    let width = spacer_width(stick, template)?.unwrap_or(compacted.width);
     let height = values.height;
 
     let mut shapes: Vec<Shape> = Vec::new();
@@ -489,7 +510,7 @@ pub fn realize(
     pins.sort_by_key(|pin| ports.iter().position(|port| *port == pin.name));
     shapes.sort();
     shapes.dedup();
-    CellLayout {
+    Ok(CellLayout {
         name: template.cell_name(&stick.name),
         source: stick.path.to_string_lossy().replace('\\', "/"),
         class: stick.class,
@@ -500,7 +521,7 @@ pub fn realize(
         pins,
         devices: sized.devices.clone(),
         ports,
-    }
+    })
 }
 
 /// Where each view of a cell goes.

@@ -62,8 +62,18 @@ pub struct Stick {
     pub aids: BTreeMap<String, Vec<String>>,
     /// The carry path of an adder.
     pub carry: Option<Carry>,
+    /// A spacer's width in sites.
+    pub sites: Option<Sites>,
     /// 1-based line of each top-level key, for messages.
     pub lines: BTreeMap<String, usize>,
+}
+
+/// A spacer's `sites`, with the place of its key.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Sites {
+    pub count: i64,
+    pub line: usize,
+    pub column: usize,
 }
 
 /// An adder's `[carry]` table. `next` is only checked to be a name here, because the cell it names
@@ -80,8 +90,8 @@ pub struct Carry {
 
 pub const SUPPLIES: [&str; 2] = ["VPWR", "VGND"];
 
-const KEYS: [&str; 11] = [
-    "name", "class", "inputs", "outputs", "function", "critical", "keepout", "rows", "size", "aids", "carry",
+const KEYS: [&str; 12] = [
+    "name", "class", "sites", "inputs", "outputs", "function", "critical", "keepout", "rows", "size", "aids", "carry",
 ];
 
 const CARRY_KEYS: [&str; 4] = ["input", "node", "output", "next"];
@@ -127,15 +137,36 @@ impl Stick {
             Some((key, node)) => match text_of(&source, key, node, "`class`")? {
                 "core" => CellClass::Core,
                 "welltap" => CellClass::WellTap,
+                "spacer" => CellClass::Spacer,
                 other => {
                     return Err(source.at_key(
                         key,
-                        format!("unknown class `{}`; expected core or welltap", other),
+                        format!("unknown class `{}`; expected core, welltap or spacer", other),
                     ))
                 }
             },
         };
         let welltap = class == CellClass::WellTap;
+        let spacer = class == CellClass::Spacer;
+
+        // a spacer's width
+        let sites = match (keys.get("sites"), keys.get("class")) {
+            (Some((key, node)), _) if spacer => Some(sites_of(&source, key, node)?),
+            (Some((key, _)), _) => {
+                return Err(source.at_key(key, "`sites` is given only for a spacer, whose width it sets"))
+            }
+            (None, Some((class_key, _))) if spacer => {
+                return Err(source.at_key(class_key, "a spacer needs `sites`, its width in sites"))
+            }
+            (None, _) => None,
+        };
+        if spacer {
+            for label in ["size", "aids"] {
+                if let Some((key, _)) = keys.get(label) {
+                    return Err(source.at_key(key, format!("`{}` in a spacer, which holds no device", label)));
+                }
+            }
+        }
 
         let (name_key, name_node) = keys.get("name").copied().ok_or_else(|| missing("name"))?;
         let name = text_of(&source, name_key, name_node, "`name`")?.to_string();
@@ -147,7 +178,7 @@ impl Stick {
         let port_list = |label: &str| -> Result<Vec<Named>> {
             match keys.get(label) {
                 Some((key, node)) => names_of(&source, key, node, &format!("`{}`", label)),
-                None if welltap => Ok(Vec::new()),
+                None if welltap || spacer => Ok(Vec::new()),
                 None => Err(missing(label)),
             }
         };
@@ -197,6 +228,25 @@ impl Stick {
         for (row, tokens, supply) in [("p", &p, "VPWR"), ("n", &n, "VGND")] {
             for (index, token) in tokens.iter().enumerate() {
                 match &token.kind {
+                    TokenKind::Empty => {}
+                    TokenKind::Gate(net) if spacer => {
+                        return Err(token.error(path, format!("gate [{}] in a spacer, which holds no device", net)))
+                    }
+                    TokenKind::Diff(net) if spacer => {
+                        return Err(token.error(
+                            path,
+                            format!("diffusion `{}` in a spacer, which holds no device", net),
+                        ))
+                    }
+                    TokenKind::Tap(net) if spacer => {
+                        return Err(token.error(
+                            path,
+                            format!("tap {{{}}} in a spacer; taps belong in welltap cells", net),
+                        ))
+                    }
+                    TokenKind::Break if spacer => {
+                        return Err(token.error(path, "`|` in a spacer, whose rows hold only `.`".to_string()))
+                    }
                     TokenKind::Gate(net) if welltap => {
                         return Err(token.error(
                             path,
@@ -369,7 +419,7 @@ impl Stick {
         let output_names: BTreeSet<&str> = outputs.iter().map(|port| port.name.as_str()).collect();
         let function_entries: &[(Spanned<String>, Node)] = match keys.get("function") {
             Some((key, node)) => table_of(&source, key, node, "`function`")?,
-            None if welltap => &[],
+            None if welltap || spacer => &[],
             None => return Err(missing("function")),
         };
         let mut function = BTreeMap::new();
@@ -514,6 +564,7 @@ impl Stick {
             size_n,
             aids,
             carry,
+            sites,
             lines,
         })
     }
@@ -561,6 +612,21 @@ fn token_kind(word: &str) -> Option<TokenKind> {
         _ if is_name(word) => Some(TokenKind::Diff(word.to_string())),
         _ => None,
     }
+}
+
+fn sites_of(source: &Source, key: &Spanned<String>, node: &Node) -> Result<Sites> {
+    let count = match node {
+        Node::Integer(count) => *count,
+        Node::Float(count) => {
+            return Err(source.at_key(key, format!("`sites` must be an integer, not the float {:?}", count)))
+        }
+        other => return Err(source.at_key(key, format!("`sites` must be an integer, not {}", other.kind()))),
+    };
+    if count < 1 {
+        return Err(source.at_key(key, format!("`sites` must be positive, not {}", count)));
+    }
+    let (line, column) = line_column(source.text, key.span().start);
+    Ok(Sites { count, line, column })
 }
 
 struct CarryNames<'a> {
@@ -976,6 +1042,15 @@ p = "{VPWR}"
 n = "{VGND}"
 "#;
 
+    const FILL: &str = r#"name = "fill_2"
+class = "spacer"
+sites = 2
+
+[rows]
+p = ". ."
+n = ". ."
+"#;
+
     fn edit(base: &str, from: &str, to: &str) -> String {
         assert!(base.contains(from), "`{}` is not in the base text", from);
         base.replacen(from, to, 1)
@@ -1207,10 +1282,10 @@ n = "{VGND}"
             "not an identifier",
         );
         refused(
-            &edit(INV, "\n[rows]", "class = \"spacer\"\n[rows]"),
+            &edit(INV, "\n[rows]", "class = \"filler\"\n[rows]"),
             5,
             Some(1),
-            "unknown class `spacer`",
+            "unknown class `filler`; expected core, welltap or spacer",
         );
         refused(
             &edit(INV, "p = \"VPWR [A] Y\"", "p = 3"),
@@ -1555,6 +1630,65 @@ n = "VGND [A] Y Y""#)).unwrap();
         let stick = parse(&sized("default = 0.001, A = 2")).unwrap();
         assert_eq!(stick.size_p.default, 0.001);
         assert_eq!(stick.size_p.by_net["A"], 2.0);
+    }
+
+    #[test]
+    fn stick_spacer_parses() {
+        let stick = parse(FILL).unwrap();
+        assert_eq!(stick.class, CellClass::Spacer);
+        assert_eq!(stick.sites, Some(Sites { count: 2, line: 3, column: 1 }));
+        assert!(stick.inputs.is_empty() && stick.outputs.is_empty() && stick.function.is_empty());
+        assert_eq!(stick.columns(), 2);
+        assert!(stick.p.iter().chain(&stick.n).all(|token| token.kind == TokenKind::Empty));
+        assert!(parse(INV).unwrap().sites.is_none() && parse(TAP).unwrap().sites.is_none());
+    }
+
+    #[test]
+    fn stick_spacer_takes_one_site_and_more() {
+        assert_eq!(parse(&edit(FILL, "sites = 2", "sites = 1")).unwrap().sites.unwrap().count, 1);
+        for value in ["0", "-1", "-9223372036854775808"] {
+            refused(&edit(FILL, "sites = 2", &format!("sites = {}", value)), 3, Some(1), &format!("`sites` must be positive, not {}", value));
+        }
+    }
+
+    #[test]
+    fn stick_spacer_sites_is_an_integer() {
+        refused(&edit(FILL, "sites = 2", "sites = 1.5"), 3, Some(1), "`sites` must be an integer, not the float 1.5");
+        refused(&edit(FILL, "sites = 2", "sites = 1.0"), 3, Some(1), "not the float 1.0");
+        refused(&edit(FILL, "sites = 2", "sites = \"2\""), 3, Some(1), "`sites` must be an integer, not a string");
+        refused(&edit(FILL, "sites = 2", "sites = [2]"), 3, Some(1), "not an array");
+    }
+
+    #[test]
+    fn stick_spacer_without_sites_is_refused() {
+        refused(&edit(FILL, "sites = 2\n", ""), 2, Some(1), "a spacer needs `sites`");
+    }
+
+    #[test]
+    fn stick_refuses_sites_on_other_classes() {
+        refused(&edit(INV, "\n[rows]", "sites = 1\n[rows]"), 5, Some(1), "`sites` is given only for a spacer");
+        refused(&edit(TAP, "class = \"welltap\"", "class = \"welltap\"\nsites = 1"), 3, Some(1), "`sites` is given only for a spacer");
+        refused(&edit(FILL, "class = \"spacer\"\n", ""), 2, Some(1), "`sites` is given only for a spacer");
+    }
+
+    #[test]
+    fn stick_refuses_a_device_in_a_spacer() {
+        let rows = |p: &str, n: &str| edit(&edit(FILL, "p = \". .\"", &format!("p = \"{}\"", p)), "n = \". .\"", &format!("n = \"{}\"", n));
+        refused(&rows(". [VPWR] .", ". . ."), 6, Some(8), "gate [VPWR] in a spacer, which holds no device");
+        refused(&rows(". .", "VGND ."), 7, Some(6), "diffusion `VGND` in a spacer");
+        refused(&rows(". {VPWR}", ". ."), 6, Some(8), "tap {VPWR} in a spacer; taps belong in welltap cells");
+        refused(&rows(". .", "{VGND} ."), 7, Some(6), "tap {VGND} in a spacer");
+        refused(&rows("| .", ". ."), 6, Some(6), "`|` in a spacer, whose rows hold only `.`");
+        parse(&rows(".", ".")).unwrap();
+    }
+
+    #[test]
+    fn stick_refuses_ports_and_sizes_in_a_spacer() {
+        let head = |line: &str| edit(FILL, "sites = 2\n", &format!("sites = 2\n{}\n", line));
+        refused(&head("inputs = [\"A\"]"), 4, Some(11), "input `A` drives no gate");
+        refused(&head("outputs = [\"Y\"]"), 4, Some(12), "output `Y` touches no diffusion");
+        refused(&format!("{}\n[size]\np = {{ default = 1 }}\n", FILL), 9, Some(2), "`size` in a spacer, which holds no device");
+        refused(&format!("{}\n[aids]\nY = [\"up\"]\n", FILL), 9, Some(2), "`aids` in a spacer, which holds no device");
     }
 
     #[test]
