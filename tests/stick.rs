@@ -79,6 +79,18 @@ fn stick_cell_tap_1() {
 }
 
 #[test]
+fn stick_cell_fills() {
+    for (name, count) in [("fill_1", 1), ("fill_2", 2)] {
+        let stick = cell(name);
+        assert_eq!(stick.class, CellClass::Spacer);
+        assert_eq!(stick.sites.map(|sites| sites.count), Some(count));
+        assert!(stick.inputs.is_empty() && stick.outputs.is_empty() && stick.function.is_empty());
+        assert_eq!(kinds(&stick.p), ["."]);
+        assert_eq!(kinds(&stick.n), ["."]);
+    }
+}
+
+#[test]
 fn stick_garbled_row_token_is_refused() {
     let path = root().join("tests/cases/stick/garbled.stick");
     let message = Stick::load(&path).unwrap_err().to_string();

@@ -24,8 +24,10 @@ second `[[corner]]` entry that has the same name and only `lib`. signoff merges 
 refuses a key that an included file already sets to another value (`process is already set, to another
 value, by an included file`).
 
-tap_1 has only VPWR and VGND, so signoff's logic check notes it as a cell with no output and needs no
-`[[cell]]` entry with `bench` and `reason` for it.
+tap_1 has only VPWR and VGND, and fill_1 and fill_2 have only those and the well ports VPB and VNB,
+which signoff takes as supplies by their names. signoff's logic check therefore notes these three as
+row cells with no output, and they need no `[[cell]]` entry with `bench` and `reason`. Its original
+check does not compare cells with no device.
 
 ## Pending list
 

@@ -23,12 +23,17 @@ Library names carry the template (`lifta_hv__inv_1`), while sources use the shor
 | fa_even_1 | A, B, CIN, SUM, COUT_N | SUM = A ^ B ^ CIN, COUT_N = !maj(A, B, CIN) | the mirror core with an inverter on SUM, whose carry node is COUT_N |
 | fa_odd_1 | A, B, CIN_N, SUM, COUT | SUM = A ^ B ^ !CIN_N, COUT = maj(A, B, !CIN_N) | inverters on A and B, then the mirror core, whose sum and carry nodes are SUM and COUT |
 | tap_1 | VPWR, VGND | ties the n-well to VPWR and the substrate to VGND | n and p taps under the rails |
+| fill_1 | VPWR, VGND, VPB, VNB | none | rails, wells, implants and hvi over one site |
+| fill_2 | VPWR, VGND, VPB, VNB | none | the same over two sites |
 
 Every logic cell also has VPWR, VGND, VPB and VNB. In both adders the carry input gates the carry
 stage's devices beside the carry node, and the two carry-input devices of the sum stage sit at its end
 next to the carry stage. fa_odd_1 uses the inversion property: with A and B inverted, the mirror core's
 inverted outputs are the true SUM and COUT for an inverted carry in, so no inverter sits in the carry
 chain.
+
+The fill cells are placed in the gaps between cells of a routed row, where the rails, the n-well,
+hvi, hvntm and the implants would otherwise break off.
 
 Every other cell of the plan is listed in signoff/pending until it is built.
 
@@ -258,7 +263,8 @@ n = { default = 1.0 }
 | key | meaning |
 |---|---|
 | name | the short cell name |
-| class | `core` (the default) or `welltap` |
+| class | `core` (the default), `welltap` or `spacer` |
+| sites | the width of a spacer in sites, a positive integer, and given for a spacer only |
 | inputs, outputs | signal ports, never VPWR, VGND, VPB or VNB |
 | function | one expression for each output over the inputs, with `!`, `&`, `^`, `\|` (in that order of precedence) and parentheses |
 | critical | nets routed first, in the order given, on the path of least estimated capacitance |
@@ -315,6 +321,24 @@ class = "welltap"
 [rows]
 p = "{VPWR}"
 n = "{VGND}"
+```
+
+A fill cell is a spacer. It is `sites` sites wide and holds no device, so its rows hold only
+`.`, and it needs no inputs, outputs or function. Lifta draws the rails with their li1 and mcons and
+the bands of the n-well, hvi, hvntm, nsdm and psdm across it as in every other cell. Its ports are
+VGND, VNB, VPB and VPWR, its CDL has no device, and its LEF class is CORE SPACER (CORE WELLTAP for
+the tap cell and CORE for the others). Lifta refuses a spacer without `sites`, a `sites` that is not
+a positive integer, any other token in its rows, a `size` or `aids` table in it, `sites` in a cell
+of another class, and a `sites` that takes the cell past the 32-bit coordinates of GDS.
+
+```toml
+name = "fill_2"
+class = "spacer"
+sites = 2
+
+[rows]
+p = "."
+n = "."
 ```
 
 ## Repository
