@@ -54,6 +54,10 @@ detailed_placement
 optimize_mirroring
 check_placement -verbose
 
+# fills close every gap, so the wells, hvi and implants run unbroken along each row
+filler_placement "${library}__fill_1 ${library}__fill_2"
+check_placement -verbose
+
 # routing
 global_route -congestion_iterations 50
 detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
