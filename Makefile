@@ -1,12 +1,20 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells test split
+.PHONY: all cells layers test split
 
 all: cells
 
 cells:
 	cargo build --release
 	$(LIFTA) build hv
+
+# Magic's GDS of each .mag goes to build/hv/magic, and the log to a folder of its own, so that
+# neither the GDS netlists in build/extracted nor the report of the .mag run is overwritten. The
+# folder is emptied first, because signoff extract leaves the GDS of cells it no longer writes.
+layers:
+	rm -rf build/hv/magic
+	signoff extract signoff/hv.toml -D view=mag --to build/hv/magic --out build/signoff/hv-magic
+	python3 checks/layers.py
 
 # a failed stage fails the target only at the end, so that CI still prints the open
 # items and the times. signoff is not started after a failed build, to avoid judging
@@ -19,8 +27,12 @@ test:
 	begin=$$(date +%s); \
 	$(MAKE) --no-print-directory cells || { status=1; built=no; }; \
 	cells=$$(( $$(date +%s) - begin )); \
-	begin=$$(date +%s); mag=0; benches=0; report=0; \
+	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; \
 	if [ $$built = yes ]; then \
+		python3 -m unittest checks/test_layers.py || status=1; \
+		$(MAKE) --no-print-directory layers || status=1; \
+		layers=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
 		python3 -m unittest benches/test_carry.py || status=1; \
 		benches=$$(( $$(date +%s) - begin )); \
 		signoff extract signoff/hv.toml || status=1; \
@@ -41,8 +53,8 @@ test:
 	signoff=$$(( $$(date +%s) - begin - mag - benches - report )); \
 	echo; echo "open items in signoff/pending:"; cat signoff/pending; \
 	echo; echo "stage times:"; \
-	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "bench tests" $$benches "carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
-		"total" $$(( tests + cells + benches + report + signoff + mag )); \
+	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "layer check" $$layers "bench tests" $$benches "carry report" $$report \
+		"signoff run hv" $$signoff "signoff run mag" $$mag "total" $$(( tests + cells + layers + benches + report + signoff + mag )); \
 	exit $$status
 
 # the carry penalty split into junctions and wiring, with each adder's carry-wiring budget. It is

@@ -39,7 +39,7 @@ Two commands are used.
 | command | effect |
 |---|---|
 | `make` | builds every stage that exists so far (at present `make cells`) |
-| `make test` | runs `cargo test`, `make cells`, `signoff run signoff/hv.toml` and the .mag run `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef`, then prints signoff/pending and the time of each stage |
+| `make test` | runs `cargo test`, `make cells`, the layer check, `signoff run signoff/hv.toml` and the .mag run `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef`, then prints signoff/pending and the time of each stage |
 
 `make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta build hv`.
 `make test` fails when any stage fails, and it prints the pending list and the stage times in every
@@ -223,6 +223,38 @@ extracts the cells and writes doc/carry_split.md, with the runs in build/carry_s
 benches/test_carry_split.py compares the plain delays with the bench's log of the last signoff run,
 so `make test` runs it after signoff.
 
+## Layer check
+
+signoff judges a .mag as the GDS that Magic writes from it, in which hvntm, hvi, npc and the implants
+are grown again by the tech file's own rules. The GDS run judges Lifta's own shapes instead, and
+neither run holds the two views to each other. The kit's KLayout deck judges hvntm.3 only on
+diffusion inside the n-well, and Magic discards a drawn HVNTM when it reads GDS, so with an hvntm
+band 0.185 um short the GDS run still passes drc, abutment, lvs and lef. The row
+`lifta:deck:hvntm.3` of signoff/pending stands for that gap, and checks/layers.py closes it.
+
+The check compares every drawn layer of build/hv/gds/CELL.gds with the GDS that Magic writes from
+build/hv/mag/CELL.mag, cell by cell, and fails a cell where any layer differs. Two layers are equal
+when their XOR is empty, so no tolerance applies. `make layers` has Magic write that GDS with
+`signoff extract signoff/hv.toml -D view=mag --to build/hv/magic` and then runs the check on every
+cell of the cells folder, and `make test` runs it after `make cells`, together with its tests in
+checks/test_layers.py.
+
+The drawn layers are the `[layer, datatype]` entries of the template's `[layers]` table. Entries whose
+name ends in `_label` and every layer with the pin or label purpose are not drawn layers and are not
+compared. Any other layer that either GDS holds is compared too, under its numbers (81/4). A layer
+that one GDS holds and the other lacks is a difference.
+
+| line | meaning |
+|---|---|
+| `lifta_hv__inv_1: hvntm differs by 0.2664 um2 of XOR (1.7836 um2 drawn, 2.0500 um2 by Magic)` | the layer differs, with the area of the XOR and the layer's area in each GDS |
+| `lifta_hv__inv_1: build/hv/magic/lifta_hv__inv_1.gds is missing` | a GDS is missing, cannot be read or holds no cell of that name |
+| `LAYERS PASS: 7 cells, every drawn layer equal to Magic's GDS` | the verdict, exit status 0 |
+| `LAYERS FAIL: 6 layer differences, 0 of 7 cells unread` | the verdict, exit status 1 |
+
+A template that cannot be read also fails, with the file and line. Cells can be named as short or
+library names, and `--template`, `--sources`, `--drawn` and `--magic` change the template, the
+folder of .stick files and the two GDS folders. `-v` prints the layers that are equal as well.
+
 ## Planted bugs
 
 Four bugs are kept as patches in tests/faults, and signoff's faults check applies each to a copy of
@@ -326,6 +358,7 @@ n = "{VGND}"
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
 | doc/ | the design review table, the characterisation rules and the tables of the carry cases and the carry split |
+| checks/ | the project's own checks (layers.py, the layer check) and their tests |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |
 | .ci/run | the CI entry point |
 | build/ | everything that is built (not committed) |
