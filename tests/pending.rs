@@ -8,6 +8,7 @@ const LIST: &str = "signoff/pending";
 struct Row {
     line: usize,
     key: String,
+    reason: String,
     own: Option<(String, String)>,
 }
 
@@ -47,7 +48,7 @@ fn parse(file: &str, text: &str) -> Result<Vec<Row>, String> {
         if let Some(first) = seen.insert(key.to_string(), line) {
             return Err(format!("{file}:{line}: key {key} repeats the row on line {first}"));
         }
-        rows.push(Row { line, key: key.to_string(), own });
+        rows.push(Row { line, key: key.to_string(), reason: reason.to_string(), own });
     }
     Ok(rows)
 }
@@ -75,10 +76,30 @@ fn evidence(kind: &str, name: &str) -> Result<Option<Vec<PathBuf>>, String> {
         "fault" => vec![PathBuf::from(format!("tests/faults/{name}.patch"))],
         "block" => vec![PathBuf::from(format!("block/{name}.v"))],
         "bench" => vec![PathBuf::from(format!("benches/{name}.py"))],
-        "study" | "report" | "char" | "figure" => return Ok(None),
+        "study" | "report" | "char" | "figure" | "deck" => return Ok(None),
         _ => return Err(format!("unknown kind {kind}")),
     };
     Ok(Some(paths))
+}
+
+// a gap in signoff's decks stays open until signoff judges the rule, so its row cannot be probed. The
+// reason must start with 'tool:' and name the project's check that stands in, which must exist.
+fn stand_in(root: &Path, reason: &str) -> Result<(), String> {
+    if !reason.starts_with("tool:") {
+        return Err("a deck row's reason must start with 'tool:'".to_string());
+    }
+    let checks: Vec<&str> = reason
+        .split_whitespace()
+        .map(|word| word.trim_end_matches([',', ';', '.', ')']))
+        .filter(|word| word.starts_with("checks/") && word.ends_with(".py"))
+        .collect();
+    if checks.is_empty() {
+        return Err("a deck row's reason must name the check in checks/ that stands in".to_string());
+    }
+    match checks.iter().find(|check| !root.join(check).is_file()) {
+        Some(check) => Err(format!("{check} stands in, but it does not exist")),
+        None => Ok(()),
+    }
 }
 
 fn check(root: &Path, file: &str, text: &str) -> Result<usize, Vec<String>> {
@@ -87,6 +108,11 @@ fn check(root: &Path, file: &str, text: &str) -> Result<usize, Vec<String>> {
 
     for row in &rows {
         let Some((kind, name)) = &row.own else { continue };
+        if kind == "deck" {
+            if let Err(error) = stand_in(root, &row.reason) {
+                errors.push(format!("{file}:{}: {}: {error}", row.line, row.key));
+            }
+        }
         match evidence(kind, name) {
             Err(error) => errors.push(format!("{file}:{}: {error}", row.line)),
             Ok(Some(paths)) if paths.iter().all(|path| root.join(path).exists()) => {
@@ -212,4 +238,30 @@ fn pending_reason_may_hold_colons_and_tabs() {
     let root = project("reasons", &[]);
     let text = "hv:spec:carry_penalty_fa_odd_1\tmisses 15 % at ss: 17.2 %\n";
     assert_eq!(check(&root, "pending", text), Ok(1));
+}
+
+#[test]
+fn pending_deck_rows_name_a_stand_in_that_exists() {
+    let root = project("deck", &["checks/layers.py"]);
+    let good = "lifta:deck:hvntm.3  tool: the deck passes a short band; checks/layers.py stands in\n";
+    assert_eq!(check(&root, "pending", good), Ok(1));
+
+    for (text, message) in [
+        (
+            "lifta:deck:hvntm.3  the deck passes a short band; checks/layers.py stands in\n",
+            "pending:1: lifta:deck:hvntm.3: a deck row's reason must start with 'tool:'",
+        ),
+        (
+            "lifta:deck:hvntm.3  tool: the deck passes a short band, and nothing stands in\n",
+            "pending:1: lifta:deck:hvntm.3: a deck row's reason must name the check",
+        ),
+        (
+            "lifta:deck:hvntm.3  tool: the deck passes a short band; checks/wells.py stands in\n",
+            "pending:1: lifta:deck:hvntm.3: checks/wells.py stands in, but it does not exist",
+        ),
+    ] {
+        let errors = check(&root, "pending", text).unwrap_err();
+        assert_eq!(errors.len(), 1, "{errors:?}");
+        assert!(errors[0].starts_with(message), "{text:?} gave {errors:?}");
+    }
 }

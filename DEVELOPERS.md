@@ -48,9 +48,15 @@ malformed row, an empty reason, a repeated key, an unknown kind, and on a row wh
 | block `NAME` | block/NAME.v exists |
 | bench `NAME` | benches/NAME.py exists |
 | study, report, char, figure | not probed, so the row is removed with the part that delivers or meets it |
+| deck `RULE` | not probed, because the gap is in signoff's decks (see below) |
 
 A planted fault's patch is therefore named after its row, for example
 tests/faults/router-skips-carry-via.patch.
+
+A `deck` row stands for a rule that signoff's decks do not judge on Lifta's cells. Its reason must
+start with `tool:`, say what was seen, and name the project's check that stands in as a path under
+checks/, and the test fails when that file is missing. The row is removed once signoff judges the
+rule.
 
 The rows `lifta:figure:carry-wiring-CELL` are also read by `lifta report hv --pending signoff/pending`,
 which prints a missed carry budget as open while its row stands and fails once the budget is met and
