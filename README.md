@@ -257,8 +257,9 @@ folder of .stick files and the two GDS folders. `-v` prints the layers that are 
 
 ## Planted bugs
 
-Four bugs are kept as patches in tests/faults, and signoff's faults check applies each to a copy of
-the project, runs `make cells` and expects the named check to fail.
+Five bugs are kept as patches in tests/faults. signoff's faults check applies each to a copy of the
+project and runs `make cells`, and then expects the named check to fail, or the named command to fail
+and print the given line.
 
 | patch | bug | must fail |
 |---|---|---|
@@ -266,6 +267,7 @@ the project, runs `make cells` and expects the named check to fail.
 | compactor-spacing-below-rule.patch | the compactor keeps 20 nm less than licon.11 between a gate and a diffusion contact | drc |
 | mux-pins-swapped.patch | the pins S and A0 of mux2_1 trade names | lvs on mux2_1 |
 | mirror-carry-cut.patch | a wire of fa_mirror_1's carry node is left out | lvs on fa_mirror_1 |
+| hvntm-band-short.patch | the hvntm band stops at the top of the n row, 0.185 um short of its enclosure | `make layers`, which prints `lifta_hv__inv_1: hvntm differs` |
 
 ## Stick format
 
