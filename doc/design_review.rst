@@ -182,6 +182,35 @@ shown in the same way.
        input at the supply end of its stack, which fails.
      - Now
 
+Faults of the third round
+-------------------------
+
+Faults of the third round are numbered on from the second round and shown in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 9 24 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Coverage
+   * - 18
+     - With Lifta's hvntm band 0.185 um short, its top edge meets the top of every MV nmos, and the GDS
+       run still passes drc, abutment, lvs and lef. The kit's KLayout deck judges hvntm.3 only on
+       diffusion inside the n-well, and Magic discards a drawn HVNTM when it reads GDS and grows its
+       own.
+     - Wrong result
+     - The project's layer check compares every drawn layer of Lifta's GDS with the GDS that Magic
+       writes from the .mag, and fails a cell where any layer differs. The deck's gap stands on
+       signoff/pending as ``lifta:deck:hvntm.3``, with the layer check as its stand-in.
+     - checks/layers.py on every cell in ``make test``, with its tests in checks/test_layers.py, and
+       the planted tests/faults/hvntm-band-short.patch, which signoff's faults check requires the
+       layer check to catch.
+     - Now
+
 Cases on characterisation
 -------------------------
 
