@@ -122,7 +122,7 @@ Faults in the plan
 Faults of the second round
 --------------------------
 
-The second round of the design review found four more faults, numbered on from the first round and
+The second round of the design review found more faults, numbered on from the first round and
 shown in the same way.
 
 .. list-table::
@@ -181,22 +181,15 @@ shown in the same way.
      - ``lifta report`` tests on the stick of fa_mirror_1, which passes, and on a stick with the carry
        input at the supply end of its stack, which fails.
      - Now
-
-Faults of the third round
--------------------------
-
-Faults of the third round are numbered on from the second round and shown in the same way.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 3 30 9 24 24 10
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-     - Coverage
+   * - 17
+     - The budget lines of the plan summed to 64 minutes for both templates before cargo test, the
+       .mag runs, the installation and the block's simulation, over the request's 60 minutes.
+     - Blocks release 3
+     - ``make lib`` gets 10 minutes a template, the block with its simulation 5 minutes, and the planted
+       faults run in the hv configuration only. CI prints every stage's time and the total against a
+       budget of 50 minutes.
+     - The stage times and the total that ``make test`` prints in every CI run.
+     - Now for the hv stages that exist, the rest with the hd library
    * - 18
      - With Lifta's hvntm band 0.185 um short, its top edge meets the top of every MV nmos, and the GDS
        run still passes drc, abutment, lvs and lef. The kit's KLayout deck judges hvntm.3 only on
