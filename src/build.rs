@@ -1,12 +1,13 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
+use crate::access::{self, PinAccess};
 use crate::cap::LayerCap;
 use crate::compact::{compact, round_up, Item, Kind};
 use crate::error::{Error, Result};
 use crate::geom::{CellClass, CellLayout, Direction, Label, Layer, Pin, PinUse, Rect, Shape};
 use crate::place::{self, Part, Placement};
-use crate::route::{self, Costs, NetRequest, Node, Problem, Routed, LI1};
+use crate::route::{self, Costs, NetRequest, Node, Problem, Routed, LI1, MET1};
 use crate::rules::RuleTable;
 use crate::size;
 use crate::stick::{Stick, SUPPLIES};
@@ -17,6 +18,8 @@ pub enum Status {
     Routed,
     RoutedWithAid,
     NotRouted,
+    /// Routed, but a signal pin keeps fewer access points than the pin rule asks for.
+    PinBlocked,
 }
 
 impl Status {
@@ -25,7 +28,12 @@ impl Status {
             Status::Routed => "routed",
             Status::RoutedWithAid => "routed with aid",
             Status::NotRouted => "not routed",
+            Status::PinBlocked => "pin blocked",
         }
+    }
+
+    pub fn failed(&self) -> bool {
+        matches!(self, Status::NotRouted | Status::PinBlocked)
     }
 }
 
@@ -35,36 +43,70 @@ pub struct Outcome {
     pub status: Status,
     pub open: Vec<String>,
     pub passes: usize,
+    /// The finished cell, only where every design step passed.
     pub layout: Option<CellLayout>,
+    /// Access points of each signal pin on the finished layout, empty for a cell that is not routed.
+    pub access: Vec<PinAccess>,
 }
 
-/// Runs every design step on one cell. An input error stops with Err; a design miss (an open net)
-/// comes back as an outcome with no layout.
+/// Runs every design step on one cell. An input error stops with Err; a design miss (an open net
+/// or a blocked pin) comes back as an outcome with no layout.
 pub fn build_cell(stick: &Stick, template: &Template, rules: &RuleTable, critical: &Costs) -> Result<Outcome> {
+    build_with(stick, template, rules, critical, true)
+}
+
+/// The cell is first routed with no access points kept. Each pin that ends up short of them gets
+/// its own and the cell is routed again, so that cells whose pins are all reachable keep the routes
+/// they had. Every round keeps at least one pin more, so there are at most as many rounds as pins.
+fn build_with(stick: &Stick, template: &Template, rules: &RuleTable, critical: &Costs, reserve: bool) -> Result<Outcome> {
     let sized = size::size(stick, template, rules)?;
     let placement = place::place(stick, &sized, template, rules)?;
-    let mut problem = routing_problem(stick, &placement, template);
-    problem.critical_costs = critical.clone();
-    let routed = route::route(&problem);
+    let rule = access::Rule::read(template, rules);
     let name = template.cell_name(&stick.name);
     let aided = !stick.aids.is_empty();
-    if !routed.open.is_empty() {
-        return Ok(Outcome {
-            name,
-            status: Status::NotRouted,
-            open: routed.open.clone(),
+    let mut pins: BTreeSet<String> = BTreeSet::new();
+    let mut blocked: Option<Outcome> = None;
+    loop {
+        let mut problem = routing_problem(stick, &placement, template);
+        problem.critical_costs = critical.clone();
+        let kept = keep_access(&mut problem, &pins);
+        let routed = route::route(&problem);
+
+        // a pin that cannot be kept without leaving a net open is what the cell fails on
+        if !routed.open.is_empty() {
+            return Ok(blocked.unwrap_or(Outcome {
+                name,
+                status: Status::NotRouted,
+                open: routed.open.clone(),
+                passes: routed.passes,
+                layout: None,
+                access: Vec::new(),
+            }));
+        }
+
+        let layout = realize(stick, &sized, &placement, &routed, &kept, template, rules);
+        let access = access::count(&layout, &rule);
+        let short: Vec<String> = access::short(&access).iter().map(|pin| pin.pin.clone()).collect();
+        let status = match (short.is_empty(), aided) {
+            (false, _) => Status::PinBlocked,
+            (true, true) => Status::RoutedWithAid,
+            (true, false) => Status::Routed,
+        };
+        let outcome = Outcome {
+            name: name.clone(),
+            layout: (!status.failed()).then_some(layout),
+            status,
+            open: Vec::new(),
             passes: routed.passes,
-            layout: None,
-        });
+            access,
+        };
+        let before = pins.len();
+        pins.extend(short);
+        if !reserve || pins.len() == before || !outcome.status.failed() {
+            return Ok(outcome);
+        }
+        blocked = Some(outcome);
     }
-    let layout = realize(stick, &sized, &placement, &routed, template, rules);
-    Ok(Outcome {
-        name,
-        status: if aided { Status::RoutedWithAid } else { Status::Routed },
-        open: Vec::new(),
-        passes: routed.passes,
-        layout: Some(layout),
-    })
 }
 
 /// Step costs for critical nets: the estimated capacitance of each step in aF, with a horizontal
@@ -181,6 +223,47 @@ pub fn routing_problem(stick: &Stick, placement: &Placement, template: &Template
     }
 }
 
+/// Gives each named pin's net the met1 over two of its li1 nodes before any net is routed, so that
+/// no other net's met1 takes the pin's access points, and returns those met1 nodes.
+fn keep_access(problem: &mut Problem, pins: &BTreeSet<String>) -> Vec<Node> {
+    let mut kept = Vec::new();
+    for pin in pins {
+        let Some(request) = problem.nets.iter().find(|request| request.name == *pin) else { continue };
+        let free: BTreeSet<Node> = request
+            .terminals
+            .iter()
+            .flatten()
+            .filter(|node| !problem.blocked.contains(node))
+            .map(|node| Node::new(node.column, node.track, MET1))
+            .filter(|node| !problem.blocked.contains(node) && problem.owner.get(node).is_none_or(|owner| owner == pin))
+            .collect();
+        for node in spread_pair(&free) {
+            problem.owner.insert(node, pin.clone());
+            kept.push(node);
+        }
+    }
+    kept
+}
+
+/// The two nodes farthest apart in grid steps, the first such pair in node order on a tie, or all
+/// of them where there are fewer than three.
+fn spread_pair(nodes: &BTreeSet<Node>) -> Vec<Node> {
+    let nodes: Vec<Node> = nodes.iter().copied().collect();
+    if nodes.len() < 3 {
+        return nodes;
+    }
+    let steps = |a: Node, b: Node| a.column.abs_diff(b.column) + a.track.abs_diff(b.track);
+    let mut best = (nodes[0], nodes[1]);
+    for (index, &a) in nodes.iter().enumerate() {
+        for &b in &nodes[index + 1..] {
+            if steps(a, b) > steps(best.0, best.1) {
+                best = (a, b);
+            }
+        }
+    }
+    vec![best.0, best.1]
+}
+
 /// Merges touching or too-close intervals of one net.
 fn merge(mut intervals: Vec<(i64, i64)>, spacing: i64) -> Vec<(i64, i64)> {
     intervals.sort();
@@ -277,12 +360,21 @@ pub fn realize(
     sized: &size::SizedCell,
     placement: &Placement,
     routed: &Routed,
+    kept: &[Node],
     template: &Template,
     rules: &RuleTable,
 ) -> CellLayout {
     let values = &placement.values;
     let columns = routed_columns(placement, routed);
-    let items: Vec<Vec<Item>> = columns.iter().map(|parts| parts.iter().filter_map(Part::item).collect()).collect();
+    let mut items: Vec<Vec<Item>> = columns.iter().map(|parts| parts.iter().filter_map(Part::item).collect()).collect();
+
+    // an undrawn met1 pad over each kept access point, so that the columns beside it keep their
+    // met1 spacing to a via that a block's router may put there
+    let (pad_x, pad_y) = values.via_pad();
+    for node in kept {
+        let y = placement.tracks[node.track];
+        items[node.column].push(Item::new(Kind::Met1, -pad_x, pad_x, y - pad_y, y + pad_y));
+    }
     let spacings = place::spacings(rules);
     let compacted = compact(&items, &spacings, template.site.width, 5);
     let x = &compacted.x;
@@ -566,15 +658,72 @@ pub fn stick_paths(cells: &Path, template: &Template, names: &[String]) -> Resul
 pub fn failed_text(outcomes: &[Outcome]) -> String {
     outcomes
         .iter()
-        .filter(|outcome| outcome.status == Status::NotRouted)
-        .map(|outcome| format!("{}  not routed: open nets {}\n", outcome.name, outcome.open.join(", ")))
+        .filter_map(|outcome| match outcome.status {
+            Status::NotRouted => Some(format!("{}  not routed: open nets {}\n", outcome.name, outcome.open.join(", "))),
+            Status::PinBlocked => Some(format!("{}  pin blocked: {}\n", outcome.name, blocked_pins(outcome))),
+            _ => None,
+        })
         .collect()
+}
+
+/// The pins short of access points, with their counts (`A0 with 1 access point`).
+pub fn blocked_pins(outcome: &Outcome) -> String {
+    access::short(&outcome.access)
+        .iter()
+        .map(|pin| format!("{} with {}", pin.pin, pin.points_text()))
+        .collect::<Vec<_>>()
+        .join(", ")
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::place::Row;
+
+    fn covered_pin(reserve: bool) -> Outcome {
+        assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let template = Template::load(&root.join("templates/hv.toml")).unwrap();
+        let rules = RuleTable::load(&crate::rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+        let critical = critical_costs(&template, &rules, &load_caps(&template).unwrap());
+        let stick = Stick::load(&root.join("tests/cases/pins/covered_pin.stick")).unwrap();
+        build_with(&stick, &template, &rules, &critical, reserve).unwrap()
+    }
+
+    #[test]
+    fn a_pin_covered_by_the_cells_own_met1_fails_the_cell() {
+        let outcome = covered_pin(false);
+        assert_eq!(outcome.status, Status::PinBlocked);
+        assert!(outcome.layout.is_none());
+        let short: Vec<&str> = access::short(&outcome.access).iter().map(|pin| pin.pin.as_str()).collect();
+        assert!(short.contains(&"A0"), "{:?}", outcome.access);
+        let line = failed_text(std::slice::from_ref(&outcome));
+        assert!(line.starts_with("lifta_hv__covered_pin  pin blocked: A0 with 0 access points"), "{line}");
+        let (_, failures) = access::report(&outcome.name, &outcome.access);
+        assert!(failures.contains(&"lifta_hv__covered_pin: pin A0 has 0 access points, fewer than the 2 of the pin rule".to_string()), "{failures:?}");
+    }
+
+    #[test]
+    fn kept_access_points_leave_every_pin_two() {
+        let outcome = covered_pin(true);
+        assert_eq!(outcome.status, Status::Routed);
+        assert!(outcome.layout.is_some());
+        assert_eq!(outcome.access.len(), 4);
+        assert!(outcome.access.iter().all(|pin| pin.points >= access::LEAST), "{:?}", outcome.access);
+    }
+
+    #[test]
+    fn the_kept_pair_is_the_one_farthest_apart() {
+        let node = |column, track| Node::new(column, track, MET1);
+        let set = |nodes: &[Node]| nodes.iter().copied().collect::<BTreeSet<Node>>();
+        // nodes go by track, then column; the farthest pair is the first pair looked at, then the last
+        assert_eq!(spread_pair(&set(&[node(0, 0), node(5, 0), node(2, 1)])), vec![node(0, 0), node(5, 0)]);
+        assert_eq!(spread_pair(&set(&[node(2, 0), node(0, 1), node(5, 2)])), vec![node(0, 1), node(5, 2)]);
+        // a tie keeps the first pair
+        assert_eq!(spread_pair(&set(&[node(0, 0), node(2, 1), node(0, 2)])), vec![node(0, 0), node(2, 1)]);
+        assert_eq!(spread_pair(&set(&[node(0, 1), node(0, 2)])), vec![node(0, 1), node(0, 2)]);
+        assert_eq!(spread_pair(&set(&[node(0, 1)])), vec![node(0, 1)]);
+    }
 
     #[test]
     fn merging_joins_close_spans_only() {

@@ -1,3 +1,4 @@
+pub mod access;
 pub mod cap;
 pub mod carry;
 pub mod compact;

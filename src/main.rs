@@ -4,6 +4,7 @@ use std::process::ExitCode;
 
 use clap::{Parser, Subcommand};
 
+use lifta::access;
 use lifta::build::{self, Outcome, Status};
 use lifta::carry::{Budget, Term};
 use lifta::error::{Error, Result};
@@ -94,6 +95,7 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
                 build::write_views(outcome, &template, &cli.out)?;
                 match &outcome.status {
                     Status::NotRouted => println!("{}: {}, open nets {}", outcome.name, outcome.status.words(), outcome.open.join(", ")),
+                    Status::PinBlocked => println!("{}: {}, {}", outcome.name, outcome.status.words(), build::blocked_pins(outcome)),
                     status => println!("{}: {}", outcome.name, status.words()),
                 }
             }
@@ -130,6 +132,11 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
                 let (stick, outcome) = &report.cells[name];
                 let open = if outcome.open.is_empty() { String::new() } else { format!("  open: {}", outcome.open.join(", ")) };
                 println!("{:<28} {:<16} passes {}{}", outcome.name, outcome.status.words(), outcome.passes, open);
+                let (lines, failures) = access::report(&outcome.name, &outcome.access);
+                for line in lines {
+                    println!("{line}");
+                }
+                report.failures.extend(failures);
                 if let Some(carry) = &stick.carry {
                     let (stick, carry) = (stick.clone(), carry.clone());
                     report.carry(&stick, &carry)?;
@@ -279,6 +286,7 @@ impl Report<'_> {
         let extracted = if netlist.exists() { Some(lifta::cap::read_netlist(&netlist)?) } else { None };
         Ok(Nets {
             cell: outcome.name.clone(),
+            status: outcome.status.clone(),
             estimate: outcome.layout.as_ref().map(|layout| lifta::cap::estimate(layout, self.model)),
             levels: outcome.layout.as_ref().map(|layout| lifta::cap::estimate_by_level(layout, self.model)),
             netlist,
@@ -289,6 +297,7 @@ impl Report<'_> {
 
 struct Nets {
     cell: String,
+    status: Status,
     estimate: Option<BTreeMap<String, f64>>,
     levels: Option<BTreeMap<String, BTreeMap<lifta::cap::Level, f64>>>,
     netlist: PathBuf,
@@ -296,15 +305,16 @@ struct Nets {
 }
 
 impl Nets {
-    /// One net's values. What a counted net lacks is added to `missing`; a cell that is not routed
-    /// counts as missing too, because its extracted netlist would be left from an earlier build.
+    /// One net's values. What a counted net lacks is added to `missing`; a cell that failed a design
+    /// step counts as missing too, because its extracted netlist would be left from an earlier build.
     fn term(&self, net: &str, label: String, counted: bool, missing: &mut Vec<String>) -> Term {
         let value = |values: &Option<BTreeMap<String, f64>>| values.as_ref().and_then(|values| values.get(net).copied());
         let levels = self.levels.as_ref().and_then(|levels| levels.get(net)).map(|split| split.iter().map(|(level, value)| (*level, *value)).collect()).unwrap_or_default();
         let term = Term { label, estimate: value(&self.estimate), extracted: value(&self.extracted), counted, levels };
         if counted {
             if self.estimate.is_none() {
-                missing.push(format!("{} is not routed", self.cell));
+                let state = if self.status == Status::PinBlocked { "has a blocked pin" } else { "is not routed" };
+                missing.push(format!("{} {state}", self.cell));
             }
             match &self.extracted {
                 None => missing.push(format!("{} is missing", self.netlist.display())),

@@ -96,6 +96,24 @@ fn the_report_lists_every_cell() {
 }
 
 #[test]
+fn the_report_prints_each_pins_access_points_under_its_cell() {
+    let out = scratch("report-pins");
+    let result = lifta(&["report", "hv", "inv_1", "mux2_1", "tap_1"], &out);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let text = String::from_utf8_lossy(&result.stdout);
+    let lines: Vec<&str> = text.lines().collect();
+    let inv = lines.iter().position(|line| line.starts_with("lifta_hv__inv_1 ")).unwrap();
+    assert_eq!(lines[inv + 1], "    pin A                 3 access points", "{text}");
+    assert_eq!(lines[inv + 2], "    pin Y                 9 access points", "{text}");
+    let mux = lines.iter().position(|line| line.starts_with("lifta_hv__mux2_1 ")).unwrap();
+    for (offset, pin) in ["A0", "A1", "S", "X"].iter().enumerate() {
+        assert!(lines[mux + 1 + offset].starts_with(&format!("    pin {pin} ")), "{text}");
+    }
+    let tap = lines.iter().position(|line| line.starts_with("lifta_hv__tap_1 ")).unwrap();
+    assert!(lines.get(tap + 1).is_none_or(|line| !line.contains("access point")), "{text}");
+}
+
+#[test]
 fn an_unknown_template_fails() {
     let out = scratch("nokit");
     let result = lifta(&["build", "nokit"], &out);
