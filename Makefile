@@ -1,12 +1,15 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells test split
+.PHONY: all cells pins test split
 
 all: cells
 
 cells:
 	cargo build --release
 	$(LIFTA) build hv
+
+pins: cells
+	python3 block/pins.py hv
 
 # a failed stage fails the target only at the end, so that CI still prints the open
 # items and the times. signoff is not started after a failed build, to avoid judging
@@ -22,6 +25,7 @@ test:
 	begin=$$(date +%s); mag=0; benches=0; report=0; \
 	if [ $$built = yes ]; then \
 		python3 -m unittest benches/test_carry.py || status=1; \
+		python3 -m unittest block/test_pins.py || status=1; \
 		benches=$$(( $$(date +%s) - begin )); \
 		signoff extract signoff/hv.toml || status=1; \
 		started=$$(date +%s); \

@@ -1,0 +1,89 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import pins  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURES = ROOT / "tests" / "fixtures" / "pins"
+CASES = ROOT / "tests" / "cases" / "pins"
+CLEAN = "[INFO DRT-0199]   Number of violations = 0.\npins: reached A Y\n"
+
+
+class Verdict(unittest.TestCase):
+    def test_a_clean_run_passes(self):
+        self.assertIsNone(pins.judge("lifta_hv__inv_1", ["A", "Y"], 0, CLEAN, ""))
+
+    # OpenROAD's log of mux2_1 as built before access points were kept
+    def test_no_access_point_names_the_pin(self):
+        log = (FIXTURES / "mux2_1_no_access_point.log").read_text()
+        reason = pins.judge("lifta_hv__mux2_1", ["A0", "A1", "S", "X"], 1, log, None)
+        self.assertEqual(reason, "lifta_hv__mux2_1: OpenROAD finds no access point for A0 (DRT-0073)")
+
+    # the DRC report of fa_odd_1 after one iteration of detailed routing
+    def test_one_violation_fails_and_names_its_net(self):
+        report = (FIXTURES / "fa_odd_1_one_iteration.drc.rpt").read_text()
+        self.assertEqual(pins.drc_nets(report), (1, ["CIN_N"]))
+        reason = pins.judge("lifta_hv__fa_odd_1", ["A", "Y"], 0, CLEAN, report)
+        self.assertEqual(reason, "lifta_hv__fa_odd_1: detailed routing leaves 1 violation, on nets CIN_N")
+        self.assertIn("leaves 2 violations", pins.judge("x", ["A", "Y"], 0, CLEAN, report + report))
+
+    def test_a_garbled_drc_report_fails(self):
+        reason = pins.judge("x", ["A", "Y"], 0, CLEAN, "bbox = (1, 2) - (3, 4)\n")
+        self.assertEqual(reason, "x: the DRC report holds no violation that can be read, but is not empty")
+
+    def test_a_missing_drc_report_fails(self):
+        self.assertIn("wrote no DRC report", pins.judge("lifta_hv__inv_1", ["A", "Y"], 0, CLEAN, None))
+
+    def test_a_cell_without_signal_pins_needs_no_report(self):
+        self.assertIsNone(pins.judge("lifta_hv__tap_1", [], 0, "pins: reached\n", None))
+
+    def test_a_port_left_unrouted_fails(self):
+        reason = pins.judge("lifta_hv__inv_1", ["A", "Y", "Z"], 0, CLEAN, "")
+        self.assertEqual(reason, "lifta_hv__inv_1: OpenROAD leaves Z unrouted")
+
+    def test_a_pin_the_stick_does_not_list_fails(self):
+        reason = pins.judge("lifta_hv__inv_1", ["A"], 0, CLEAN, "")
+        self.assertEqual(reason, "lifta_hv__inv_1: the LEF has signal pins Y that the stick does not list")
+
+    def test_a_log_without_its_result_line_fails(self):
+        for log in ("", CLEAN + "pins: reached A Y\n", CLEAN.replace("pins: reached", "pins reached")):
+            self.assertIn("lines that begin with 'pins: reached'", pins.judge("lifta_hv__inv_1", ["A", "Y"], 0, log, ""))
+
+    def test_a_failed_run_fails_with_its_last_error(self):
+        log = "[ERROR PPL-0019] Design without pins.\nError: pins.tcl, 77 PPL-0019\n" + CLEAN
+        self.assertEqual(pins.judge("x", ["A"], 1, log, ""), "x: OpenROAD stops with [ERROR PPL-0019] Design without pins.")
+        self.assertEqual(pins.judge("x", ["A"], 139, CLEAN, ""), "x: OpenROAD exits with 139 and prints no error")
+
+
+class Inputs(unittest.TestCase):
+    def test_the_templates_tracks(self):
+        template = pins.load_toml(ROOT / "templates" / "hv.toml")
+        self.assertEqual(
+            pins.template_tracks(template, "templates/hv.toml"),
+            "li1 x 0.480 0.240 met1 x 0.370 0.185 met1 y 0.370 0.185",
+        )
+
+    def test_a_template_without_met1_x_fails(self):
+        path = CASES / "no_met1_x.toml"
+        with self.assertRaisesRegex(pins.PinsError, "needs met1_x"):
+            pins.template_tracks(pins.load_toml(path), path)
+
+    def test_a_garbled_template_names_file_and_line(self):
+        with self.assertRaisesRegex(pins.PinsError, r"garbled_template\.toml: .*line 6"):
+            pins.load_toml(CASES / "garbled_template.toml")
+
+    def test_a_missing_file_fails(self):
+        with self.assertRaisesRegex(pins.PinsError, "nokit.toml"):
+            pins.load_toml(CASES / "nokit.toml")
+
+    def test_ports_must_be_names(self):
+        self.assertEqual(pins.signal_ports({"inputs": ["A0", "S"], "outputs": ["X"]}, "x.stick"), ["A0", "S", "X"])
+        with self.assertRaisesRegex(pins.PinsError, "x.stick: inputs"):
+            pins.signal_ports({"inputs": "A"}, "x.stick")
+
+
+if __name__ == "__main__":
+    unittest.main()
