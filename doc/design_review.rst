@@ -182,6 +182,40 @@ shown in the same way.
        input at the supply end of its stack, which fails.
      - Now
 
+Further faults
+--------------
+
+The faults below are numbered on from the second round and shown in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 9 24 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Coverage
+   * - 19
+     - Each hv cell was placed alone in a small OpenROAD design with the template's tracks. Every cell
+       routed without violation except mux2_1, where detailed routing stopped with DRT-0073, no access
+       point for A0. The cell's own met1 covered all three met1 tracks that cross A0, and its li1
+       neighbours left no li1 way in.
+     - Blocks release 2
+     - The pin rule: every pin is li1 and keeps at least two access points, each a met1 track of the
+       template over the pin's li1 where an mcon with its met1 pad keeps met1.2 to the met1 of other
+       nets. Lifta gives a short pin's net the met1 over two of its li1 nodes and routes the cell
+       again, a cell that still falls short fails its design step with the pin named, and
+       ``lifta report`` prints every pin's count and fails a pin below two.
+     - Cargo tests on tests/cases/pins/covered_pin.stick, which has the rows of mux2_1: routed with
+       no met1 kept, A0 has no access point and the cell fails with A0 named, and with met1 kept every
+       pin has two or more. Further tests hold every cell of cells/ at two or more, inv_1 against a
+       hand count (A 3, Y 9), a pin with two points as passing and one with one as failing, and the
+       met1 spacing at its limit. ``make pins`` routes each cell alone with OpenROAD and fails on a
+       pin it cannot reach, and mux2_1 went from DRT-0073 to clean there.
+     - Now
+
 Cases on characterisation
 -------------------------
 

@@ -34,11 +34,12 @@ Every other cell of the plan is listed in signoff/pending until it is built.
 
 ## Building and testing
 
-Two commands are used.
+Three commands are used.
 
 | command | effect |
 |---|---|
 | `make` | builds every stage that exists so far (at present `make cells`) |
+| `make pins` | builds the cells and routes each one's pins alone with OpenROAD, as described under Pin access |
 | `make test` | runs `cargo test`, `make cells`, `signoff run signoff/hv.toml` and the .mag run `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef`, then prints signoff/pending and the time of each stage |
 
 `make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta build hv`.
@@ -56,6 +57,7 @@ $PDK_ROOT must point to the folder that holds sky130A.
 | netgen | LVS inside `signoff` |
 | KLayout | the kit's DRC deck inside `signoff` |
 | ngspice 45 | simulation inside `signoff`, and the project's own benches |
+| OpenROAD | `make pins`, with OpenROAD-flow-scripts' sky130hd platform in $FLOW_HOME |
 | `signoff` | the sign-off command, configured in signoff/hv.toml |
 
 The crate depends on gds21 0.2, lef21, toml, serde and clap. The lef21 version served by the registry is
@@ -75,7 +77,7 @@ that now exists.
 |---|---|
 | `lifta build T [CELL...]` | builds the cells (all of cells/ when none is named) for template T and writes build/T/gds, build/T/lef and build/T/cdl |
 | `lifta rules T` | prints the rule table that template T takes from the tech file |
-| `lifta report T [CELL...]` | lists each cell as routed, routed with aid or not routed, with its open nets, and checks the carry path of each adder |
+| `lifta report T [CELL...]` | lists each cell as routed, routed with aid, not routed or pin blocked, with its open nets and the access points of each signal pin, and checks the carry path of each adder |
 
 A CELL is a short name, a library name or the path of a .stick file. The options `--cells`,
 `--templates` and `--out` change the source, template and output folders (defaults cells, templates
@@ -92,13 +94,14 @@ A build writes these files for each cell, here for inv_1.
 | build/hv/lef/lifta_hv.site.lef | the template's SITE |
 | build/hv/cdl/lifta_hv__inv_1.cdl | schematic netlist with the kit's device names |
 | build/hv/mag/lifta_hv__inv_1.mag | Magic layout in the tech file's types, with mask hints for the implants, hvi, hvntm and npc |
-| build/hv/failed | one line for each cell that failed a design step, with its open nets |
+| build/hv/failed | one line for each cell that failed a design step, with its open nets or its blocked pins |
 
-A cell that fails a design step (for example an open net after routing) is written to build/hv/failed,
-has no views, and the other cells go on, so `lifta build` still exits with 0. Lifta stops with a
-non-zero exit on bad input or an internal error, with one line that names the file, the line and,
-where known, the column. No partly written view is left behind. `lifta report` also exits non-zero
-when a carry check fails, as described under Carry report.
+A cell that fails a design step (an open net after routing, or a pin with fewer than two access
+points) is written to build/hv/failed, has no views, and the other cells go on, so `lifta build` still
+exits with 0. Lifta stops with a non-zero exit on bad input or an internal error, with one line that
+names the file, the line and, where known, the column. No partly written view is left behind.
+`lifta report` also exits non-zero when a pin has fewer than two access points or a carry check
+fails, as described under Pin access and Carry report.
 
 ## Routing and the carry nets
 
@@ -129,6 +132,67 @@ has no contact and is made as narrow as poly.7 allows.
 overlap and sidewall values of the tech file's extraction section, the same values Magic uses.
 tests/carry_cap.rs holds the estimate of CIN in fa_mirror_1 to within a factor of 0.7 to 1.4 of the
 extraction.
+
+## Pin access
+
+Every signal pin is drawn on li1 and must keep at least two access points, so that a block's router
+can reach it from met1. An access point is a met1 track of the template (`met1_y` or `met1_x` in
+`[tracks]`, counted from the cell's origin) that crosses the pin's li1 where an mcon centred on that
+li1 fits inside it, and where the mcon's met1 pad keeps met1.2 to every met1 shape of the cell on
+another net. The pad is the mcon (mcon.1) grown by met1.5 along the track and by met1.4 across it.
+A track counts once, however many of the pin's li1 shapes it crosses. The count is taken on the
+finished layout, not on the routing grid.
+
+A cell is first routed with no met1 set aside for its pins. Where a pin then keeps fewer than two
+access points, the met1 nodes over two of its li1 nodes, the pair farthest apart on the grid, are
+given to the pin's net before any net is routed, and the cell is routed again. Other nets cannot use
+those nodes, while the pin's own net can. The compactor also keeps an undrawn met1 pad over each of
+them, because another net's via in the next column would otherwise come closer than met1.2 to the
+pad a block's router puts there. Each round sets nodes aside for every pin that is still short, so a
+cell is routed at most once more than it has pins. A pin that is still short with its nodes set
+aside, or whose nodes leave a net unrouted, fails the cell's design step, and build/hv/failed names
+it (`lifta_hv__X  pin blocked: A0 with 1 access point`). Cells whose pins all have two access points
+on the first route keep that route.
+
+`lifta report` prints the count of every signal pin under the cell's line.
+
+```
+lifta_hv__mux2_1             routed           passes 1
+    pin A0                2 access points
+    pin A1                2 access points
+```
+
+A pin below two is printed with `, below 2`, and the report then prints
+`lifta_hv__X: pin A0 has 1 access point, fewer than the 2 of the pin rule` on standard error and exits
+with 1. A cell that is not routed has no pin lines.
+
+### OpenROAD's pin access
+
+`make pins` builds the cells and runs block/pins.py, which places each cell of cells/ alone in a
+small OpenROAD design and routes every signal pin to a port of the design. block/pins.tcl sets up
+each run as follows.
+
+| item | setting |
+|---|---|
+| technology LEF | the kit's sky130_fd_sc_hd__nom.tlef under $PDK_ROOT |
+| cell | build/hv/lef/lifta_hv__CELL.lef, with the SITE from build/hv/lef/lifta_hv.site.lef |
+| floorplan | one row of SITE lifta_hv as wide as the cell, with 16 sites and 2 rows of room on each side, and the cell at the row's start |
+| tracks | li1 x, met1 x and met1 y from the template, li1 y and met2 to met5 from the sky130hd platform's make_tracks.tcl |
+| ports | one for each signal pin, placed by `place_pins` on met3 and met2 |
+| flow | `pin_access`, `global_route` and `detailed_route` on met1 to met3, with `-or_seed 1`, at most 64 iterations and one thread |
+
+The template's tracks are counted from the cell's origin, so their offsets are moved by the core's
+corner, and each track crosses the cell where the pin rule counts it. In a block, the met1_x tracks
+(0.37 um pitch) fall on each cell at an offset that depends on its site, because the site is 0.48 um
+wide.
+
+A cell fails when OpenROAD finds no access point for a pin (DRT-0073), stops with another error,
+leaves a port unrouted or leaves a violation after detailed routing, and when its LEF is missing.
+Each failure is printed on standard error as one line that names the cell and the pin or net, and
+`make pins` then exits with 1. tap_1 has no signal pin and is only placed. Each run is kept in
+build/pins/lifta_hv__CELL, with the netlist, OpenROAD's log, the route guides and the DRC report.
+block/test_pins.py tests the driver's reading of OpenROAD's log and DRC report, and `make test` runs
+it.
 
 ## Carry report
 
@@ -325,6 +389,7 @@ n = "{VGND}"
 | cells/ | one .stick file for each cell |
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
+| block/ | OpenROAD scripts and their driver, at present for `make pins` |
 | doc/ | the design review table, the characterisation rules and the tables of the carry cases and the carry split |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |
 | .ci/run | the CI entry point |
