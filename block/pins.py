@@ -14,9 +14,9 @@ TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 KIT_TRACKS = "platforms/sky130hd/make_tracks.tcl"
 TEMPLATE_TRACKS = (("li1", "x", "li1_x"), ("met1", "x", "met1_x"), ("met1", "y", "met1_y"))
 
-NO_ACCESS = re.compile(r"\[ERROR DRT-0073\] No access point for [^/\s]+/(\S+) ")
+NO_ACCESS = re.compile(r"\[(?:ERROR|WARNING) DRT-0073\] No access point for [^/\s]+/(\S+) ")
 ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\].*$", re.MULTILINE)
-REACHED = re.compile(r"^pins: reached(.*)$", re.MULTILINE)
+RESULT = re.compile(r"^pins: (ports|reached)(.*)$", re.MULTILINE)
 
 
 class PinsError(Exception):
@@ -55,7 +55,7 @@ def signal_ports(stick, path):
 
 
 def drc_nets(report):
-    """Nets named by the violations of a detailed-routing DRC report, and the count of violations."""
+    """The count of violations in a detailed-routing DRC report, and the nets they name."""
     count = len(re.findall(r"^violation type:", report, re.MULTILINE))
     nets = sorted(set(re.findall(r"\bnet:(\S+)", report)))
     return count, nets
@@ -72,16 +72,15 @@ def judge(cell, ports, returncode, log, drc):
         if errors:
             return f"{cell}: OpenROAD stops with {errors[-1]}"
         return f"{cell}: OpenROAD exits with {returncode} and prints no error"
-    found = REACHED.findall(log)
-    if len(found) != 1:
-        return f"{cell}: the log has {len(found)} lines that begin with 'pins: reached', not one"
-    reached = found[0].split()
+    found = RESULT.findall(log)
+    if [kind for kind, _ in found] != ["ports", "reached"]:
+        return f"{cell}: the log does not end its run with one 'pins: ports' and one 'pins: reached' line"
+    lef_pins, reached = (words.split() for _, words in found)
+    if sorted(lef_pins) != sorted(ports):
+        return f"{cell}: the LEF's signal pins ({' '.join(lef_pins)}) are not the stick's ({' '.join(ports)})"
     missing = [port for port in ports if port not in reached]
-    extra = [port for port in reached if port not in ports]
     if missing:
         return f"{cell}: OpenROAD leaves {', '.join(missing)} unrouted"
-    if extra:
-        return f"{cell}: the LEF has signal pins {', '.join(extra)} that the stick does not list"
     if not ports:
         return None
     if drc is None:

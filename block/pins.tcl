@@ -82,6 +82,7 @@ if {$ports != {}} {
     detailed_route -or_seed 1 -droute_end_iter 64 -output_drc $out/drc.rpt
 }
 
+puts "pins: ports $ports"
 set reached {}
 foreach port $ports {
     set net [[ord::get_db_block] findNet $port]

@@ -9,7 +9,7 @@ import pins  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURES = ROOT / "tests" / "fixtures" / "pins"
 CASES = ROOT / "tests" / "cases" / "pins"
-CLEAN = "[INFO DRT-0199]   Number of violations = 0.\npins: reached A Y\n"
+CLEAN = "[INFO DRT-0199]   Number of violations = 0.\npins: ports A Y\npins: reached A Y\n"
 
 
 class Verdict(unittest.TestCase):
@@ -21,6 +21,11 @@ class Verdict(unittest.TestCase):
         log = (FIXTURES / "mux2_1_no_access_point.log").read_text()
         reason = pins.judge("lifta_hv__mux2_1", ["A0", "A1", "S", "X"], 1, log, None)
         self.assertEqual(reason, "lifta_hv__mux2_1: OpenROAD finds no access point for A0 (DRT-0073)")
+
+    def test_no_access_point_as_a_warning_fails_too(self):
+        log = "[WARNING DRT-0073] No access point for cell/A1 (lifta_hv__mux2_1).\n" + CLEAN
+        reason = pins.judge("lifta_hv__mux2_1", ["A", "Y"], 0, log, "")
+        self.assertEqual(reason, "lifta_hv__mux2_1: OpenROAD finds no access point for A1 (DRT-0073)")
 
     # the DRC report of fa_odd_1 after one iteration of detailed routing
     def test_one_violation_fails_and_names_its_net(self):
@@ -38,19 +43,20 @@ class Verdict(unittest.TestCase):
         self.assertIn("wrote no DRC report", pins.judge("lifta_hv__inv_1", ["A", "Y"], 0, CLEAN, None))
 
     def test_a_cell_without_signal_pins_needs_no_report(self):
-        self.assertIsNone(pins.judge("lifta_hv__tap_1", [], 0, "pins: reached\n", None))
+        self.assertIsNone(pins.judge("lifta_hv__tap_1", [], 0, "pins: ports\npins: reached\n", None))
 
     def test_a_port_left_unrouted_fails(self):
-        reason = pins.judge("lifta_hv__inv_1", ["A", "Y", "Z"], 0, CLEAN, "")
-        self.assertEqual(reason, "lifta_hv__inv_1: OpenROAD leaves Z unrouted")
+        log = CLEAN.replace("reached A Y", "reached Y")
+        self.assertEqual(pins.judge("lifta_hv__inv_1", ["A", "Y"], 0, log, ""), "lifta_hv__inv_1: OpenROAD leaves A unrouted")
 
-    def test_a_pin_the_stick_does_not_list_fails(self):
-        reason = pins.judge("lifta_hv__inv_1", ["A"], 0, CLEAN, "")
-        self.assertEqual(reason, "lifta_hv__inv_1: the LEF has signal pins Y that the stick does not list")
+    def test_pins_that_differ_from_the_sticks_fail(self):
+        for ports in (["A"], ["A", "Y", "Z"]):
+            reason = pins.judge("lifta_hv__inv_1", ports, 0, CLEAN, "")
+            self.assertTrue(reason.startswith("lifta_hv__inv_1: the LEF's signal pins (A Y) are not the stick's"), reason)
 
-    def test_a_log_without_its_result_line_fails(self):
-        for log in ("", CLEAN + "pins: reached A Y\n", CLEAN.replace("pins: reached", "pins reached")):
-            self.assertIn("lines that begin with 'pins: reached'", pins.judge("lifta_hv__inv_1", ["A", "Y"], 0, log, ""))
+    def test_a_log_without_its_result_lines_fails(self):
+        for log in ("", CLEAN + "pins: reached A Y\n", CLEAN.replace("pins: reached", "pins reached"), "pins: reached A Y\npins: ports A Y\n"):
+            self.assertIn("does not end its run with one", pins.judge("lifta_hv__inv_1", ["A", "Y"], 0, log, ""))
 
     def test_a_failed_run_fails_with_its_last_error(self):
         log = "[ERROR PPL-0019] Design without pins.\nError: pins.tcl, 77 PPL-0019\n" + CLEAN
