@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells block layers test split
+.PHONY: all cells pins block layers test split
 
 all: cells block
 
@@ -8,9 +8,12 @@ cells:
 	cargo build --release
 	$(LIFTA) build hv
 
-# adder8 placed and routed by OpenROAD, streamed to GDS by KLayout, and its logic simulated on the
-# cells' CDL
-block: cells
+pins: cells
+	python3 block/pins.py hv
+
+# adder8 placed and routed by OpenROAD once every cell's pins are reached alone, streamed to GDS by
+# KLayout, and its logic simulated on the cells' CDL
+block: cells pins
 	@mkdir -p build/block
 	openroad -exit -no_init block/adder8.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; echo "make block: openroad failed, see build/block/openroad.log"; exit 1; }
 	python3 block/stream.py
@@ -44,7 +47,7 @@ test:
 		$(MAKE) --no-print-directory layers || status=1; \
 		layers=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
-		python3 -m unittest benches/test_carry.py benches/test_adder8.py || status=1; \
+		python3 -m unittest benches/test_carry.py benches/test_adder8.py block/test_pins.py || status=1; \
 		benches=$$(( $$(date +%s) - begin )); \
 		signoff extract signoff/hv.toml || status=1; \
 		started=$$(date +%s); \
