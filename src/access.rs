@@ -14,7 +14,8 @@ pub enum Run {
     Vertical,
 }
 
-/// The template's met1 tracks and the rule values of an mcon with its met1 pad.
+/// The template's met1 tracks and the rule values of the via stack that a router drops on a pin:
+/// an mcon with its met1 pad, and the met1 of a via1 above it.
 #[derive(Clone, Debug)]
 pub struct Rule {
     pub horizontal: Track,
@@ -22,6 +23,8 @@ pub struct Rule {
     pub mcon: i64,
     pub enclosure: i64,
     pub end: i64,
+    pub via1: i64,
+    pub via1_end: i64,
     pub spacing: i64,
 }
 
@@ -46,13 +49,17 @@ impl Rule {
             mcon: rules.value("mcon_width"),
             enclosure: rules.value("met1_mcon_enclosure"),
             end: rules.value("met1_mcon_end"),
+            via1: rules.value("via1_met1"),
+            via1_end: rules.value("met1_via1_end"),
             spacing: rules.value("met1_spacing"),
         }
     }
 
-    /// The met1 pad of an mcon at (x, y), long along its track.
+    /// The met1 of the via stack at (x, y), long along its track: the larger of the mcon's pad and
+    /// the via1's met1 in each direction, because a block router that starts on met2 stacks both.
     pub fn pad(&self, run: Run, x: i64, y: i64) -> Rect {
-        let (along, across) = (self.mcon + 2 * self.end, self.mcon + 2 * self.enclosure);
+        let along = (self.mcon + 2 * self.end).max(self.via1 + 2 * self.via1_end);
+        let across = (self.mcon + 2 * self.enclosure).max(self.via1);
         match run {
             Run::Horizontal => Rect::centred(x, y, along, across),
             Run::Vertical => Rect::centred(x, y, across, along),
@@ -146,6 +153,8 @@ mod tests {
             mcon: 170,
             enclosure: 30,
             end: 60,
+            via1: 0,
+            via1_end: 0,
             spacing: 140,
         }
     }
@@ -212,6 +221,17 @@ mod tests {
     }
 
     // the pad over the track at 2035 reaches x 645 and y 2150
+    #[test]
+    fn the_via1_above_the_mcon_widens_the_pad() {
+        let stacked = Rule { via1: 260, via1_end: 30, ..rule() };
+        assert_eq!(stacked.pad(Run::Horizontal, 500, 2035), Rect::new(340, 1905, 660, 2165));
+        // B clears the mcon's pad by the spacing but not the via1's met1, which reaches x 660
+        let near = cell(PIN, &[("B", Rect::new(785, 1900, 925, 2200))]);
+        assert_eq!(count(&near, &stacked)[0].points, 2);
+        let clear = cell(PIN, &[("B", Rect::new(800, 1900, 925, 2200))]);
+        assert_eq!(count(&clear, &stacked)[0].points, 3);
+    }
+
     #[test]
     fn met1_at_the_spacing_leaves_the_point_and_closer_takes_it() {
         assert_eq!(points_of(&cell(PIN, &[("B", Rect::new(785, 1900, 925, 2200))])), 3);

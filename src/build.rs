@@ -389,12 +389,13 @@ pub fn realize(
     let columns = routed_columns(placement, routed);
     let mut items: Vec<Vec<Item>> = columns.iter().map(|parts| parts.iter().filter_map(Part::item).collect()).collect();
 
-    // an undrawn met1 pad over each kept access point, so that the columns beside it keep their
-    // met1 spacing to a via that a block's router may put there
-    let (pad_x, pad_y) = values.via_pad();
+    // an undrawn via stack over each kept access point, so that the columns beside it keep their
+    // met1 spacing to the vias that a block's router may put there
+    let rule = access::Rule::read(template, rules);
     for node in kept {
         let y = placement.tracks[node.track];
-        items[node.column].push(Item::new(Kind::Met1, -pad_x, pad_x, y - pad_y, y + pad_y));
+        let pad = rule.pad(access::Run::Horizontal, 0, y);
+        items[node.column].push(Item::new(Kind::Met1, pad.x0, pad.x1, pad.y0, pad.y1));
     }
     let spacings = place::spacings(rules);
     let compacted = compact(&items, &spacings, template.site.width, 5);
