@@ -3,6 +3,8 @@
 
 set out build/block
 file mkdir $out
+# two threads, the cores of the CI machine
+set_thread_count 2
 set lef_folder build/hv/lef
 set library lifta_hv
 
@@ -15,7 +17,7 @@ foreach lef [lsort [glob $lef_folder/${library}__*.lef]] {
 read_verilog block/adder8.v
 link_design adder8
 
-# floorplan: five rows, with room for the taps and fills
+# floorplan: seven rows of 168 sites, with room for the taps and fills
 initialize_floorplan -site $library -die_area {0 0 90.24 36.63} -core_area {4.8 4.07 85.44 32.56}
 
 # tracks of the hv template; li1 carries the pins only
@@ -65,3 +67,12 @@ detailed_route -output_drc $out/route_drc.rpt -droute_end_iter 64 -verbose 0
 write_db $out/adder8.odb
 write_def $out/adder8.def
 write_verilog $out/adder8.v
+
+# a violation that the detailed router leaves fails the block; the database is kept to look at
+set drc [open $out/route_drc.rpt]
+set left [regexp -all {violation type} [read $drc]]
+close $drc
+if {$left > 0} {
+    puts stderr "adder8: detailed routing left $left violations, see $out/route_drc.rpt"
+    exit 1
+}

@@ -221,6 +221,25 @@ shown in the same way.
        met1 spacing at its limit. ``make pins`` routes each cell alone with OpenROAD and fails on a
        pin it cannot reach, and mux2_1 went from DRT-0073 to clean there.
      - Now
+   * - 20
+     - In adder8, OpenROAD's detailed router left two to four met1.2 violations at CIN_N of fa_odd_1
+       after 64 iterations, at placement densities of 0.45, 0.55 and 0.65, on met2 to met5 alone and
+       with li1 as a routing layer. It had taken an access point in a stretch of CIN_N's li1 closed in
+       by the cell's met1, where no via1 fits and the one way out is a 0.42 um gap between two met1
+       pads. The pin rule counted points on the met1_x tracks, which fall on a placed cell at an
+       offset that depends on its site, and checked the pad of an mcon or a via stack on the spot,
+       not whether a via1 could follow.
+     - Blocks the release-1 block
+     - An access point is a via1 on a met2 track and a met1_y track, which fall on every placed cell
+       alike, reached through met1 from the pin's li1 or its own met1. The LEF gives each pin the met1
+       of its net and blocks the pin's li1 outside the met1 of its access points, and a kept node's
+       column moves onto a met2 track. buf_2 and mux2_1 grew by one site and fa_odd_1 by two.
+     - Cargo tests in the access module on the limits of the rule (met1.2 straight and across a
+       corner, the mcon inside the li1, the cell's side, the via1 either way, the own met1) and on the
+       blockage, and tests of the compactor's move onto a track. ``make block`` fails on any violation
+       that detailed routing leaves; with these LEFs adder8 routed without one, and signoff's routed
+       check passed.
+     - Now
 
 Cases on characterisation
 -------------------------

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use crate::access::{self, PinAccess};
 use crate::cap::LayerCap;
-use crate::compact::{compact, round_up, Item, Kind};
+use crate::compact::{compact_on, round_up, Item, Kind};
 use crate::error::{Error, Result};
 use crate::geom::{CellClass, CellLayout, Direction, Label, Layer, Pin, PinUse, Rect, Shape};
 use crate::place::{self, Part, Placement};
@@ -47,6 +47,8 @@ pub struct Outcome {
     pub layout: Option<CellLayout>,
     /// Access points of each signal pin on the finished layout, empty for a cell that is not routed.
     pub access: Vec<PinAccess>,
+    /// Met1 that the LEF adds as an obstruction over the pins' li1 outside their access points.
+    pub blockage: Vec<Rect>,
 }
 
 /// Runs every design step on one cell. An input error stops with Err; a design miss (an open net
@@ -81,11 +83,13 @@ fn build_with(stick: &Stick, template: &Template, rules: &RuleTable, critical: &
                 passes: routed.passes,
                 layout: None,
                 access: Vec::new(),
+                blockage: Vec::new(),
             }));
         }
 
         let layout = realize(stick, &sized, &placement, &routed, &kept, template, rules)?;
         let access = access::count(&layout, &rule);
+        let blockage = access::blockage(&layout, &rule);
         let short: Vec<String> = access::short(&access).iter().map(|pin| pin.pin.clone()).collect();
         let status = match (short.is_empty(), aided) {
             (false, _) => Status::PinBlocked,
@@ -99,6 +103,7 @@ fn build_with(stick: &Stick, template: &Template, rules: &RuleTable, critical: &
             open: Vec::new(),
             passes: routed.passes,
             access,
+            blockage,
         };
         let before = pins.len();
         pins.extend(short);
@@ -245,14 +250,26 @@ fn keep_access(problem: &mut Problem, pins: &BTreeSet<String>) -> Vec<Node> {
     kept
 }
 
-/// The two nodes farthest apart in grid steps, the first such pair in node order on a tie, or all
-/// of them where there are fewer than three.
+/// Two nodes of one column at least two tracks apart, the farthest such pair, because one column
+/// then goes onto a met2 track for both; else the two nodes farthest apart in grid steps. The first
+/// such pair in node order wins a tie, and where there are fewer than three nodes all are kept.
 fn spread_pair(nodes: &BTreeSet<Node>) -> Vec<Node> {
     let nodes: Vec<Node> = nodes.iter().copied().collect();
     if nodes.len() < 3 {
         return nodes;
     }
     let steps = |a: Node, b: Node| a.column.abs_diff(b.column) + a.track.abs_diff(b.track);
+    let mut same: Option<(Node, Node)> = None;
+    for (index, &a) in nodes.iter().enumerate() {
+        for &b in &nodes[index + 1..] {
+            if a.column == b.column && a.track.abs_diff(b.track) >= 2 && same.is_none_or(|(c, d)| steps(a, b) > steps(c, d)) {
+                same = Some((a, b));
+            }
+        }
+    }
+    if let Some((a, b)) = same {
+        return vec![a, b];
+    }
     let mut best = (nodes[0], nodes[1]);
     for (index, &a) in nodes.iter().enumerate() {
         for &b in &nodes[index + 1..] {
@@ -398,7 +415,9 @@ pub fn realize(
         items[node.column].push(Item::new(Kind::Met1, pad.x0, pad.x1, pad.y0, pad.y1));
     }
     let spacings = place::spacings(rules);
-    let compacted = compact(&items, &spacings, template.site.width, 5);
+    // the columns of kept points go onto met2 tracks, where a block's router drops its via1
+    let on: BTreeSet<usize> = kept.iter().map(|node| node.column).collect();
+    let compacted = compact_on(&items, &spacings, template.site.width, 5, &on, template.track("met2"));
     let x = &compacted.x;
     let width = spacer_width(stick, template)?.unwrap_or(compacted.width);
     let height = values.height;
@@ -641,7 +660,7 @@ pub fn write_views(outcome: &Outcome, template: &Template, out: &Path) -> Result
         return Ok(());
     };
     crate::write::gds::write(layout, template, &paths[0])?;
-    crate::write::lef::write(layout, template, &paths[1])?;
+    crate::write::lef::write(layout, template, &outcome.blockage, &paths[1])?;
     crate::write::cdl::write(layout, template, &paths[2])?;
     crate::write::mag::write(layout, template, &paths[3])?;
     Ok(())
@@ -742,7 +761,10 @@ mod tests {
         assert_eq!(spread_pair(&set(&[node(0, 0), node(5, 0), node(2, 1)])), vec![node(0, 0), node(5, 0)]);
         assert_eq!(spread_pair(&set(&[node(2, 0), node(0, 1), node(5, 2)])), vec![node(0, 1), node(5, 2)]);
         // a tie keeps the first pair
-        assert_eq!(spread_pair(&set(&[node(0, 0), node(2, 1), node(0, 2)])), vec![node(0, 0), node(2, 1)]);
+        assert_eq!(spread_pair(&set(&[node(0, 0), node(2, 1), node(1, 2)])), vec![node(0, 0), node(2, 1)]);
+        // two tracks apart in one column beat a pair farther apart; one track apart does not
+        assert_eq!(spread_pair(&set(&[node(0, 0), node(5, 1), node(0, 2)])), vec![node(0, 0), node(0, 2)]);
+        assert_eq!(spread_pair(&set(&[node(0, 0), node(5, 1), node(0, 1)])), vec![node(0, 0), node(5, 1)]);
         assert_eq!(spread_pair(&set(&[node(0, 1), node(0, 2)])), vec![node(0, 1), node(0, 2)]);
         assert_eq!(spread_pair(&set(&[node(0, 1)])), vec![node(0, 1)]);
     }

@@ -1,4 +1,5 @@
 use std::collections::{BTreeMap, BTreeSet};
+use crate::template::Track;
 
 /// A shape of one virtual column, with x measured from the column's centre line.
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -106,6 +107,19 @@ pub struct Compacted {
 /// path through the constraint graph, whose edges all run left to right), then rounds the width up
 /// to whole sites and centres the columns in the spare room.
 pub fn compact(columns: &[Vec<Item>], spacings: &Spacings, site: i64, grid: i64) -> Compacted {
+    compact_on(columns, spacings, site, grid, &BTreeSet::new(), Track { pitch: grid, offset: 0 })
+}
+
+/// As `compact`, with each column of `on` moved right to the next position of `track`; the spare
+/// room is then shared out in whole pitches of `track`, so that those columns stay on it.
+pub fn compact_on(
+    columns: &[Vec<Item>],
+    spacings: &Spacings,
+    site: i64,
+    grid: i64,
+    on: &BTreeSet<usize>,
+    track: Track,
+) -> Compacted {
     let side = |item: &Item| spacings.side.get(&item.kind).copied().unwrap_or(0);
     let mut x: Vec<i64> = Vec::with_capacity(columns.len());
     for (index, column) in columns.iter().enumerate() {
@@ -113,7 +127,11 @@ pub fn compact(columns: &[Vec<Item>], spacings: &Spacings, site: i64, grid: i64)
         for (earlier, items) in columns[..index].iter().enumerate() {
             least = least.max(x[earlier] + separation(items, column, spacings));
         }
-        x.push(round_up(least, grid));
+        let mut centre = round_up(least, grid);
+        if on.contains(&index) {
+            centre = track.offset + round_up(centre - track.offset, track.pitch);
+        }
+        x.push(centre);
     }
     let used = columns
         .iter()
@@ -123,7 +141,8 @@ pub fn compact(columns: &[Vec<Item>], spacings: &Spacings, site: i64, grid: i64)
         .unwrap_or(0)
         .max(site);
     let width = round_up(used, site);
-    let spare = round_down((width - used) / 2, grid);
+    let step = if on.is_empty() { grid } else { track.pitch };
+    let spare = round_down((width - used) / 2, step);
     Compacted {
         x: x.into_iter().map(|centre| centre + spare).collect(),
         width,
@@ -252,5 +271,19 @@ mod tests {
         assert_eq!(separation(&gate(0), &series(1), &rules), 250 + 300 + 125);
         assert_eq!(separation(&series(1), &gate(0), &rules), 125 + 300 + 250);
         assert_eq!(separation(&gate(0), &series(0), &rules), 250 + 125);
+    }
+
+    // the first column sits at 85 + 85 = 170 and the second at 170 + 170 + 85 + 85 = 510; on the
+    // track of pitch 480 at 240 the second moves to 720, and the width stays at two sites
+    #[test]
+    fn a_column_on_a_track_moves_right_to_it_and_stays_there() {
+        let column = || vec![Item::new(Kind::Li1, -85, 85, 0, 1000)];
+        let track = Track { pitch: 480, offset: 240 };
+        let free = compact(&[column(), column()], &spacings(), 480, 5);
+        // free, the 280 spare of two sites is shared out, 140 to the left
+        assert_eq!((free.width, free.x.clone()), (960, vec![310, 650]));
+        let on = compact_on(&[column(), column()], &spacings(), 480, 5, &BTreeSet::from([1]), track);
+        // the 70 spare is less than a pitch, so nothing moves
+        assert_eq!((on.width, on.x), (960, vec![170, 720]));
     }
 }

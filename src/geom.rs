@@ -153,6 +153,29 @@ impl Rect {
     pub fn centre(&self) -> (i64, i64) {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
+
+    /// The parts of this rectangle outside `other`, as at most four rectangles: below and above
+    /// `other` at full width, then left and right of it between those.
+    pub fn minus(&self, other: &Rect) -> Vec<Rect> {
+        if !self.overlaps(other) {
+            return vec![*self];
+        }
+        let mut parts = Vec::new();
+        let (y0, y1) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        if self.y0 < y0 {
+            parts.push(Rect::new(self.x0, self.y0, self.x1, y0));
+        }
+        if y1 < self.y1 {
+            parts.push(Rect::new(self.x0, y1, self.x1, self.y1));
+        }
+        if self.x0 < other.x0 {
+            parts.push(Rect::new(self.x0, y0, other.x0, y1));
+        }
+        if other.x1 < self.x1 {
+            parts.push(Rect::new(other.x1, y0, self.x1, y1));
+        }
+        parts
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
@@ -380,5 +403,20 @@ mod tests {
     fn union_of_apart_and_nested_rectangles() {
         let rects = [Rect::new(0, 0, 2, 2), Rect::new(5, 0, 6, 1), Rect::new(0, 0, 1, 1)];
         assert_eq!(union_area_perimeter(&rects), (5, 12));
+    }
+
+    #[test]
+    fn a_rectangle_less_another_keeps_the_rest_and_nothing_else() {
+        let outer = Rect::new(0, 0, 100, 50);
+        // a hole leaves four parts whose area is the rest
+        let parts = outer.minus(&Rect::new(20, 10, 60, 30));
+        assert_eq!(parts.len(), 4);
+        assert_eq!(parts.iter().map(Rect::area).sum::<i64>(), 100 * 50 - 40 * 20);
+        assert!(parts.iter().all(|part| outer.contains(part) && !part.overlaps(&Rect::new(20, 10, 60, 30))));
+        // one that only touches or lies apart takes nothing, one that covers it leaves nothing
+        assert_eq!(outer.minus(&Rect::new(100, 0, 120, 50)), vec![outer]);
+        assert!(outer.minus(&Rect::new(-1, -1, 101, 51)).is_empty());
+        // one over the right end leaves the left part
+        assert_eq!(outer.minus(&Rect::new(70, -10, 120, 60)), vec![Rect::new(0, 0, 70, 50)]);
     }
 }

@@ -102,7 +102,7 @@ fn fill_views_are_a_spacer_with_no_device() {
     let cdl = lifta::write::cdl::cdl(fill, &template);
     let body: Vec<&str> = cdl.lines().skip(1).collect();
     assert_eq!(body, [".SUBCKT lifta_hv__fill_1 VGND VNB VPB VPWR", ".ENDS"], "{cdl}");
-    let lef = lifta::write::lef::cell_lef(fill, &template);
+    let lef = lifta::write::lef::cell_lef(fill, &template, &[]);
     assert!(lef.contains("    CLASS CORE SPACER ;\n"), "{lef}");
     assert!(lef.contains("    SIZE 0.480 BY 4.070 ;\n"), "{lef}");
     let pins: Vec<&str> = lef.lines().filter_map(|line| line.trim().strip_prefix("PIN ")).collect();

@@ -61,9 +61,9 @@ $PDK_ROOT must point to the folder that holds sky130A.
 | Rust (cargo) | builds and tests Lifta |
 | Magic | extraction and DRC inside `signoff` |
 | netgen | LVS inside `signoff` |
-| KLayout | the kit's DRC deck inside `signoff` |
+| KLayout | the kit's DRC deck inside `signoff`, and the block's GDS in `make block` |
 | ngspice 45 | simulation inside `signoff`, and the project's own benches |
-| OpenROAD | `make pins`, with OpenROAD-flow-scripts' sky130hd platform in $FLOW_HOME |
+| OpenROAD | `make pins` and `make block`, with OpenROAD-flow-scripts' def2stream.py and sky130hd platform in $FLOW_HOME |
 | `signoff` | the sign-off command, configured in signoff/hv.toml |
 
 The crate depends on gds21 0.2, lef21, toml, serde and clap. The lef21 version served by the registry is
@@ -142,23 +142,40 @@ extraction.
 ## Pin access
 
 Every signal pin is drawn on li1 and must keep at least two access points, so that a block's router
-can reach it from met1. An access point is a met1 track of the template (`met1_y` or `met1_x` in
-`[tracks]`, counted from the cell's origin) that crosses the pin's li1 where an mcon centred on that
-li1 fits inside it, and where the mcon's met1 pad keeps met1.2 to every met1 shape of the cell on
-another net. The pad is the mcon (mcon.1) grown by met1.5 along the track and by met1.4 across it.
-A track counts once, however many of the pin's li1 shapes it crosses. The count is taken on the
-finished layout, not on the routing grid.
+can reach it from met2. An access point is a place where the router can drop a via1 and reach the
+pin through met1 alone. It lies on a met2 track (`met2` in `[tracks]`) and a met1_y track, both
+counted from the cell's origin. Cells sit on sites of the met2 pitch and rows of whole met1_y
+pitches, so these tracks fall on every placed cell alike; the met1_x tracks (0.37 um pitch) do not,
+and the rule does not use them. A point is reached in one of two ways:
+
+- from the li1: an mcon centred on the met1_y track fits inside one of the pin's li1 rectangles, and
+  a met1 strap runs along the track to a met2 track at most half a met2 pitch away. The met1 is the
+  mcon's pad (mcon.1 grown by met1.5 along the track and met1.4 across it), the strap, as high as
+  the pad, and the via1's met1 (via.1a grown by via.4a, and by via.5a along or across the track);
+- from the pin's own met1: the via1's cut (the size of the VIA1 squares in the tech file's GDS
+  output) lies inside one of the met1 rectangles of the pin's net, with the via1's met1 as above.
+
+Every piece keeps met1.2 to the met1 of other nets and half of met1.2 to the cell's sides. A place
+counts once, however many li1 shapes reach it. The count is taken on the finished layout.
+
+The LEF gives the pin's own met1 to the pin, so that the router may land on it, and adds met1
+obstructions over the pin's li1 outside the met1 of its access points grown by met1.2. The router
+then finds no place on the li1 from which no via1 can follow. Without them, OpenROAD's detailed
+router took an access point of fa_odd_1's CIN_N in a stretch of li1 closed in by the cell's met1,
+and left met1.2 violations at it in every placement tried.
 
 A cell is first routed with no met1 set aside for its pins. Where a pin then keeps fewer than two
-access points, the met1 nodes over two of its li1 nodes, the pair farthest apart on the grid, are
-given to the pin's net before any net is routed, and the cell is routed again. Other nets cannot use
-those nodes, while the pin's own net can. The compactor also keeps an undrawn met1 pad over each of
-them, because another net's via in the next column would otherwise come closer than met1.2 to the
-pad a block's router puts there. Each round sets nodes aside for every pin that is still short, so a
-cell is routed at most once more than it has pins. A pin that is still short with its nodes set
-aside, or whose nodes leave a net unrouted, fails the cell's design step, and build/hv/failed names
-it (`lifta_hv__X  pin blocked: A0 with 1 access point`). Cells whose pins all have two access points
-on the first route keep that route.
+access points, the met1 nodes over two of its li1 nodes are given to the pin's net before any net is
+routed, and the cell is routed again. The pair is two nodes of one column at least two tracks apart
+where there are such, else the pair farthest apart on the grid. Other nets cannot use those nodes,
+while the pin's own net can. The compactor keeps an undrawn via stack (the larger of the mcon's pad
+and the via1's met1) over each of them, and moves each of their columns right onto the next met2
+track, so that a via1 lands on the node itself; the spare room of the cell is then shared out in
+whole met2 pitches only. Each round sets nodes aside for every pin that is still short, so a cell is
+routed at most once more than it has pins. A pin that is still short with its nodes set aside, or
+whose nodes leave a net unrouted, fails the cell's design step, and build/hv/failed names it
+(`lifta_hv__X  pin blocked: A0 with 1 access point`). Cells whose pins all have two access points on
+the first route keep that route.
 
 `lifta report` prints the count of every signal pin under the cell's line.
 
@@ -199,6 +216,41 @@ Each failure is printed on standard error as one line that names the cell and th
 build/pins/lifta_hv__CELL, with the netlist, OpenROAD's log, the route guides and the DRC report.
 block/test_pins.py tests the driver's reading of OpenROAD's log and DRC report, and `make test` runs
 it.
+
+## Block
+
+`make block` places and routes adder8, an 8-bit adder of the hv cells, and is the routed block that
+signoff's routed check judges. block/adder8.v is its netlist: fa_mirror_1 takes the carry in, and
+fa_even_1 and fa_odd_1 alternate up the chain, so that each carry net joins an inverted carry output
+to the next cell's inverted carry input. A mux2_1 over the upper nibble picks the carry out from bit
+7 or, with the group propagate p_hi set, from bit 4's input, and inv_1 and buf_2 restore and drive
+it. p_hi is a port until ha_1 and min3_1 exist.
+
+block/adder8.tcl sets up the OpenROAD run as follows.
+
+| item | setting |
+|---|---|
+| technology LEF | the kit's sky130_fd_sc_hd__nom.tlef under $PDK_ROOT, with build/hv/lef/lifta_hv.site.lef and every cell's LEF |
+| floorplan | die 90.24 um by 36.63 um; core of seven rows of 168 sites of lifta_hv, with 4.8 um of room left and right and one row's height below and above |
+| tracks | li1 x, met1 x and y, and met2 to met5 from the template's `[tracks]`; li1 y on the met1 y tracks |
+| taps | tap_1 at both ends of every row and every 20 um, staggered from row to row |
+| power | met1 rails along the rows and met4 straps every 20.16 um |
+| ports | `place_pins` on met3 and met2 |
+| placement | `global_placement` at density 0.55, `detailed_placement`, `optimize_mirroring`, then fill_1 and fill_2 in every gap |
+| routing | `global_route`, then `detailed_route` on met1 to met5 with at most 64 iterations and two threads |
+
+The run fails when OpenROAD stops with an error and when detailed routing leaves any violation in
+build/block/route_drc.rpt; the database, DEF and netlist are written first. block/stream.py then
+merges the DEF with the cells' GDS by the flow's def2stream.py under $FLOW_HOME, with the sky130hd
+platform's KLayout technology and this block's LEF files, into build/block/adder8.gds.
+benches/adder8.py simulates the block's netlist on the cells' CDL with ngspice, one thread, on ten
+vectors (a carry through all eight bits, both carry-in values, the skip taken and not) and fails on
+any wrong sum or carry out. The routed block's own extraction is judged by signoff's routed check,
+which runs DRC and LVS on build/block/adder8.gds against build/block/adder8.odb; it is not simulated
+here.
+
+On the commit that brought the block step, `make block` (with `make pins` before it) took 111 s on
+this machine, and two OpenROAD runs of block/adder8.tcl gave the same DEF byte for byte.
 
 ## Carry report
 
@@ -335,7 +387,7 @@ and print the given line.
 |---|---|---|
 | router-skips-carry-via.patch | the router drops a via of CIN's route | lvs on fa_mirror_1 |
 | compactor-spacing-below-rule.patch | the compactor keeps 20 nm less than licon.11 between a gate and a diffusion contact | drc |
-| mux-pins-swapped.patch | the pins S and A0 of mux2_1 trade names | lvs on mux2_1 |
+| mux-pins-swapped.patch | the pins S and A0 of mux2_1 trade names in the written views | lvs on mux2_1 |
 | mirror-carry-cut.patch | a wire of fa_mirror_1's carry node is left out | lvs on fa_mirror_1 |
 | hvntm-band-short.patch | the hvntm band stops at the top of the n row, 0.185 um short of its enclosure | `make layers`, which prints `lifta_hv__inv_1: hvntm differs` |
 
@@ -448,7 +500,7 @@ n = "."
 | cells/ | one .stick file for each cell |
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
-| block/ | OpenROAD scripts and their driver, at present for `make pins` |
+| block/ | the adder8 netlist, the OpenROAD scripts of `make block` and `make pins`, the driver of `make pins` and the GDS stream of the block |
 | doc/ | the design review table, the characterisation rules and the tables of the carry cases and the carry split |
 | checks/ | the project's own checks (layers.py, the layer check) and their tests |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |

@@ -131,3 +131,10 @@ fa_mirror_1 grew by 6.5 % for a carry 9 % faster at ss. Against plan 1, fa_even_
 by 25 % and 22 % for carries 8 % faster. The growth comes from the breaks between the groups of
 devices, five in fa_mirror_1's and fa_even_1's p row and six in fa_odd_1's, where plan 1 had one,
 one and two.
+
+The pin rule that came with the routed block (access points on met2 tracks, see the README's Pin
+access) set met1 aside for three of fa_odd_1's pins and moved those columns onto met2 tracks, and
+the cell grew by two sites to 68.4 um2. fa_mirror_1 and fa_even_1 kept their layouts. `signoff run
+signoff/hv.toml --only spec` on the cells of that commit gave the plan 7 figures again: slowest
+586.4 ps at ss and 423.3 ps at tt for fa_odd_1, and penalties of 19.32 %, 20.17 % and 20.65 % for
+fa_mirror_1, fa_even_1 and fa_odd_1 at ss.
