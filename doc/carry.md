@@ -134,7 +134,7 @@ one and two.
 
 The pin rule that came with the routed block (access points on met2 tracks, see the README's Pin
 access) set met1 aside for three of fa_odd_1's pins and moved those columns onto met2 tracks, and
-the cell grew by two sites to 68.4 um2. fa_mirror_1 and fa_even_1 kept their layouts. `signoff run
-signoff/hv.toml --only spec` on the cells of that commit gave the plan 7 figures again: slowest
-586.4 ps at ss and 423.3 ps at tt for fa_odd_1, and penalties of 19.32 %, 20.17 % and 20.65 % for
-fa_mirror_1, fa_even_1 and fa_odd_1 at ss.
+the cell grew by two sites to 68.4 um2. fa_mirror_1 and fa_even_1 kept their layouts. In `.ci/run` on
+b03279e, fa_odd_1 kept its plan 7 figures (slowest 586.4 ps at ss and 423.3 ps at tt, penalty
+20.65 % at ss), and fa_even_1, whose chain holds the new fa_odd_1, went to a penalty of 19.79 % and a
+slowest delay of 594.5 ps at ss, with 2.73 fF of carry wiring by Magic's extraction.
