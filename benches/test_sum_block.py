@@ -1,0 +1,257 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import adder8  # noqa: E402
+import sum_block  # noqa: E402
+
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "sum_block"
+SMALL = CASES / "small.lib"
+
+# block figures that small.lib meets at a slew of 300 ps and a load of 5 fF, where its tables give
+# 520 ps (cell_rise) and 260 ps (cell_fall), both 4 % over the block
+FIGURES = {("rise", 0): (500.0, 300.0), ("fall", 0): (250.0, 300.0)}
+LOAD_FF = 5.0
+
+
+class Liberty(unittest.TestCase):
+    def test_the_negative_arc_is_read_in_ps_and_ff(self):
+        tables = sum_block.sum_tables(SMALL)
+        rise = tables["rise"]
+        self.assertEqual(rise.slews, [100.0, 300.0, 500.0])
+        self.assertEqual(rise.loads, [1.0, 5.0, 10.0])
+        self.assertAlmostEqual(rise.values[2][2], 700.0)
+        self.assertAlmostEqual(tables["fall"].values[0][1], 220.0)
+
+    def test_a_grid_point(self):
+        tables = sum_block.sum_tables(SMALL)
+        self.assertAlmostEqual(sum_block.bilinear(tables["rise"], 300.0, 5.0), 520.0)
+        self.assertAlmostEqual(sum_block.bilinear(tables["fall"], 500.0, 10.0), 350.0)
+        self.assertAlmostEqual(sum_block.bilinear(tables["rise"], 100.0, 1.0), 400.0)
+
+    # 200 ps and 3 fF lie halfway in both: (400 + 460 + 440 + 520) / 4 = 455 ps. 350 ps and 7.5 fF
+    # lie a quarter and half way: 0.375 * 520 + 0.125 * 600 + 0.375 * 580 + 0.125 * 700 = 575 ps.
+    def test_points_between_by_hand(self):
+        rise = sum_block.sum_tables(SMALL)["rise"]
+        self.assertAlmostEqual(sum_block.bilinear(rise, 200.0, 3.0), 455.0)
+        self.assertAlmostEqual(sum_block.bilinear(rise, 350.0, 7.5), 575.0)
+
+    def test_a_point_just_outside_the_table_fails(self):
+        rise = sum_block.sum_tables(SMALL)["rise"]
+        for slew, load in ((99.9, 5.0), (500.1, 5.0), (300.0, 0.99), (300.0, 10.01)):
+            with self.assertRaises(sum_block.BenchError) as caught:
+                sum_block.bilinear(rise, slew, load)
+            self.assertIn("small.lib:53:", str(caught.exception))
+
+    def test_the_figures_pass(self):
+        results = sum_block.compare(sum_block.sum_tables(SMALL), FIGURES, LOAD_FF)
+        self.assertEqual([problem for _, problem in results], [None, None])
+        self.assertIn("ratio 1.040", results[0][0])
+
+    def test_swapped_rise_and_fall_are_caught(self):
+        results = sum_block.compare(sum_block.sum_tables(CASES / "swapped.lib"), FIGURES, LOAD_FF)
+        self.assertIn("faster than the block by 48.0 %", results[0][1])
+        self.assertIn("slower than the block by 108.0 %", results[1][1])
+
+    def test_a_factor_of_two_is_caught_both_ways(self):
+        results = sum_block.compare(sum_block.sum_tables(CASES / "doubled.lib"), FIGURES, LOAD_FF)
+        self.assertTrue(all(problem and "slower" in problem for _, problem in results))
+        doubled = {case: (delay * 2, slew) for case, (delay, slew) in FIGURES.items()}
+        results = sum_block.compare(sum_block.sum_tables(SMALL), doubled, LOAD_FF)
+        self.assertTrue(all(problem and "faster" in problem for _, problem in results))
+
+
+class Bars(unittest.TestCase):
+    def test_faster_liberty(self):
+        self.assertIsNone(sum_block.judge(95.1, 100.0)[1])
+        self.assertIn("faster", sum_block.judge(94.9, 100.0)[1])
+
+    def test_slower_liberty(self):
+        self.assertIsNone(sum_block.judge(129.9, 100.0)[1])
+        self.assertIn("slower", sum_block.judge(130.1, 100.0)[1])
+
+    def test_the_ratio_is_liberty_over_block(self):
+        self.assertAlmostEqual(sum_block.judge(110.0, 100.0)[0], 1.1)
+
+
+class Slowest(unittest.TestCase):
+    def test_the_longer_delay_in_both_orders(self):
+        for first, second in (((300.0, 1.0), (450.0, 2.0)), ((450.0, 2.0), (300.0, 1.0))):
+            figures = {("rise", 0): first, ("rise", 1): second, ("fall", 0): (200.0, 3.0)}
+            state, delay, slew = sum_block.slowest(figures, "rise")
+            self.assertEqual(delay, 450.0)
+            self.assertEqual(slew, 2.0)
+            self.assertEqual(state, 1 if second[0] == 450.0 else 0)
+            reordered = dict(reversed(list(figures.items())))
+            self.assertEqual(sum_block.slowest(reordered, "rise"), (state, delay, slew))
+
+    def test_no_case_of_an_edge_fails(self):
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.slowest({("rise", 0): (300.0, 1.0)}, "fall")
+
+
+class BadLiberty(unittest.TestCase):
+    def changed(self, old, new):
+        """small.lib with one piece of text replaced, in a folder of its own."""
+        text = SMALL.read_text()
+        self.assertIn(old, text)
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "changed.lib"
+        path.write_text(text.replace(old, new, 1))
+        return path
+
+    def fails(self, path, *expected):
+        with self.assertRaises(sum_block.BenchError) as caught:
+            sum_block.sum_tables(path)
+        for text in expected:
+            self.assertIn(text, str(caught.exception))
+
+    def test_a_missing_file(self):
+        self.fails(CASES / "nothing.lib", "nothing.lib is missing")
+
+    def test_a_garbled_number(self):
+        self.fails(CASES / "garbled.lib", "garbled.lib:59:19:", "'0.29O'")
+
+    def test_a_missing_cell(self):
+        self.fails(self.changed("cell (lifta_hv__fa_odd_1)", "cell (lifta_hv__fa_even_1)"), "changed.lib:3:", "no cell lifta_hv__fa_odd_1")
+
+    def test_a_missing_pin(self):
+        self.fails(self.changed("pin (SUM)", "pin (S)"), "changed.lib:21:", "0 pin groups for SUM")
+
+    def test_a_missing_arc(self):
+        old = 'related_pin : "CIN_N" ;\n        timing_sense : negative_unate'
+        path = self.changed(old, old.replace("CIN_N", "B"))
+        self.fails(path, "changed.lib:27:", "no negative or non-unate timing group from CIN_N")
+
+    def test_a_missing_table(self):
+        text = SMALL.read_text()
+        start = text.index("cell_fall", text.index("negative_unate"))
+        path = self.changed(text[start:], text[start:].replace("cell_fall", "fall_transition", 1))
+        self.fails(path, "changed.lib:50:", "0 cell_fall tables")
+
+    def test_a_second_arc(self):
+        self.fails(self.changed("timing_sense : positive_unate", "timing_sense : non_unate"), "changed.lib:50:", "a second")
+
+    def test_a_conditional_arc(self):
+        self.fails(self.changed("timing_sense : negative_unate ;", 'timing_sense : negative_unate ;\n        when : "A&B" ;'),
+                   "changed.lib:53:", "only when A&B")
+
+    def test_a_short_row(self):
+        self.fails(self.changed('"0.270, 0.300, 0.350"', '"0.270, 0.300"'), "changed.lib:59:", "3 rows of [3, 3, 2]")
+
+    def test_other_thresholds(self):
+        self.fails(self.changed("slew_upper_threshold_pct_fall : 80.0", "slew_upper_threshold_pct_fall : 90.0"), "changed.lib:10:")
+
+    def test_a_template_of_other_variables(self):
+        self.fails(self.changed("variable_1 : input_net_transition", "variable_1 : total_output_net_capacitance"), "changed.lib:15:")
+
+    def test_no_time_unit(self):
+        self.fails(self.changed('time_unit : "1ns" ;', ""), "no time_unit")
+
+    def test_an_unclosed_group(self):
+        text = SMALL.read_text()
+        self.fails(self.changed(text, text.rstrip().rstrip("}")), "changed.lib:3:", "not closed")
+
+    def test_an_unterminated_string(self):
+        self.fails(self.changed('"A ^ B ^ !CIN_N" ;', '"A ^ B ^ !CIN_N ;'), "changed.lib:29:18:", "unterminated")
+
+    def test_a_missing_semicolon(self):
+        self.fails(self.changed("direction : output ;", "direction : output"), "changed.lib:28:7:", "does not end with")
+
+
+class Netlists(unittest.TestCase):
+    def setUp(self):
+        self.block = sum_block.read_spice((CASES / "block.spice").read_text(), "block.spice")
+        self.cell = sum_block.read_spice((CASES / "cell.spice").read_text(), "cell.spice")
+
+    # 1.5 fF + 0.2 fF + 0.0013 pF on the net, less 1 fF + 0.2 fF inside the cell
+    def test_the_wire_load(self):
+        self.assertEqual(self.block.ports, ["VGND", "VPWR", "sum[2]"])
+        load, net, inside = sum_block.wire_load(self.block, self.cell, "block.spice", "cell.spice")
+        self.assertAlmostEqual(net, 3.0)
+        self.assertAlmostEqual(inside, 1.2)
+        self.assertAlmostEqual(load, 1.8)
+
+    def test_a_net_no_heavier_than_the_cell_fails(self):
+        self.cell.capacitance["SUM"] = 3.0
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.wire_load(self.block, self.cell, "block.spice", "cell.spice")
+
+    def test_a_garbled_capacitor_fails(self):
+        text = (CASES / "block.spice").read_text().replace("1.5f", "1.5x")
+        with self.assertRaises(sum_block.BenchError) as caught:
+            sum_block.read_spice(text, "block.spice")
+        self.assertIn("block.spice:5:", str(caught.exception))
+
+    def test_an_unknown_element_fails(self):
+        with self.assertRaises(sum_block.BenchError) as caught:
+            sum_block.read_spice(".subckt a x\nR1 x y 10\n.ends\n", "r.spice")
+        self.assertIn("r.spice:2:", str(caught.exception))
+
+    def test_no_subcircuit_fails(self):
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.read_spice("C1 a b 1f\n", "flat.spice")
+
+    def carry_instances(self):
+        return [
+            ("lifta_hv__fa_even_1", "bit1", {"CIN": "c1", "COUT_N": "c2n"}),
+            ("lifta_hv__fa_odd_1", "bit2", {"CIN_N": "c2n", "SUM": "sum_2"}),
+        ]
+
+    def test_the_carry_node(self):
+        self.assertEqual(sum_block.carry_node(self.carry_instances(), self.block, "block.spice"), "bit2/CIN_N")
+
+    def test_a_split_carry_net_fails(self):
+        self.block.nodes.add("bit1/COUT_N")
+        with self.assertRaises(sum_block.BenchError) as caught:
+            sum_block.carry_node(self.carry_instances(), self.block, "block.spice")
+        self.assertIn("split", str(caught.exception))
+
+    def test_a_missing_carry_net_fails(self):
+        self.block.nodes.discard("bit2/CIN_N")
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.carry_node(self.carry_instances(), self.block, "block.spice")
+
+    def test_bit_2_of_the_block(self):
+        instances = adder8.read_netlist(adder8.NETLIST.read_text())
+        sum_block.check_instance(instances, "adder8.v")
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.check_instance(self.carry_instances()[:1], "adder8.v")
+
+    def test_the_probe_port(self):
+        text = sum_block.with_port((CASES / "block.spice").read_text(), "bit2/CIN_N", "block.spice")
+        self.assertIn(".subckt adder8 bit2/CIN_N VGND VPWR sum[2]", text)
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.port_net("d[0]", "bit2/CIN_N")
+
+
+class Measures(unittest.TestCase):
+    def output(self):
+        lines = []
+        for edge, state in sum_block.cases():
+            lines.append(f"delay_{edge}_{state}       =  3.500000e-10 targ=  1.3e-09 trig=  1.0e-09")
+            lines.append(f"slew_{edge}_{state}        =  3.000000e-10 targ=  1.2e-09 trig=  0.9e-09")
+        return "\n".join(lines) + "\n"
+
+    def test_every_case_is_read_in_ps(self):
+        figures = sum_block.block_figures(self.output())
+        self.assertEqual(len(figures), 4)
+        self.assertAlmostEqual(figures[("fall", 1)][0], 350.0)
+        self.assertAlmostEqual(figures[("fall", 1)][1], 300.0)
+
+    def test_a_failed_measure_fails(self):
+        text = self.output().replace("slew_rise_1        =  3.000000e-10 targ=  1.2e-09 trig=  0.9e-09", "slew_rise_1 = failed")
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.block_figures(text)
+
+    def test_a_negative_delay_fails(self):
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.block_figures(self.output().replace("3.500000e-10", "-3.500000e-10", 1))
+
+
+if __name__ == "__main__":
+    unittest.main()
