@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block layers test split
+.PHONY: all cells pins block layers test split sum
 
 all: cells block
 
@@ -78,3 +78,13 @@ test:
 split: cells
 	signoff extract signoff/hv.toml
 	python3 benches/carry_split.py --write doc/carry_split.md fa_mirror_1 fa_even_1 fa_odd_1
+
+# bit 2's SUM delay in the routed block against the typical Liberty. It needs make block and the
+# Liberty first and is not part of make test. fa_odd_1's own extraction gives the part of sum[2]'s
+# capacitance that the Liberty already holds.
+sum:
+	signoff extract signoff/hv.toml lifta_hv__fa_odd_1
+	rm -rf build/block/extracted
+	@mkdir -p build/block/extracted
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc block/extract.tcl > build/block/extracted/extract.log 2>&1 || { tail -5 build/block/extracted/extract.log; echo "make sum: Magic failed, see build/block/extracted/extract.log"; exit 1; }
+	python3 benches/sum_block.py

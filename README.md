@@ -46,6 +46,7 @@ These commands are used.
 | `make` | builds the cells and the routed block, `make cells` and `make block` |
 | `make pins` | builds the cells and routes each one's pins alone with OpenROAD, as described under Pin access |
 | `make block` | runs `make pins`, places and routes adder8 with OpenROAD, streams its GDS with KLayout and simulates its logic, as described under Block |
+| `make sum` | extracts the routed block with Magic and compares bit 2's SUM delay with the typical Liberty, as described under Block |
 | `make test` | runs `cargo test`, `make cells`, `make block`, the layer check, the bench tests, `lifta report hv`, `signoff run signoff/hv.toml` and the .mag run `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef`, then prints signoff/pending, the time of each stage and the total |
 
 `make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta build hv`.
@@ -245,12 +246,53 @@ merges the DEF with the cells' GDS by the flow's def2stream.py under $FLOW_HOME,
 platform's KLayout technology and this block's LEF files, into build/block/adder8.gds.
 benches/adder8.py simulates the block's netlist on the cells' CDL with ngspice, one thread, on ten
 vectors (a carry through all eight bits, both carry-in values, the skip taken and not) and fails on
-any wrong sum or carry out. The routed block's own extraction is judged by signoff's routed check,
-which runs DRC and LVS on build/block/adder8.gds against build/block/adder8.odb; it is not simulated
-here.
+any wrong sum or carry out. signoff's routed check runs DRC and LVS on build/block/adder8.gds
+against build/block/adder8.odb, and `make sum` simulates the block's own extraction, as described
+below.
 
 On the commit that brought the block step, `make block` (with `make pins` before it) took 111 s on
 this machine, and two OpenROAD runs of block/adder8.tcl gave the same DEF byte for byte.
+
+### SUM delay
+
+`make sum` compares one SUM delay of the typical Liberty with the same path in the routed block. It
+needs `make block` and build/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib, and it is not part of
+`make test`. The target runs `signoff extract` for fa_odd_1, then block/extract.tcl in Magic and then
+benches/sum_block.py.
+
+block/extract.tcl reads build/block/adder8.gds and extracts it with wiring capacitance and no
+resistance, with the settings of the cells' own extraction in signoff, into
+build/block/extracted/adder8.spice, with Magic's log beside it. The GDS carries no instance names,
+so each placed cell is found by its master, corner and orientation in build/block/adder8.def and
+renamed after it. A net is then named after one of the pins on it (bit2/CIN_N), and the script
+fails on a cell that the DEF and the GDS do not both place.
+
+benches/sum_block.py simulates that netlist with ngspice in build/block/sum, at tt, 25 C and 3.3 V.
+Bits 0 and 1 propagate, so an edge of cin reaches c2n, the carry input of bit 2 (fa_odd_1), and with
+a[2] = b[2] the output sum[2] follows it. Both edges are run with a[2] and b[2] at 0 and at 1. The
+bench measures the 20-80 % slew of c2n and the delay from c2n at 50 % to sum[2] at 50 %, and for
+each edge of sum[2] it takes the side state with the longer delay, because the Liberty holds the
+slowest one. No load is hung on the port. The load is the capacitance of sum[2] in the block less
+that of SUM in fa_odd_1's own extraction in build/extracted, because the Liberty's tables already
+hold the cell's own wiring. fa_odd_1's CIN_N to SUM cell_rise and cell_fall are interpolated
+bilinearly at that slew and load, and a positive_unate group of a split arc is passed over, because
+with a[2] = b[2] the arc is negative.
+
+The bench fails when the Liberty is more than 5 % faster or more than 30 % slower than the block. It
+also fails, naming the file and line, on a missing or unreadable Liberty, cell, pin or table, a
+timing group that holds only under a `when`, thresholds other than 20, 80 and 50 %, a measure that
+ngspice could not make, and a slew or load outside the table. benches/test_sum_block.py tests the
+Liberty reading, the interpolation, the bars and these failures on the files in tests/cases/sum_block.
+
+On the commit that brought the bench, it measured the following, with 3.016 fF on sum[2] outside the
+cell (6.316 fF on the net, 3.300 fF of it inside fa_odd_1). The run took 36 s.
+
+| edge of sum[2] | a[2] = b[2] | c2n slew (ps) | delay (ps) |
+|---|---|---|---|
+| rise | 0 | 295.3 | 366.3 |
+| rise | 1 | 302.1 | 452.9 |
+| fall | 0 | 440.1 | 324.2 |
+| fall | 1 | 452.9 | 280.7 |
 
 ## Carry report
 
@@ -500,7 +542,7 @@ n = "."
 | cells/ | one .stick file for each cell |
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
-| block/ | the adder8 netlist, the OpenROAD scripts of `make block` and `make pins`, the driver of `make pins` and the GDS stream of the block |
+| block/ | the adder8 netlist, the OpenROAD scripts of `make block` and `make pins`, the driver of `make pins`, the GDS stream of the block and its Magic extraction |
 | doc/ | the design review table, the characterisation rules and the tables of the carry cases and the carry split |
 | checks/ | the project's own checks (layers.py, the layer check) and their tests |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |
