@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block layers test split
+.PHONY: all cells pins block lib views layers test split
 
 all: cells block
 
@@ -18,6 +18,19 @@ block: cells pins
 	openroad -exit -no_init block/adder8.tcl > build/block/openroad.log 2>&1 || { tail -20 build/block/openroad.log; echo "make block: openroad failed, see build/block/openroad.log"; exit 1; }
 	python3 block/stream.py
 	python3 benches/adder8.py
+
+# Liberty at both corners from the extracted cells, then the Verilog models from the typical one
+lib: cells
+	signoff extract signoff/hv.toml
+	$(LIFTA) char hv tt_025C_3v30 -j 2
+	$(LIFTA) char hv ss_100C_3v00 -j 2
+	$(LIFTA) verilog hv
+
+# the views a library user takes, as built; signoff's rebuilt check holds them equal to build/hv
+views: lib
+	rm -rf lib/hv
+	mkdir -p lib/hv
+	cp -r build/hv/lef build/hv/lib build/hv/verilog build/hv/cdl lib/hv/
 
 # Magic's GDS of each .mag goes to build/hv/magic, and the log to a folder of its own, so that
 # neither the GDS netlists in build/extracted nor the report of the .mag run is overwritten. The
