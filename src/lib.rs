@@ -4,6 +4,7 @@ pub mod carry;
 pub mod compact;
 pub mod error;
 pub mod geom;
+pub mod liberty;
 pub mod logic;
 pub mod place;
 pub mod route;
