@@ -5,6 +5,7 @@ pub mod compact;
 pub mod error;
 pub mod geom;
 pub mod liberty;
+pub mod limits;
 pub mod logic;
 pub mod place;
 pub mod route;
