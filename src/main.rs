@@ -8,6 +8,7 @@ use lifta::access;
 use lifta::build::{self, Outcome, Status};
 use lifta::carry::{Budget, Term};
 use lifta::error::{Error, Result};
+use lifta::liberty::Library;
 use lifta::rules::RuleTable;
 use lifta::stick::{Carry, Stick};
 use lifta::template::Template;
@@ -46,14 +47,35 @@ enum Command {
         #[arg(long, value_name = "FILE")]
         pending: Option<PathBuf>,
     },
+    /// Write each cell's Verilog model, with specify delays from the typical Liberty
+    Verilog {
+        template: String,
+        cells: Vec<String>,
+        /// Liberty to take the delays from [default: OUT/TEMPLATE/lib/CORNER/LIBRARY__CORNER.lib]
+        #[arg(long, value_name = "FILE", conflicts_with = "corner")]
+        liberty: Option<PathBuf>,
+        /// corner of the limits file whose Liberty is read [default: the corner of process tt]
+        #[arg(long)]
+        corner: Option<String>,
+        /// limits file that defines the corners [default: signoff/TEMPLATE.limits.toml]
+        #[arg(long, value_name = "FILE")]
+        limits: Option<PathBuf>,
+        /// folder for the models [default: OUT/TEMPLATE/verilog]
+        #[arg(long, value_name = "DIR")]
+        to: Option<PathBuf>,
+    },
 }
 
-fn load(cli: &Cli, name: &str) -> Result<(Template, RuleTable)> {
+fn load_template(cli: &Cli, name: &str) -> Result<Template> {
     let path = cli.templates.join(format!("{name}.toml"));
     if !path.exists() {
         return Err(Error::Other(format!("{}: no template named {name}", path.display())));
     }
-    let template = Template::load(&path)?;
+    Template::load(&path)
+}
+
+fn load(cli: &Cli, name: &str) -> Result<(Template, RuleTable)> {
+    let template = load_template(cli, name)?;
     let rules = RuleTable::load(&lifta::rules::tech_path()?, &template.rules, &template.path)?;
     Ok((template, rules))
 }
@@ -143,6 +165,48 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
                 }
             }
             return Ok(report.failures);
+        }
+        Command::Verilog { template, cells, liberty, corner, limits, to } => {
+            let template = load_template(cli, template)?;
+            let paths = build::stick_paths(&cli.cell_folder, &template, cells)?;
+            let sticks: Vec<Stick> = paths.iter().map(|path| Stick::load(path)).collect::<Result<_>>()?;
+
+            // the Liberty, read only where a cell has logic pins
+            let logic = sticks.iter().any(|stick| !stick.inputs.is_empty() || !stick.outputs.is_empty());
+            let library = if logic {
+                let path = match liberty {
+                    Some(path) => path.clone(),
+                    None => {
+                        let limits = limits.clone().unwrap_or_else(|| PathBuf::from("signoff").join(format!("{}.limits.toml", template.name)));
+                        let corner = lifta::limits::pick(&limits, corner.as_deref())?.name;
+                        cli.out.join(&template.name).join("lib").join(&corner).join(format!("{}__{corner}.lib", template.library))
+                    }
+                };
+                Some(Library::load(&path)?)
+            } else {
+                None
+            };
+
+            // every model is made before any is written
+            let mut models = Vec::new();
+            for stick in &sticks {
+                let name = template.cell_name(&stick.name);
+                let text = match &library {
+                    Some(library) if !stick.inputs.is_empty() || !stick.outputs.is_empty() => {
+                        let paths = lifta::write::verilog::paths(stick, library, &library.cell(&name)?)?;
+                        lifta::write::verilog::verilog(stick, &template, Some((&library.path, &paths)))?
+                    }
+                    _ => lifta::write::verilog::verilog(stick, &template, None)?,
+                };
+                models.push((name, text));
+            }
+            let folder = to.clone().unwrap_or_else(|| cli.out.join(&template.name).join("verilog"));
+            std::fs::create_dir_all(&folder).map_err(|error| Error::io(&folder, error))?;
+            for (name, text) in &models {
+                let path = folder.join(format!("{name}.v"));
+                lifta::write::verilog::write(text, &path)?;
+                println!("{name}: {}", path.display());
+            }
         }
     }
     Ok(Vec::new())

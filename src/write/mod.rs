@@ -2,6 +2,7 @@ pub mod cdl;
 pub mod gds;
 pub mod lef;
 pub mod mag;
+pub mod verilog;
 
 use std::path::Path;
 

@@ -84,6 +84,7 @@ that now exists.
 | `lifta build T [CELL...]` | builds the cells (all of cells/ when none is named) for template T and writes build/T/gds, build/T/lef and build/T/cdl |
 | `lifta rules T` | prints the rule table that template T takes from the tech file |
 | `lifta report T [CELL...]` | lists each cell as routed, routed with aid, not routed or pin blocked, with its open nets and the access points of each signal pin, and checks the carry path of each adder |
+| `lifta verilog T [CELL...]` | writes each cell's Verilog model to build/T/verilog, with delays from the typical Liberty, as described under Verilog models |
 
 A CELL is a short name, a library name or the path of a .stick file. The options `--cells`,
 `--templates` and `--out` change the source, template and output folders (defaults cells, templates
@@ -108,6 +109,42 @@ exits with 0. Lifta stops with a non-zero exit on bad input or an internal error
 names the file, the line and, where known, the column. No partly written view is left behind.
 `lifta report` also exits non-zero when a pin has fewer than two access points or a carry check
 fails, as described under Pin access and Carry report.
+
+## Verilog models
+
+`lifta verilog` writes build/T/verilog/LIBRARY__CELL.v for each cell, for example
+build/hv/verilog/lifta_hv__inv_1.v. The module is laid out as the kit's own cell models are. Its
+outputs come first and its inputs next, and the supplies follow them in the port list only when
+USE_POWER_PINS is defined. Otherwise VPWR and VPB are supply1 nets and VGND and VNB supply0 nets inside
+the module. signoff compiles the model without USE_POWER_PINS. Before any Liberty existed, its logic
+check was run on a copy of the project whose libraries held no cell, and every output of the six logic
+cells agreed with the transistors at both corners. Each output is a continuous assignment of the
+stick's function.
+
+The specify block holds one path, `(A => Y) = (rise, fall);`, for each input and output that the
+Liberty times, in ns under `` `timescale 1ns / 1ps``. The rise delay is the arc's cell_rise and the
+fall delay its cell_fall, both at the same entry of their tables, and the writer states which entry
+and why. Where several timing groups time one path (one for each sense or side state), each edge takes
+the largest of them. tap_1, fill_1 and fill_2 have no logic pins, so their modules hold the supplies
+alone, with no specify block, and no Liberty is read for them.
+
+The delays come from the typical library, build/T/lib/CORNER/LIBRARY__CORNER.lib, where CORNER is the
+corner of process tt in signoff/T.limits.toml (tt_025C_3v30 for hv). These options change that.
+
+| option | effect |
+|---|---|
+| `--liberty FILE` | reads the delays from FILE |
+| `--corner NAME` | reads the library of another corner of the limits file |
+| `--limits FILE` | takes the corners from FILE |
+| `--to DIR` | writes the models to DIR instead of build/T/verilog |
+
+The Liberty reader takes an ordinary Liberty file with groups, simple and complex attributes, quoted
+strings, comments and line continuations, and a table that gives no index takes it from its
+lu_table_template. Lifta writes no model when the Liberty is missing or malformed, when a cell is not
+in it, when a cell's input or output pins differ from the stick's, when an output has no arc from an
+input that its function depends on, when an arc is not combinational or lacks cell_rise or cell_fall,
+and when the limits file does not define the corner. The message names the file, and the line where
+there is one. The Makefile does not run `lifta verilog` yet, because no target builds the Liberty.
 
 ## Routing and the carry nets
 
