@@ -144,7 +144,7 @@ lu_table_template. Lifta writes no model when the Liberty is missing or malforme
 in it, when a cell's input or output pins differ from the stick's, when an output has no arc from an
 input that its function depends on, when an arc is not combinational or lacks cell_rise or cell_fall,
 and when the limits file does not define the corner. The message names the file, and the line where
-there is one. The Makefile does not run `lifta verilog` yet, because no target builds the Liberty.
+there is one. `make lib` runs `lifta verilog hv` after both corners are characterised.
 
 ## Routing and the carry nets
 
