@@ -4,6 +4,8 @@ pub mod carry;
 pub mod compact;
 pub mod error;
 pub mod geom;
+pub mod liberty;
+pub mod limits;
 pub mod logic;
 pub mod place;
 pub mod route;
