@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block lib views layers test split sum
+.PHONY: all cells pins block lib views table layers test split sum
 
 all: cells block
 
@@ -32,6 +32,10 @@ views: lib
 	mkdir -p lib/hv
 	cp -r build/hv/lef build/hv/lib build/hv/verilog build/hv/cdl lib/hv/
 
+# the cells' figures at tt in doc/cells_tt.md, from the Liberty that make lib wrote
+table:
+	python3 benches/cell_table.py --write doc/cells_tt.md
+
 # Magic's GDS of each .mag goes to build/hv/magic, and the log to a folder of its own, so that
 # neither the GDS netlists in build/extracted nor the report of the .mag run is overwritten. The
 # folder is emptied first, because signoff extract leaves the GDS of cells it no longer writes.
@@ -51,16 +55,22 @@ test:
 	begin=$$(date +%s); \
 	$(MAKE) --no-print-directory cells || { status=1; built=no; }; \
 	cells=$$(( $$(date +%s) - begin )); \
-	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; block=0; \
+	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; block=0; lib=0; sum=0; \
 	if [ $$built = yes ]; then \
+		$(MAKE) --no-print-directory lib || status=1; \
+		lib=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory block || status=1; \
 		block=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
+		$(MAKE) --no-print-directory sum || status=1; \
+		sum=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
 		python3 -m unittest checks/test_layers.py || status=1; \
 		$(MAKE) --no-print-directory layers || status=1; \
 		layers=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
-		python3 -m unittest benches/test_carry.py benches/test_adder8.py block/test_pins.py || status=1; \
+		python3 -m unittest benches/test_carry.py benches/test_adder8.py benches/test_sum_block.py benches/test_cell_table.py block/test_pins.py || status=1; \
 		benches=$$(( $$(date +%s) - begin )); \
 		signoff extract signoff/hv.toml || status=1; \
 		started=$$(date +%s); \
@@ -80,9 +90,10 @@ test:
 	signoff=$$(( $$(date +%s) - begin - mag - benches - report )); \
 	echo; echo "open items in signoff/pending:"; cat signoff/pending; \
 	echo; echo "stage times:"; \
-	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "make block" $$block "layer check" $$layers "bench tests" $$benches \
-		"carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
-		"total" $$(( tests + cells + block + layers + benches + report + signoff + mag )); \
+	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "make lib" $$lib "make block" $$block "SUM bench" $$sum \
+		"layer check" $$layers "bench tests" $$benches "carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
+		"total" $$(( tests + cells + lib + block + sum + layers + benches + report + signoff + mag )); \
+	echo "  make lib has a budget of 600 s on 2 cores"; \
 	echo "  the budget of the whole CI run is 3000 s"; \
 	exit $$status
 
