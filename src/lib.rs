@@ -1,6 +1,7 @@
 pub mod access;
 pub mod cap;
 pub mod carry;
+pub mod char;
 pub mod compact;
 pub mod error;
 pub mod geom;

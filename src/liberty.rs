@@ -525,12 +525,29 @@ impl Library {
                 },
             }
         };
-        let index_1 = axis("index_1")?;
-        let index_2 = axis("index_2")?;
+        let mut index_1 = axis("index_1")?;
+        let mut index_2 = axis("index_2")?;
+        let index_3 = axis("index_3")?;
         let Some(attribute) = group.attribute(file, "values")? else {
             return Err(Error::input(file, group.line, None, format!("`{}` has no values", group.kind)));
         };
         let values = numbers(file, attribute)?;
+
+        // A table of three indices is read where its first is the load on another output, held at
+        // one value: it is then the table of the other two.
+        if !index_3.is_empty() {
+            let first = template.map(|template| template.simple(file, "variable_1")).transpose()?.flatten();
+            if first != Some("related_out_total_output_net_capacitance") || index_1.len() != 1 {
+                return Err(Error::input(
+                    file,
+                    group.line,
+                    None,
+                    format!("`{}` has three indices, and only one whose variable_1 is related_out_total_output_net_capacitance with one value is read", group.kind),
+                ));
+            }
+            index_1 = index_2;
+            index_2 = index_3;
+        }
         let (rows, columns) = match (index_1.len(), index_2.len()) {
             (0, 0) => (1, 1),
             (count, 0) => (1, count),

@@ -9,12 +9,16 @@ use crate::error::{line_column, Error, Result};
 pub struct Corner {
     pub name: String,
     pub process: Option<String>,
+    /// supply in V and temperature in C, where the file gives them
+    pub vdd: Option<f64>,
+    pub temp: Option<f64>,
     pub line: usize,
 }
 
 // signoff's limits files hold more than the corners, and only these keys are read here
 #[derive(Deserialize)]
 struct RawLimits {
+    kit: Option<String>,
     #[serde(default)]
     corner: Vec<Spanned<RawCorner>>,
 }
@@ -23,6 +27,8 @@ struct RawLimits {
 struct RawCorner {
     name: String,
     process: Option<String>,
+    vdd: Option<f64>,
+    temp: Option<f64>,
 }
 
 pub fn corners(path: &Path) -> Result<Vec<Corner>> {
@@ -31,19 +37,30 @@ pub fn corners(path: &Path) -> Result<Vec<Corner>> {
 }
 
 pub fn parse(path: &Path, text: &str) -> Result<Vec<Corner>> {
+    Ok(read(path, text)?.1)
+}
+
+/// The kit that the limits file names, if it names one.
+pub fn kit(path: &Path) -> Result<Option<String>> {
+    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    Ok(read(path, &text)?.0)
+}
+
+fn read(path: &Path, text: &str) -> Result<(Option<String>, Vec<Corner>)> {
     let raw: RawLimits = toml::from_str(text).map_err(|error| {
         let (line, column) = error.span().map(|span| line_column(text, span.start)).unwrap_or((1, 1));
         Error::input(path, line, Some(column), error.message().to_string())
     })?;
-    Ok(raw
+    let corners = raw
         .corner
         .into_iter()
         .map(|corner| {
             let line = line_column(text, corner.span().start).0;
             let corner = corner.into_inner();
-            Corner { name: corner.name, process: corner.process, line }
+            Corner { name: corner.name, process: corner.process, vdd: corner.vdd, temp: corner.temp, line }
         })
-        .collect())
+        .collect();
+    Ok((raw.kit, corners))
 }
 
 /// The corner of that name, or with no name the one corner of process tt.
@@ -99,8 +116,8 @@ process = "ss"
     #[test]
     fn corners_with_their_lines() {
         let corners = parse(Path::new("x.toml"), LIMITS).unwrap();
-        assert_eq!(corners[0], Corner { name: "tt_025C_3v30".into(), process: Some("tt".into()), line: 4 });
-        assert_eq!(corners[1], Corner { name: "ss_100C_3v00".into(), process: Some("ss".into()), line: 9 });
+        assert_eq!(corners[0], Corner { name: "tt_025C_3v30".into(), process: Some("tt".into()), vdd: Some(3.3), temp: None, line: 4 });
+        assert_eq!(corners[1], Corner { name: "ss_100C_3v00".into(), process: Some("ss".into()), vdd: None, temp: None, line: 9 });
     }
 
     #[test]

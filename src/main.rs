@@ -47,6 +47,21 @@ enum Command {
         #[arg(long, value_name = "FILE")]
         pending: Option<PathBuf>,
     },
+    /// Characterise the cells at one corner of the limits file and write its Liberty
+    Char {
+        template: String,
+        corner: String,
+        cells: Vec<String>,
+        /// how many ngspice processes run at once
+        #[arg(short = 'j', long = "jobs", default_value_t = 1)]
+        jobs: usize,
+        /// limits file that defines the corners [default: signoff/TEMPLATE.limits.toml]
+        #[arg(long, value_name = "FILE")]
+        limits: Option<PathBuf>,
+        /// folder of extracted netlists, CELL.spice [default: OUT/extracted]
+        #[arg(long, value_name = "DIR")]
+        extracted: Option<PathBuf>,
+    },
     /// Write each cell's Verilog model, with specify delays from the typical Liberty
     Verilog {
         template: String,
@@ -166,6 +181,9 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
             }
             return Ok(report.failures);
         }
+        Command::Char { template, corner, cells, jobs, limits, extracted } => {
+            return characterise(cli, template, corner, cells, *jobs, limits.as_deref(), extracted.as_deref());
+        }
         Command::Verilog { template, cells, liberty, corner, limits, to } => {
             let template = load_template(cli, template)?;
             let paths = build::stick_paths(&cli.cell_folder, &template, cells)?;
@@ -210,6 +228,47 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
         }
     }
     Ok(Vec::new())
+}
+
+fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usize, limits: Option<&Path>, extracted: Option<&Path>) -> Result<Vec<String>> {
+    let template = load_template(cli, name)?;
+    let settings = lifta::char::Settings::read(&template.path)?;
+    let limits = limits.map(Path::to_path_buf).unwrap_or_else(|| PathBuf::from("signoff").join(format!("{}.limits.toml", template.name)));
+    let corner = lifta::char::corner(&limits, corner)?;
+    let root = std::env::var("PDK_ROOT").map_err(|_| Error::Other("PDK_ROOT is not set, and lifta char takes the kit's models from there".into()))?;
+    let models = PathBuf::from(root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    if !models.exists() {
+        return Err(Error::Other(format!("{}: the kit's models are not there", models.display())));
+    }
+    let extracted = extracted.map(Path::to_path_buf).unwrap_or_else(|| cli.out.join("extracted"));
+    let lef = cli.out.join(&template.name).join("lef");
+
+    // every input is read before any run starts
+    let paths = build::stick_paths(&cli.cell_folder, &template, cells)?;
+    let sticks: Vec<Stick> = paths.iter().map(|path| Stick::load(path)).collect::<Result<_>>()?;
+    let specs: Vec<lifta::char::CellSpec> = sticks.iter().map(|stick| lifta::char::cell_spec(stick, &template, &extracted, &lef)).collect::<Result<_>>()?;
+
+    let folder = cli.out.join("char").join(&corner.name);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).map_err(|error| Error::io(&folder, error))?;
+    }
+    std::fs::create_dir_all(&folder).map_err(|error| Error::io(&folder, error))?;
+    let context = lifta::char::Context { corner: &corner, settings: &settings, models: &models, folder: &folder };
+    let (results, failed) = lifta::char::characterise(&context, &specs, jobs);
+    write_text(&folder.join("account.txt"), &lifta::char::account(&results))?;
+
+    let mut command = format!("lifta char {} {}", template.name, corner.name);
+    if !cells.is_empty() {
+        command = format!("{command} {}", cells.join(" "));
+    }
+    let text = lifta::write::liberty::liberty(&template, &corner, &settings, &results, &command)?;
+    let path = cli.out.join(&template.name).join("lib").join(&corner.name).join(format!("{}.lib", lifta::write::liberty::library_name(&template, &corner)));
+    write_text(&path, &text)?;
+    for result in &results {
+        println!("{}: characterised at {}", result.spec.name, corner.name);
+    }
+    println!("wrote {}", path.display());
+    Ok(failed.into_iter().map(|(cell, message)| format!("{cell}: not characterised: {message}")).collect())
 }
 
 struct Report<'a> {

@@ -120,6 +120,9 @@ struct RawTemplate {
     carry: BTreeMap<String, f64>,
     layers: toml::Table,
     rules: BTreeMap<String, RawRule>,
+    // characterisation settings, read by the char module from the same file
+    #[serde(default, rename = "char")]
+    _characterisation: Option<toml::Table>,
 }
 
 #[derive(Deserialize)]

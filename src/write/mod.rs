@@ -1,6 +1,7 @@
 pub mod cdl;
 pub mod gds;
 pub mod lef;
+pub mod liberty;
 pub mod mag;
 pub mod verilog;
 

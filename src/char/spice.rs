@@ -1,0 +1,258 @@
+//! ngspice decks, runs and the reading of their logs.
+
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use crate::error::{Error, Result};
+
+use super::{CellSpec, CornerSpec};
+
+/// The start-up file of every run folder: one thread, and the kit's compatibility mode.
+const SPICEINIT: &str = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n";
+
+/// Lines of a log that make its figures worthless. A failed measure prints an `Error:` line too.
+const FATAL: [&str; 8] = [
+    "error",
+    "timestep too small",
+    "simulation(s) aborted",
+    "no such command",
+    "unable to open",
+    "too few parameters",
+    "too many parameters",
+    "is not a valid",
+];
+
+/// The node that a port of the cell is tied to in every deck.
+pub fn node(cell: &CellSpec, port: &str) -> Result<String> {
+    if cell.inputs.iter().any(|pin| pin == port) {
+        return Ok(format!("i_{}", port.to_lowercase()));
+    }
+    if cell.outputs.iter().any(|pin| pin == port) {
+        return Ok(format!("o_{}", port.to_lowercase()));
+    }
+    match port {
+        "VPWR" | "VPB" => Ok("vpwr".into()),
+        "VGND" | "VNB" => Ok("vgnd".into()),
+        _ => Err(Error::Other(format!(
+            "{}: the port {port} of {} is no logic pin of its stick and no supply (VPWR, VGND, VPB, VNB)",
+            cell.netlist.display(),
+            cell.name
+        ))),
+    }
+}
+
+/// The cards before `.control`: models, temperature, the cell, its supplies, one source on each
+/// input and one capacitor on each output. Runs change the sources and capacitors with `alter`.
+pub fn circuit(cell: &CellSpec, corner: &CornerSpec, models: &Path, title: &str) -> Result<String> {
+    let mut text = String::new();
+    let _ = writeln!(text, "* {title}");
+    let _ = writeln!(text, "* written by lifta char for {} at {}", cell.name, corner.name);
+    text.push_str(&section(models, &corner.process)?);
+    let _ = writeln!(text, ".temp {}", corner.temp);
+    let _ = writeln!(text, ".include \"{}\"", absolute(&cell.netlist).display());
+    let _ = writeln!(text, ".option klu method=gear reltol=1e-3 chgtol=1e-16");
+    let _ = writeln!(text, "vvpwr vpwr 0 {}", corner.vdd);
+    let _ = writeln!(text, "vvgnd vgnd 0 0");
+    let nodes: Vec<String> = cell.ports.iter().map(|port| node(cell, port)).collect::<Result<_>>()?;
+    let _ = writeln!(text, "xdut {} {}", nodes.join(" "), cell.name);
+    for pin in &cell.inputs {
+        let _ = writeln!(text, "v_{0} i_{0} 0 pwl(0 0 1 0)", pin.to_lowercase());
+    }
+    for pin in &cell.outputs {
+        let _ = writeln!(text, "c_{0} o_{0} 0 1f", pin.to_lowercase());
+    }
+    Ok(text)
+}
+
+/// The cards of a section of a model library, with the sections it calls written out and each
+/// included file by its whole path. ngspice reads these in well under a second, where `.lib` on the
+/// kit's combined library takes it several seconds for every deck.
+pub fn section(library: &Path, name: &str) -> Result<String> {
+    let mut text = String::new();
+    write_section(library, name, &mut text, 0)?;
+    Ok(text)
+}
+
+fn write_section(library: &Path, name: &str, text: &mut String, depth: usize) -> Result<()> {
+    if depth > 8 {
+        return Err(Error::Other(format!("{}: the section {name} calls sections more than 8 deep", library.display())));
+    }
+    let source = std::fs::read_to_string(library).map_err(|error| Error::io(library, error))?;
+    let folder = library.parent().unwrap_or(Path::new("."));
+    let mut inside = false;
+    let mut found = false;
+    for (at, line) in source.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().map(|word| word.trim_matches(|c| c == '"' || c == '\'')).collect();
+        let first = words.first().map(|word| word.to_lowercase()).unwrap_or_default();
+        if !inside {
+            if first == ".lib" && words.len() == 2 && words[1] == name {
+                inside = true;
+                found = true;
+            }
+            continue;
+        }
+        match first.as_str() {
+            ".endl" => return Ok(()),
+            ".lib" if words.len() == 3 => write_section(&folder.join(words[1]), words[2], text, depth + 1)?,
+            ".include" | ".inc" if words.len() == 2 => {
+                let _ = writeln!(text, ".include \"{}\"", folder.join(words[1]).display());
+            }
+            ".lib" | ".include" | ".inc" => {
+                return Err(Error::input(library, at + 1, None, format!("`{}` is not read here", line.trim())));
+            }
+            word if word.starts_with('.') => {
+                let _ = writeln!(text, "{}", line.trim());
+            }
+            _ => {}
+        }
+    }
+    if found {
+        Err(Error::Other(format!("{}: the section {name} has no .endl", library.display())))
+    } else {
+        Err(Error::Other(format!("{}: no section {name}", library.display())))
+    }
+}
+
+fn absolute(path: &Path) -> PathBuf {
+    if path.is_absolute() {
+        path.to_path_buf()
+    } else {
+        std::env::current_dir().map(|folder| folder.join(path)).unwrap_or_else(|_| path.to_path_buf())
+    }
+}
+
+/// A piecewise-linear source as `alter` takes it: (time in s, volts) points.
+pub fn alter_source(pin: &str, points: &[(f64, f64)]) -> String {
+    let pairs: Vec<String> = points.iter().map(|(time, volts)| format!("{time:.6e} {volts}")).collect();
+    format!("alter @v_{}[pwl] = [ {} ]", pin.to_lowercase(), pairs.join(" "))
+}
+
+pub fn alter_load(pin: &str, farads: f64) -> String {
+    format!("alter c_{} = {farads:.6e}", pin.to_lowercase())
+}
+
+/// Writes the deck into its own folder with the start-up file and runs ngspice there in batch mode.
+/// Returns the log, which is also left beside the deck.
+pub fn run(folder: &Path, deck: &str) -> Result<String> {
+    std::fs::create_dir_all(folder).map_err(|error| Error::io(folder, error))?;
+    let path = folder.join("deck.cir");
+    std::fs::write(folder.join(".spiceinit"), SPICEINIT).map_err(|error| Error::io(folder, error))?;
+    std::fs::write(&path, deck).map_err(|error| Error::io(&path, error))?;
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg("deck.cir")
+        .current_dir(folder)
+        .env("SPICE_USERINIT_DIR", folder)
+        .output()
+        .map_err(|error| Error::Other(format!("{}: ngspice could not be started: {error}", path.display())))?;
+    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
+    log.push_str(&String::from_utf8_lossy(&output.stderr));
+    let log_path = folder.join("deck.log");
+    std::fs::write(&log_path, &log).map_err(|error| Error::io(&log_path, error))?;
+    if !output.status.success() {
+        return Err(Error::Other(format!("{}: ngspice stopped with {}; see {}", path.display(), output.status, log_path.display())));
+    }
+    Ok(log)
+}
+
+/// Every `name = value` line of a log whose name is one that the deck asked for, and an error for
+/// a fatal line, a name that is missing, given twice or not a number.
+pub fn figures(deck: &Path, log: &str, wanted: &[String]) -> Result<BTreeMap<String, f64>> {
+    for line in log.lines() {
+        let lower = line.to_lowercase();
+        if FATAL.iter().any(|word| lower.contains(word)) {
+            let measure = lower.split_whitespace().skip_while(|word| *word != "measure").nth(1);
+            return Err(match measure {
+                Some(name) => Error::Other(format!("{}: the measure {name} failed: {}", deck.display(), line.trim())),
+                None => Error::Other(format!("{}: ngspice says: {}", deck.display(), line.trim())),
+            });
+        }
+    }
+    let mut found: BTreeMap<String, f64> = BTreeMap::new();
+    let asked: std::collections::BTreeSet<&str> = wanted.iter().map(String::as_str).collect();
+    for line in log.lines() {
+        let Some((name, rest)) = line.split_once('=') else { continue };
+        let name = name.trim();
+        if !asked.contains(name) {
+            continue;
+        }
+        let word = rest.split_whitespace().next().unwrap_or("");
+        let value: f64 = word
+            .parse()
+            .ok()
+            .filter(|value: &f64| value.is_finite())
+            .ok_or_else(|| Error::Other(format!("{}: the figure {name} is `{word}`, not a number", deck.display())))?;
+        if found.insert(name.to_string(), value).is_some() {
+            return Err(Error::Other(format!("{}: the figure {name} is printed twice", deck.display())));
+        }
+    }
+    if let Some(missing) = wanted.iter().find(|name| !found.contains_key(name.as_str())) {
+        return Err(Error::Other(format!("{}: ngspice printed no figure {missing}", deck.display())));
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    const LOG: &str = "\
+Circuit: * deck\n\
+m0_0_d0              =  5.686021e-10 targ=  1.818602e-09 trig=  1.250000e-09\n\
+m0_0_s0              =  1.172053e-10 targ=  6.199102e-09 trig=  6.081896e-09\n\
+k0 = 1.234000e-12\n";
+
+    #[test]
+    fn a_section_is_written_out_with_whole_paths() {
+        let folder = std::env::temp_dir().join(format!("lifta-section-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let main = folder.join("models.lib");
+        std::fs::write(&main, "* models\n.lib tt\n.param a=1\n.include sub/fet.spice\n.lib models.lib common\n.endl tt\n.lib common\n.param b=2\n.endl common\n").unwrap();
+        let text = section(&main, "tt").unwrap();
+        let fet = folder.join("sub/fet.spice");
+        assert_eq!(text, format!(".param a=1\n.include \"{}\"\n.param b=2\n", fet.display()));
+        let error = section(&main, "nokit").unwrap_err().to_string();
+        assert!(error.ends_with("no section nokit"), "{error}");
+        std::fs::write(&main, ".lib tt\n.param a=1\n").unwrap();
+        assert!(section(&main, "tt").unwrap_err().to_string().ends_with("has no .endl"));
+        assert!(section(&folder.join("absent.lib"), "tt").is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn figures_are_read_by_name() {
+        let found = figures(Path::new("deck.cir"), LOG, &names(&["m0_0_d0", "k0", "m0_0_s0"])).unwrap();
+        assert_eq!(found["m0_0_d0"], 5.686021e-10);
+        assert_eq!(found["k0"], 1.234e-12);
+        assert_eq!(found.len(), 3);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_figure_fails_naming_the_deck() {
+        let error = figures(Path::new("a/deck.cir"), LOG, &names(&["m0_0_d0", "m0_1_d0"])).unwrap_err().to_string();
+        assert_eq!(error, "a/deck.cir: ngspice printed no figure m0_1_d0");
+        let garbled = LOG.replace("1.234000e-12", "1.2.3");
+        let error = figures(Path::new("a/deck.cir"), &garbled, &names(&["k0"])).unwrap_err().to_string();
+        assert_eq!(error, "a/deck.cir: the figure k0 is `1.2.3`, not a number");
+        let twice = format!("{LOG}k0 = 2e-12\n");
+        assert!(figures(Path::new("a/deck.cir"), &twice, &names(&["k0"])).unwrap_err().to_string().contains("printed twice"));
+        let nan = LOG.replace("1.234000e-12", "nan");
+        assert!(figures(Path::new("a/deck.cir"), &nan, &names(&["k0"])).is_err());
+    }
+
+    #[test]
+    fn a_failed_measure_or_an_error_line_fails() {
+        let failed = format!("{LOG}Error: measure  m0_1_d0  trig(TARG) : out of interval\n");
+        let error = figures(Path::new("a/deck.cir"), &failed, &names(&["m0_0_d0"])).unwrap_err().to_string();
+        assert!(error.starts_with("a/deck.cir: the measure m0_1_d0 failed: "), "{error}");
+        let stopped = format!("{LOG}doAnalyses: TRAN:  Timestep too small; time = 1e-9\n");
+        let error = figures(Path::new("a/deck.cir"), &stopped, &names(&["m0_0_d0"])).unwrap_err().to_string();
+        assert!(error.starts_with("a/deck.cir: ngspice says: doAnalyses"), "{error}");
+    }
+}
