@@ -107,7 +107,7 @@ split: cells
 # Liberty first and is not part of make test. fa_odd_1's own extraction gives the part of sum[2]'s
 # capacitance that the Liberty already holds.
 sum:
-	signoff extract signoff/hv.toml lifta_hv__fa_odd_1
+	signoff extract signoff/hv.toml lifta_hv__fa_even_1 lifta_hv__fa_odd_1
 	rm -rf build/block/extracted
 	@mkdir -p build/block/extracted
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc block/extract.tcl > build/block/extracted/extract.log 2>&1 || { tail -5 build/block/extracted/extract.log; echo "make sum: Magic failed, see build/block/extracted/extract.log"; exit 1; }

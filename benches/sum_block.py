@@ -6,6 +6,7 @@ import bisect
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,13 +42,23 @@ SUM_PORT = "sum[2]"
 FAST_BAR = 0.05
 SLOW_BAR = 0.30
 
-# Stimulus in ns. Bits 0 and 1 propagate, so c2n follows cin inverted, and with a[2] = b[2] sum[2]
-# follows cin. a[2] and b[2] step from 0 to 1 between the two pairs of carry edges.
-EDGES_AT = {("rise", 0): 1.0, ("fall", 0): 4.0, ("rise", 1): 10.0, ("fall", 1): 13.0}
+# Stimulus in ns. Bits 0 and 1 propagate, so c2n follows cin inverted. Side state 0 is a[2] = b[2] = 0
+# and state 1 is a[2] = b[2] = 1, where sum[2] follows cin and bit 2's carry node stands still; in
+# state 2, a[2] = 1 and b[2] = 0, bit 2 propagates too, so its carry node moves with c2n and sum[2]
+# follows c2n. a[2] rises at 7 ns, and b[2] rises at 7 ns and falls at 16 ns, between the pairs of
+# carry edges.
+EDGES_AT = {("rise", 0): 1.0, ("fall", 0): 4.0, ("rise", 1): 10.0, ("fall", 1): 13.0, ("fall", 2): 19.0, ("rise", 2): 22.0}
 STATE_AT = 7.0
+PROPAGATE_AT = 16.0
 SOURCE_SLEW = 0.2
-STOP = 16.0
+STOP = 25.0
 PROPAGATE = {"a_0": 1, "b_0": 0, "a_1": 1, "b_1": 0}
+STATES = {0: "a[2]=b[2]=0", 1: "a[2]=b[2]=1", 2: "a[2]=1 b[2]=0"}
+
+
+def follows_carry(state):
+    """Whether sum[2] moves with c2n in the side state (else against it)."""
+    return state == 2
 
 
 # Liberty
@@ -69,6 +80,7 @@ class Table:
     values: list
     path: str
     line: int
+    held: float = None  # fF on the other output, for a table held at one such load
 
 
 class Word(str):
@@ -249,30 +261,44 @@ def check_thresholds(library, path):
             raise BenchError(f"{path}:{line}: {name} is {' '.join(values)}, but the bench measures at {expected:g}")
 
 
+PLAIN = ["input_net_transition", "total_output_net_capacitance"]
+HELD = ["related_out_total_output_net_capacitance"] + PLAIN
+
+
 def read_table(group, templates, path, time_ps, cap_ff):
+    """A table of input slew by load, or one whose first index is another output's load held at
+    one value (the carry output's, for the SUM arcs of fa_even_1 and fa_odd_1)."""
     if len(group.args) != 1 or group.args[0] not in templates:
         raise BenchError(f"{path}:{group.line}: {group.kind} names no lu_table_template of the library")
     template = templates[group.args[0]]
     variables = []
-    for name in ("variable_1", "variable_2"):
+    for name in ("variable_1", "variable_2", "variable_3"):
         found = single(template, name, path)
-        variables.append(found[0][0] if found else None)
-    if variables != ["input_net_transition", "total_output_net_capacitance"]:
+        if found:
+            variables.append(found[0][0])
+    if variables not in (PLAIN, HELD):
         raise BenchError(
             f"{path}:{template.line}: the template {group.args[0]} indexes {variables}, "
-            "not input_net_transition by total_output_net_capacitance"
+            "not input_net_transition by total_output_net_capacitance, with or without another output's load first"
         )
 
     indexes = []
-    for name in ("index_1", "index_2"):
+    for name in ("index_1", "index_2", "index_3")[:len(variables)]:
         found = single(group, name, path) or single(template, name, path)
         if found is None:
             raise BenchError(f"{path}:{group.line}: {group.kind} has no {name}")
         values, line = found
         index = numbers(values, path)
-        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
-            raise BenchError(f"{path}:{line}: {name} must hold two or more rising values")
+        least = 1 if name == "index_1" and variables == HELD else 2
+        if len(index) < least or any(b <= a for a, b in zip(index, index[1:])):
+            raise BenchError(f"{path}:{line}: {name} must hold {least} or more rising values")
         indexes.append(index)
+    held = None
+    if variables == HELD:
+        if len(indexes[0]) != 1:
+            raise BenchError(f"{path}:{group.line}: {group.kind} holds the other output's load at {len(indexes[0])} values, and one is read")
+        held = indexes[0][0] * cap_ff
+        indexes = indexes[1:]
 
     found = single(group, "values", path)
     if found is None:
@@ -291,7 +317,30 @@ def read_table(group, templates, path, time_ps, cap_ff):
         [[value * time_ps for value in row] for row in values],
         str(path),
         group.line,
+        held,
     )
+
+
+def pin_figures(path):
+    """{(cell, pin): {attribute: fF}} for the capacitance and max_capacitance of every pin."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing; lifta char writes it")
+    library = parse_liberty(path.read_text(), path)
+    _, cap_ff = units(library, path)
+    found = {}
+    for cell in (group for group in library.groups if group.kind == "cell" and group.args):
+        for pin in (group for group in cell.groups if group.kind == "pin" and group.args):
+            figures = {}
+            for name in ("capacitance", "max_capacitance"):
+                value = single(pin, name, path)
+                if value:
+                    numbers_found = numbers(value[0], path)
+                    if len(numbers_found) != 1:
+                        raise BenchError(f"{path}:{value[1]}: {name} holds {len(numbers_found)} numbers, not one")
+                    figures[name] = numbers_found[0] * cap_ff
+            found[(cell.args[0], pin.args[0])] = figures
+    return found
 
 
 def sum_tables(path):
@@ -430,16 +479,71 @@ def read_spice(text, path):
     return netlist
 
 
-def carry_node(instances, netlist, path):
-    """The extracted node of c2n, named by one of the pins on it."""
+def carry_node(instances, netlist, path, wanted=CARRY_NET):
+    """The extracted node of a net (c2n unless named), named by one of the pins on it."""
     candidates = sorted(f"{name}/{port}" for _, name, connections in instances
-                        for port, net in connections.items() if net == CARRY_NET)
+                        for port, net in connections.items() if net == wanted)
     present = [node for node in candidates if node in netlist.nodes]
     if not present:
-        raise BenchError(f"{path}: no node of {CARRY_NET} ({', '.join(candidates) or 'no pin on it'})")
+        raise BenchError(f"{path}: no node of {wanted} ({', '.join(candidates) or 'no pin on it'})")
     if len(present) > 1:
-        raise BenchError(f"{path}: {CARRY_NET} is split into {', '.join(present)}")
+        raise BenchError(f"{path}: {wanted} is split into {', '.join(present)}")
     return present[0]
+
+
+def bare_carries(folder):
+    """{cell: its carry output} for each stick whose carry output is the bare carry node."""
+    found = {}
+    for stick in sorted(Path(folder).glob("*.stick")):
+        try:
+            data = tomllib.loads(stick.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise BenchError(f"{stick}: {error}") from None
+        carry = data.get("carry")
+        if carry and carry.get("output") == carry.get("node"):
+            found[f"{LIBRARY}__{data['name']}"] = carry["output"]
+    return found
+
+
+def carry_loads(instances, block, block_path, pins, extractions, carries):
+    """(net, driver, its max_capacitance in fF, the load in fF) of each net that a bare carry output
+    drives: the net's capacitance in the block, less each pin's own in its cell's extraction (the
+    driver's is in the Liberty's tables, and each receiver's in its pin capacitance), plus the
+    Liberty capacitance of each input on the net."""
+    found = []
+    for cell, name, connections in instances:
+        pin = carries.get(cell)
+        if pin is None or pin not in connections:
+            continue
+        net = connections[pin]
+        node = carry_node(instances, block, block_path, net)
+        limit = pins.get((cell, pin), {}).get("max_capacitance")
+        if limit is None:
+            raise BenchError(f"the Liberty gives {cell} {pin} no max_capacitance")
+        inside, inputs = 0.0, 0.0
+        for other, other_name, other_connections in instances:
+            for port, other_net in other_connections.items():
+                if other_net != net:
+                    continue
+                extraction = extractions.get(other)
+                if extraction is None or port not in extraction.capacitance:
+                    raise BenchError(f"no extraction of {other} with a capacitance on {port}")
+                inside += extraction.capacitance[port]
+                if (other_name, port) != (name, pin):
+                    figures = pins.get((other, port))
+                    if figures is None or "capacitance" not in figures:
+                        raise BenchError(f"the Liberty gives {other} no input capacitance on {port}")
+                    inputs += figures["capacitance"]
+        wire = block.capacitance[node] - inside
+        found.append((net, f"{name} {pin}", limit, wire + inputs))
+    if not found:
+        raise BenchError(f"{block_path}: no net is driven by a bare carry output")
+    return found
+
+
+def over(load, limit):
+    """Whether a carry net's load passes its driver's max_capacitance."""
+    return load > limit
 
 
 def check_instance(instances, path):
@@ -506,8 +610,13 @@ def deck(netlist, models, ports, carry):
     for bit in range(8):
         for name in ("a", "b"):
             net = f"{name}_{bit}"
-            if bit == 2:
+            if net == "a_2":
                 lines.append(f"V{net} {net} 0 PWL(0 0 {STATE_AT}n 0 {STATE_AT + SOURCE_SLEW}n {VDD})")
+            elif net == "b_2":
+                lines.append(
+                    f"V{net} {net} 0 PWL(0 0 {STATE_AT}n 0 {STATE_AT + SOURCE_SLEW}n {VDD} "
+                    f"{PROPAGATE_AT}n {VDD} {PROPAGATE_AT + SOURCE_SLEW}n 0)"
+                )
             else:
                 lines.append(f"V{net} {net} 0 {PROPAGATE.get(net, 0) * VDD}")
     lines.append("Vp_hi p_hi 0 0")
@@ -516,17 +625,17 @@ def deck(netlist, models, ports, carry):
     points = ["0 0"]
     for case in cases():
         start = EDGES_AT[case]
-        after = VDD if case[0] == "rise" else 0
+        # cin follows sum[2] where sum[2] moves against c2n, and moves against it elsewhere
+        after = VDD if (case[0] == "rise") != follows_carry(case[1]) else 0
         points.append(f"{start}n {level} {start + SOURCE_SLEW}n {after}")
         level = after
     lines.append(f"Vcin cin 0 PWL({' '.join(points)})")
     lines.append(f"Xblock {' '.join(port_net(port, carry) for port in ports)} adder8")
 
-    # c2n moves against sum[2]
     half, low, high = VDD / 2, 0.2 * VDD, 0.8 * VDD
     for edge, state in cases():
         start = EDGES_AT[(edge, state)]
-        carry_edge = "fall" if edge == "rise" else "rise"
+        carry_edge = edge if follows_carry(state) else ("fall" if edge == "rise" else "rise")
         first, second = (high, low) if carry_edge == "fall" else (low, high)
         lines.append(
             f".meas tran delay_{edge}_{state} TRIG v({CARRY_NET}) VAL={half:.4f} TD={start}n {carry_edge.upper()}=1 "
@@ -548,7 +657,7 @@ def block_figures(output):
     for edge, state in cases():
         delay, slew = values[f"delay_{edge}_{state}"] * 1e12, values[f"slew_{edge}_{state}"] * 1e12
         if not delay > 0 or not slew > 0:
-            raise BenchError(f"case {edge} at a[2]=b[2]={state}: a delay of {delay:.1f} ps and a slew of {slew:.1f} ps")
+            raise BenchError(f"case {edge} at {STATES[state]}: a delay of {delay:.1f} ps and a slew of {slew:.1f} ps")
         figures[(edge, state)] = (delay, slew)
     return figures
 
@@ -582,7 +691,7 @@ def compare(tables, figures, load_ff):
         liberty_ps = bilinear(tables[edge], slew_ps, load_ff)
         ratio, problem = judge(liberty_ps, block_ps)
         line = (
-            f"{SUM_PORT} {edge}: block {block_ps:.1f} ps at a[2]=b[2]={state} with a c2n slew of {slew_ps:.1f} ps, "
+            f"{SUM_PORT} {edge}: block {block_ps:.1f} ps at {STATES[state]} with a c2n slew of {slew_ps:.1f} ps, "
             f"cell_{edge} {liberty_ps:.1f} ps, ratio {ratio:.3f}"
         )
         results.append((line, problem))
@@ -624,21 +733,34 @@ def main():
     )
     for edge, state in cases():
         delay, slew = figures[(edge, state)]
-        print(f"{SUM_PORT} {edge} at a[2]=b[2]={state}: c2n slew {slew:.1f} ps, delay {delay:.1f} ps")
+        print(f"{SUM_PORT} {edge} at {STATES[state]}: c2n slew {slew:.1f} ps, delay {delay:.1f} ps")
 
     try:
         results = compare(sum_tables(LIBERTY), figures, load_ff)
-    except BenchError as error:
+        carries = bare_carries(ROOT / "cells")
+        extractions = {}
+        for cell in sorted({cell for cell, _, _ in instances}):
+            path = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not path.exists():
+                raise BenchError(f"{path} is missing; signoff extract signoff/hv.toml writes it")
+            extractions[cell] = read_spice(path.read_text(), path)
+        loads = carry_loads(instances, block, EXTRACTED, pin_figures(LIBERTY), extractions, carries)
+    except (BenchError, OSError) as error:
         print(f"sum_block.py: {error}", file=sys.stderr)
         return 1
     failed = 0
     for line, problem in results:
         print(f"{line}  {'ok' if problem is None else problem}")
         failed += problem is not None
+    # the carry outputs' max_capacitance must cover every carry net of the block
+    for net, driver, limit, load in loads:
+        beyond = over(load, limit)
+        print(f"{net}: {load:.3f} fF on {driver}, whose max_capacitance is {limit:.3f} fF  {'over' if beyond else 'ok'}")
+        failed += beyond
     if failed:
-        print(f"SUM FAIL: {failed} of {len(results)} edges outside the bars")
+        print(f"SUM FAIL: {failed} of {len(results)} edges and {len(loads)} carry nets outside the bars")
         return 1
-    print(f"SUM PASS: cell_rise and cell_fall of {CARRY_PIN} to {SUM_PIN} lie within the bars")
+    print(f"SUM PASS: cell_rise and cell_fall of {CARRY_PIN} to {SUM_PIN} lie within the bars, and every carry net within its max_capacitance")
     return 0
 
 

@@ -1,3 +1,4 @@
+import re
 import sys
 import tempfile
 import unittest
@@ -239,7 +240,7 @@ class Measures(unittest.TestCase):
 
     def test_every_case_is_read_in_ps(self):
         figures = sum_block.block_figures(self.output())
-        self.assertEqual(len(figures), 4)
+        self.assertEqual(len(figures), 6)
         self.assertAlmostEqual(figures[("fall", 1)][0], 350.0)
         self.assertAlmostEqual(figures[("fall", 1)][1], 300.0)
 
@@ -251,6 +252,80 @@ class Measures(unittest.TestCase):
     def test_a_negative_delay_fails(self):
         with self.assertRaises(sum_block.BenchError):
             sum_block.block_figures(self.output().replace("3.500000e-10", "-3.500000e-10", 1))
+
+
+class States(unittest.TestCase):
+    def test_sum_moves_with_c2n_only_where_bit_2_propagates(self):
+        text = sum_block.deck(Path("adder8.spice"), Path("models.lib"), ["bit2/CIN_N", "VGND", "VPWR", "sum[2]"], "bit2/CIN_N")
+        # a[2] = b[2]: c2n falls as sum[2] rises; a[2] = 1, b[2] = 0: c2n rises with it
+        self.assertRegex(text, r"delay_rise_0 TRIG v\(c2n\) VAL=1.6500 TD=1.0n FALL=1 TARG v\(sum_2\) VAL=1.6500 TD=1.0n RISE=1")
+        self.assertRegex(text, r"delay_rise_2 TRIG v\(c2n\) VAL=1.6500 TD=22.0n RISE=1 TARG v\(sum_2\) VAL=1.6500 TD=22.0n RISE=1")
+        # cin takes one edge for each case, alternating
+        cin = next(line for line in text.splitlines() if line.startswith("Vcin"))
+        levels = [float(word) for word in re.findall(r"n (\S+)", cin.split("PWL(", 1)[1].rstrip(")"))[1::2]]
+        self.assertEqual(levels, [3.3, 0.0, 3.3, 0.0, 3.3, 0.0])
+
+
+class Held(unittest.TestCase):
+    def test_a_table_held_at_the_carry_load_reads_as_the_plain_one(self):
+        plain = sum_block.sum_tables(SMALL)
+        held = sum_block.sum_tables(CASES / "held.lib")
+        for edge in ("rise", "fall"):
+            self.assertEqual(held[edge].values, plain[edge].values)
+            self.assertEqual(held[edge].slews, plain[edge].slews)
+            self.assertEqual(held[edge].loads, plain[edge].loads)
+            self.assertAlmostEqual(held[edge].held, 22.0)
+            self.assertIsNone(plain[edge].held)
+
+    def test_a_held_load_of_two_values_fails(self):
+        text = (CASES / "held.lib").read_text().replace('index_1 ("0.022")', 'index_1 ("0.022, 0.03")')
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "two.lib"
+            path.write_text(text)
+            with self.assertRaises(sum_block.BenchError):
+                sum_block.sum_tables(path)
+
+
+class CarryLoads(unittest.TestCase):
+    """A carry net c2n from u1's COUT_N to u2's CIN_N: 10 fF in the block, of which 1 fF is inside
+    u1 and 2 fF inside u2 by their own extractions, and u2's CIN_N is 4 fF in the Liberty, so the
+    load is 10 - 1 - 2 + 4 = 11 fF."""
+
+    def setup(self, limit):
+        instances = [("lifta_hv__fa_even_1", "u1", {"COUT_N": "c2n"}), ("lifta_hv__fa_odd_1", "u2", {"CIN_N": "c2n"})]
+        block = sum_block.Netlist("adder8", [], {"u2/CIN_N"}, {"u2/CIN_N": 10.0})
+        extractions = {
+            "lifta_hv__fa_even_1": sum_block.Netlist("lifta_hv__fa_even_1", [], set(), {"COUT_N": 1.0}),
+            "lifta_hv__fa_odd_1": sum_block.Netlist("lifta_hv__fa_odd_1", [], set(), {"CIN_N": 2.0}),
+        }
+        pins = {("lifta_hv__fa_even_1", "COUT_N"): {"max_capacitance": limit}, ("lifta_hv__fa_odd_1", "CIN_N"): {"capacitance": 4.0}}
+        return instances, block, pins, extractions
+
+    def test_the_load_by_hand(self):
+        instances, block, pins, extractions = self.setup(11.0)
+        found = sum_block.carry_loads(instances, block, "block.spice", pins, extractions, {"lifta_hv__fa_even_1": "COUT_N"})
+        self.assertEqual(len(found), 1)
+        net, driver, limit, load = found[0]
+        self.assertEqual((net, driver, limit), ("c2n", "u1 COUT_N", 11.0))
+        self.assertAlmostEqual(load, 11.0)
+
+    def test_a_missing_pin_or_extraction_fails(self):
+        instances, block, pins, extractions = self.setup(11.0)
+        del pins[("lifta_hv__fa_odd_1", "CIN_N")]
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.carry_loads(instances, block, "block.spice", pins, extractions, {"lifta_hv__fa_even_1": "COUT_N"})
+        instances, block, pins, extractions = self.setup(11.0)
+        del extractions["lifta_hv__fa_odd_1"]
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.carry_loads(instances, block, "block.spice", pins, extractions, {"lifta_hv__fa_even_1": "COUT_N"})
+        instances, block, pins, extractions = self.setup(11.0)
+        with self.assertRaises(sum_block.BenchError):
+            sum_block.carry_loads(instances, block, "block.spice", pins, extractions, {})
+
+    def test_the_bar_at_the_limit_and_just_past_it(self):
+        self.assertFalse(sum_block.over(11.0, 11.0))
+        self.assertTrue(sum_block.over(11.001, 11.0))
+        self.assertFalse(sum_block.over(10.0, 11.0))
 
 
 if __name__ == "__main__":

@@ -1,62 +1,109 @@
 Characterisation
 ================
 
-The Liberty files of each library are made by the project's own ngspice runs. Characterisation reads
-build/extracted/CELL.spice, the netlist that ``signoff extract`` writes and that signoff simulates
-again, with the kit's models from libs.tech/combined/sky130.lib.spice. It writes one library for each
-corner of the locked limits file into build/T/lib/CORNER/, and the Verilog delays are then taken from
-the typical library there. Characterisation is not built yet, and the rules below bind it when it is.
+The Liberty files of each library are made by the project's own ngspice runs. ``lifta char T CORNER``
+reads build/extracted/CELL.spice, the netlist that ``signoff extract`` writes and that signoff
+simulates again, with the kit's models from libs.tech/combined/sky130.lib.spice, in the section of the
+corner's process. It writes one library for each corner of the locked limits file,
+build/T/lib/CORNER/LIBRARY__CORNER.lib, and the Verilog delays are then taken from the typical library
+there. ``make lib`` runs ``signoff extract``, both corners of hv and ``lifta verilog hv``.
 
 Tables and measures
 -------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 78
 
    * - Quantity
      - Definition
    * - Table
      - 7 x 7, input slew by output load
    * - Driver
-     - straight ramp
+     - straight ramp, stated in the library as its normalized_driver_waveform
    * - Delay
      - 50 % of the input to 50 % of the output
    * - Slew
      - 20 % to 80 % of the output
+   * - max_capacitance
+     - the load at which the output's slowest 20 % to 80 % transition, over every input and side state
+       and with the input at max_transition, reaches max_transition; the largest load of each of the
+       output's tables is this load. A bare carry output is held to the template's
+       carry_max_capacitance where that is lower (see Loads on other outputs).
    * - Pin capacitance
-     - charge over swing
+     - charge over swing of the input's source, the mean over both edges and every state of the other
+       inputs, at the quickest slew of the table and the least load
    * - Energy
-     - from the supplies, less leakage and the CV\ :sup:`2` of the load
+     - from the supplies over the edge's window, less the leakage of the state it ends in and the
+       CV\ :sup:`2` of each output that rises; the mean over the side states of the arc
    * - Leakage
-     - in each input state
+     - in each input state, the supply's DC current times the supply, with gmin at 1e-15 S;
+       cell_leakage_power is the mean of the states
+
+Index values
+------------
+
+The hv template's [char] table sets the indices, and these are its reasons. The input slews are
+0.05, 0.1, 0.2, 0.35, 0.6, 1.0 and 1.5 ns. The first is about the quickest edge that an hv cell gives
+at its least load (inv_1 made 0.040 ns rising and 0.032 ns falling at 2 fF, tt_025C_3v30). The last
+is max_transition, 1.5 ns, so that every slew that a design may present lies inside the table. inv_1
+reaches that transition near 140 fF at tt, some 30 input pins of hv cells. Each output's loads run in
+equal ratios from 0.5 fF to its max_capacitance, so the loads of a strong output differ from those of
+a weak one, and every table ends at its output's limit. The probe that finds max_capacitance takes
+the transitions at 10, 20, 40, 80, 160, 320 and 640 fF and interpolates between them.
 
 Side states
 -----------
 
-Every side state that makes an arc sensitive is first simulated at the four corners of the table. For
-each output edge, and separately for delay and for slew, every state that is slowest at any of the four
-corners is then swept over the whole table. The table keeps the greatest value found at each point.
-A single swept state is not enough, because the input threshold shifts states in opposite directions
-as the slew grows, so the slowest state at one corner can be the fastest at another.
+Every side state that makes an arc sensitive is swept over the whole table, the four corners
+included, so every state that is slowest at any of the four corners is swept. For each output edge,
+and separately for delay and for slew, the table keeps the greatest value found at each point. A
+single swept state is not enough, because the input threshold shifts states in opposite directions as
+the slew grows, so the slowest state at one corner can be the fastest at another. build/char/CORNER/
+account.txt lists, for each arc, output edge and kind, the states that are slowest at a corner.
+
+Sweeping first only the corners and then the states slowest there would save little here. A tt run
+of that order (an earlier form of lifta char, run here and not committed) swept all four side states
+in seven of the nine SUM arcs of the three adders and three of four in the other two (CIN to SUM of
+fa_mirror_1 and fa_even_1), and both states of every carry arc and every mux2_1 arc. Its sweeps held
+98 transients fewer than the 3038 of sweeping every state, and its corner runs 248 more, in a second
+ngspice process for each arc, so it was dropped for the sweep of every state.
 
 Loads on other outputs
 ----------------------
 
 The SUM arcs of fa_even_1 and fa_odd_1 are characterised with the carry output (COUT_N or COUT) loaded
 to its Liberty max_capacitance. In these cells the carry output is the core's carry node, which also
-drives the sum stage, so an open carry pin gives SUM delays that are too short. The max_capacitance of
-the carry output must cover the heaviest carry net in the routed block, which is the next cell's carry
-input and its wire. One SUM delay from the Liberty is compared with the extracted block.
+drives the sum stage, so an open carry pin gives SUM delays that are too short. The template sets
+carry_max_capacitance to 22 fF, and it must cover the heaviest carry net in the routed block, which is
+the next cell's carry input and its wire; ``make sum`` checks every carry net of adder8 against it.
+These tables have three indices: the first, related_out_total_output_net_capacitance, holds the carry
+output's load at that one value, and the timing group names the carry pin as its related_output_pin.
+signoff loads the other output with that value when it simulates such a table again, and OpenSTA reads
+it. Every other arc is taken with all outputs at the load of the output under test, as signoff loads
+them.
 
 Runs
 ----
 
-One ngspice process serves one arc at one corner and sweeps its table in a ``.control`` loop, so the
-models are loaded once. Each process runs one thread (``set num_threads=1``) in its own folder under
-build/char/, and ``-j N`` bounds how many run at once. An ngspice error or a failed measure stops the
-cell with a message that names the deck. The budget for ``make lib`` is 15 minutes on 2 cores for one
-template at both corners, and CI prints the stage's time.
+Each cell with logic pins first gets one probe run: leakage and the outputs' levels in every input
+state, the pin capacitances, and the transitions at the probe loads. Then one ngspice process serves
+each arc at one corner and sweeps its table in its ``.control`` block, one transient for each state,
+slew and load, each with a rising and then a falling input edge. The decks write out the cards of the
+model library's section with each included file by its whole path, because ngspice took about 9 s of
+CPU to read ``.lib`` of the combined library and well under a second to read the same cards this way.
+Each process runs one thread (``set num_threads=1``) in its own folder under build/char/CORNER/, and
+``-j N`` bounds how many run at once. An ngspice error, a failed measure or an output that has not
+settled before the next edge stops the cell with a message that names the deck; the other cells go on,
+the Liberty holds them, and lifta lists the failed cell and exits non-zero. The transient takes gear
+integration with reltol 1e-3 and trtol 1: with ngspice's default trtol the slews came out 6 % to 11 %
+above signoff's runs, whose steps are finer.
 
-signoff re-simulates delays, slews, pin capacitance, energy and leakage. Figures it does not simulate,
-among them max_capacitance and the table entry that each Verilog delay takes, are compared once with a
-hand calculation or a second simulation.
+The budget for ``make lib`` is 10 minutes on 2 cores for one template at both corners, and CI prints
+the stage's time.
+
+signoff re-simulates delays, slews, pin capacitance, energy and leakage. Figures it does not simulate
+are compared once by the project. max_capacitance is compared with a second simulation, written apart
+from lifta's decks, in the cargo test tests/char.rs: on a test inverter, the slower transition at
+max_capacitance is max_transition within 5 %, and at half that load it is below 60 % of it. The table
+entry that each Verilog delay takes is checked by a hand calculation in tests/verilog.rs.

@@ -585,6 +585,48 @@ mod tests {
         Library::parse(Path::new("test.lib"), text)
     }
 
+    const HELD: &str = r#"library (held) {
+  lu_table_template (held_2x3) {
+    variable_1 : related_out_total_output_net_capacitance ;
+    variable_2 : input_net_transition ;
+    variable_3 : total_output_net_capacitance ;
+    index_1 ("0.022") ;
+    index_2 ("0.1, 0.2") ;
+    index_3 ("0.001, 0.002, 0.004") ;
+  }
+  cell (c) {
+    pin (Y) {
+      direction : output ;
+      timing () {
+        related_pin : "A" ;
+        related_output_pin : "Z" ;
+        cell_rise (held_2x3) { values ("1, 2, 3", "4, 5, 6") ; }
+      }
+    }
+  }
+}
+"#;
+
+    #[test]
+    fn a_table_held_at_another_outputs_load_reads_as_slew_by_load() {
+        let library = parse(HELD).unwrap();
+        let cell = library.cell("c").unwrap();
+        let table = cell.pins[0].arcs[0].cell_rise.clone().unwrap();
+        assert_eq!(table.index_1, [0.1, 0.2]);
+        assert_eq!(table.index_2, [0.001, 0.002, 0.004]);
+        assert_eq!(table.values, [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]);
+    }
+
+    #[test]
+    fn a_table_of_three_indices_otherwise_fails() {
+        let two = HELD.replace("index_1 (\"0.022\")", "index_1 (\"0.022, 0.03\")");
+        let error = parse(&two).unwrap().cell("c").unwrap_err().to_string();
+        assert!(error.contains("has three indices"), "{error}");
+        let other = HELD.replace("variable_1 : related_out_total_output_net_capacitance", "variable_1 : input_noise_width");
+        let error = parse(&other).unwrap().cell("c").unwrap_err().to_string();
+        assert!(error.starts_with("test.lib:16: `cell_rise` has three indices"), "{error}");
+    }
+
     fn message(text: &str) -> String {
         parse(text).unwrap_err().to_string()
     }

@@ -29,9 +29,10 @@ pub const SLEW_UPPER: f64 = 0.8;
 
 /// The time a run gives an output to settle grows by this much per farad of load (100 ps per fF,
 /// about twice the slowest output's transition per fF at ss_100C_3v00, fa_odd_1's SUM), on top of
-/// the input ramp and 1 ns.
+/// the input ramp and 2 ns, so that the supplies' current has fallen back to leakage before the
+/// next edge.
 const SETTLE_PER_FARAD: f64 = 1e5;
-const SETTLE_BASE: f64 = 1e-9;
+const SETTLE_BASE: f64 = 2e-9;
 /// Where the first input edge starts.
 const FIRST_EDGE: f64 = 0.1e-9;
 /// Points of each table axis.
@@ -390,7 +391,7 @@ impl Run {
 
     /// The control lines: sources, loads, the transient and its measures. `measures` names what is
     /// taken for each edge: "d" delay and "s" slew of an output, "v" its level before the next edge,
-    /// "q" the supply's charge, "l" its current at the end, "c" the toggled input's charge.
+    /// "q" the supply's charge, "c" the toggled input's charge.
     fn lines(&self, number: usize, cell: &CellSpec, vdd: f64, wanted: &[(Edge, String, String)], names: &mut Vec<String>) -> Vec<String> {
         let mut lines = Vec::new();
         let ramp = self.ramp();
@@ -438,7 +439,6 @@ impl Run {
                 }
                 "v" => format!("meas tran {name} find {output} at={:.6e}", to - 1e-12),
                 "q" => format!("meas tran {name} integ i(vvpwr) from={from:.6e} to={to:.6e}"),
-                "l" => format!("meas tran {name} find i(vvpwr) at={:.6e}", to - 1e-12),
                 _ => format!("meas tran {name} integ i(v_{}) from={from:.6e} to={to:.6e}", self.input.to_lowercase()),
             };
             lines.push(line);
@@ -715,14 +715,76 @@ pub fn slowest_at_corners(values: &[&Grid]) -> Vec<usize> {
     found.into_iter().collect()
 }
 
-pub fn arc_tables(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe) -> Result<ArcResult> {
+/// Delay, slew and internal energy of one run at each input edge (rise, fall).
+type Figures = [(f64, f64, f64); 2];
+
+/// Runs the transients of an arc in one ngspice process in `folder`, and reads each run's figures.
+fn arc_runs(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe, runs: &[Run], folder: &Path, title: &str) -> Result<Vec<Figures>> {
     let vdd = context.corner.vdd;
+    let deck_path = folder.join("deck.cir");
+    let mut deck = spice::circuit(cell, context.corner, context.models, &format!("{} from {} to {}, {title}", cell.name, arc.input, arc.output))?;
+    let mut control = vec![".control".to_string()];
+    let mut names = Vec::new();
+    for (number, run) in runs.iter().enumerate() {
+        let mut wanted = Vec::new();
+        for edge in [Edge::Rise, Edge::Fall] {
+            for what in ["d", "s", "v"] {
+                wanted.push((edge, what.to_string(), arc.output.clone()));
+            }
+            wanted.push((edge, "q".to_string(), String::new()));
+        }
+        control.extend(run.lines(number, cell, vdd, &wanted, &mut names));
+    }
+    control.push("quit".into());
+    control.push(".endc".into());
+    deck.push_str(&control.join("\n"));
+    deck.push_str("\n.end\n");
+    let log = spice::run(folder, &deck)?;
+    let found = spice::figures(&deck_path, &log, &names)?;
+    let mut figures = Vec::new();
+    for (number, run) in runs.iter().enumerate() {
+        let mut each = [(0.0, 0.0, 0.0); 2];
+        for edge in [Edge::Rise, Edge::Fall] {
+            settled(&deck_path, run, cell, &arc.output, edge, figure(&found, number, edge, "v"), vdd)?;
+            let (from, to) = run.window(edge);
+            // the supplies' energy over the window, less the leakage of the state it ends in (the
+            // probe's) and the CV^2 of each output that rises
+            let after = run.after(edge);
+            let leakage = probe.leakage.iter().find(|(levels, _)| *levels == after).map(|(_, watts)| *watts).ok_or_else(|| {
+                Error::Other(format!("{}: the probe has no leakage for {}", deck_path.display(), describe(&after)))
+            })?;
+            let drawn = -vdd * figure(&found, number, edge, "q") - leakage * (to - from);
+            let loads: f64 = cell
+                .outputs
+                .iter()
+                .filter(|pin| run.switches(cell, pin, edge) && run.output_edge(cell, pin, edge) == Edge::Rise)
+                .map(|pin| run.loads[pin] * vdd * vdd)
+                .sum();
+            each[edge.index()] = (figure(&found, number, edge, "d"), figure(&found, number, edge, "s"), drawn - loads);
+        }
+        figures.push(each);
+    }
+    Ok(figures)
+}
+
+/// The output edge that an input edge gives in a side state.
+fn output_of(side: &Side, edge: Edge) -> Edge {
+    if edge == Edge::Rise {
+        side.rise_gives
+    } else {
+        side.rise_gives.other()
+    }
+}
+
+/// The table of an arc. Every side state that makes the arc sensitive is swept over the whole table,
+/// its four corners included, so each state that is slowest at any corner is swept; each table
+/// keeps the greatest value at each point of the states that give its edge (energy: their mean).
+/// The states slowest at each corner are listed for the account.
+pub fn arc_tables(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe) -> Result<ArcResult> {
     let settings = context.settings;
     let folder = context.folder.join(&cell.short).join(format!("{}-{}", arc.input, arc.output));
-    let deck_path = folder.join("deck.cir");
     let loads = settings.loads(probe.max_capacitance[&arc.output]);
     let other = cell.carry.as_ref().filter(|carry| **carry != arc.output).map(|carry| (carry.clone(), probe.max_capacitance[carry]));
-
     let mut runs = Vec::new();
     for side in &arc.sides {
         for slew in &settings.slews {
@@ -739,58 +801,23 @@ pub fn arc_tables(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Pro
             }
         }
     }
-    let mut deck = spice::circuit(cell, context.corner, context.models, &format!("{} from {} to {}", cell.name, arc.input, arc.output))?;
-    let mut control = vec![".control".to_string()];
-    let mut names = Vec::new();
-    for (number, run) in runs.iter().enumerate() {
-        let mut wanted = Vec::new();
-        for edge in [Edge::Rise, Edge::Fall] {
-            for what in ["d", "s", "v"] {
-                wanted.push((edge, what.to_string(), arc.output.clone()));
-            }
-            wanted.push((edge, "q".to_string(), String::new()));
-            wanted.push((edge, "l".to_string(), String::new()));
-        }
-        control.extend(run.lines(number, cell, vdd, &wanted, &mut names));
-    }
-    control.push("quit".into());
-    control.push(".endc".into());
-    deck.push_str(&control.join("\n"));
-    deck.push_str("\n.end\n");
-    let log = spice::run(&folder, &deck)?;
-    let found = spice::figures(&deck_path, &log, &names)?;
-
-    // one grid of each kind for every (side state, input edge), filed under the output edge it gives
+    let found = arc_runs(context, cell, arc, probe, &runs, &folder, "every side state over the whole table")?;
+    let swept: Vec<usize> = (0..arc.sides.len()).collect();
     let empty = || vec![vec![0.0; POINTS]; POINTS];
-    let mut grids: [Vec<(String, Grid, Grid, Grid)>; 2] = [Vec::new(), Vec::new()];
-    let mut number = 0;
-    for side in &arc.sides {
-        let mut per_edge: Vec<(Edge, Grid, Grid, Grid)> =
-            [Edge::Rise, Edge::Fall].into_iter().map(|edge| (edge, empty(), empty(), empty())).collect();
-        for row in 0..POINTS {
-            for column in 0..POINTS {
-                let run = &runs[number];
-                for (edge, delay, slew, energy) in per_edge.iter_mut() {
-                    settled(&deck_path, run, cell, &arc.output, *edge, figure(&found, number, *edge, "v"), vdd)?;
-                    let (from, to) = run.window(*edge);
-                    let drawn = vdd * (figure(&found, number, *edge, "l") * (to - from) - figure(&found, number, *edge, "q"));
-                    let loads: f64 = cell
-                        .outputs
-                        .iter()
-                        .filter(|pin| run.switches(cell, pin, *edge) && run.output_edge(cell, pin, *edge) == Edge::Rise)
-                        .map(|pin| run.loads[pin] * vdd * vdd)
-                        .sum();
-                    delay[row][column] = figure(&found, number, *edge, "d");
-                    slew[row][column] = figure(&found, number, *edge, "s");
-                    energy[row][column] = drawn - loads;
+    let mut grids: [Vec<(Grid, Grid, Grid, String)>; 2] = [Vec::new(), Vec::new()];
+    for (number, at) in swept.iter().enumerate() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let (mut delay, mut slew, mut energy) = (empty(), empty(), empty());
+            for row in 0..POINTS {
+                for column in 0..POINTS {
+                    let (d, s, e) = found[number * POINTS * POINTS + row * POINTS + column][edge.index()];
+                    delay[row][column] = d;
+                    slew[row][column] = s;
+                    energy[row][column] = e;
                 }
-                number += 1;
             }
-        }
-        for (edge, delay, slew, energy) in per_edge {
-            let out = if edge == Edge::Rise { side.rise_gives } else { side.rise_gives.other() };
-            let name = format!("{} {} {}", describe(&side.levels), arc.input, edge.word());
-            grids[out.index()].push((name, delay, slew, energy));
+            let name = format!("{} {} {}", describe(&arc.sides[*at].levels), arc.input, edge.word());
+            grids[output_of(&arc.sides[*at], edge).index()].push((delay, slew, energy, name));
         }
     }
     let mut delay = [empty(), empty()];
@@ -800,24 +827,18 @@ pub fn arc_tables(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Pro
     for out in [Edge::Rise, Edge::Fall] {
         let cases = &grids[out.index()];
         if cases.is_empty() {
-            return Err(Error::Other(format!("{}: no side state gives a {} edge of {}", deck_path.display(), out.word(), arc.output)));
+            return Err(Error::Other(format!("{}: no side state gives a {} edge of {}", folder.display(), out.word(), arc.output)));
         }
-        for (kind, pick) in [("delay", 1usize), ("slew", 2)] {
-            let tables: Vec<&Grid> = cases.iter().map(|case| if pick == 1 { &case.1 } else { &case.2 }).collect();
-            let chosen = slowest_at_corners(&tables);
-            let names: Vec<&str> = chosen.iter().map(|at| cases[*at].0.as_str()).collect();
+        for (kind, tables) in [("delay", cases.iter().map(|case| &case.0).collect::<Vec<_>>()), ("slew", cases.iter().map(|case| &case.1).collect())] {
+            let names: Vec<&str> = slowest_at_corners(&tables).into_iter().map(|at| cases[at].3.as_str()).collect();
             slowest.push(format!("{} {}: {}", out.word(), kind, names.join(", ")));
-            let table = greatest(&tables);
-            if pick == 1 {
-                delay[out.index()] = table;
-            } else {
-                slew[out.index()] = table;
-            }
         }
+        delay[out.index()] = greatest(&cases.iter().map(|case| &case.0).collect::<Vec<_>>());
+        slew[out.index()] = greatest(&cases.iter().map(|case| &case.1).collect::<Vec<_>>());
         let count = cases.len() as f64;
         let mut mean = empty();
         for case in cases {
-            for (row, values) in mean.iter_mut().zip(&case.3) {
+            for (row, values) in mean.iter_mut().zip(&case.2) {
                 for (cell, value) in row.iter_mut().zip(values) {
                     *cell += value / count;
                 }

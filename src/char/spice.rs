@@ -52,7 +52,7 @@ pub fn circuit(cell: &CellSpec, corner: &CornerSpec, models: &Path, title: &str)
     text.push_str(&section(models, &corner.process)?);
     let _ = writeln!(text, ".temp {}", corner.temp);
     let _ = writeln!(text, ".include \"{}\"", absolute(&cell.netlist).display());
-    let _ = writeln!(text, ".option klu method=gear reltol=1e-3 chgtol=1e-16");
+    let _ = writeln!(text, ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1");
     let _ = writeln!(text, "vvpwr vpwr 0 {}", corner.vdd);
     let _ = writeln!(text, "vvgnd vgnd 0 0");
     let nodes: Vec<String> = cell.ports.iter().map(|port| node(cell, port)).collect::<Result<_>>()?;

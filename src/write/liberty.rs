@@ -114,7 +114,7 @@ pub fn liberty(template: &Template, corner: &CornerSpec, settings: &Settings, ce
 
     // the driver: a straight ramp, the time at each share of the swing for each slew of the tables
     let shares = [0.0, SLEW_LOWER, DELAY_SHARE, SLEW_UPPER, 1.0];
-    let _ = writeln!(text, "  driver_waveform_template (\"ramp\") {{");
+    let _ = writeln!(text, "  lu_table_template (\"ramp\") {{");
     let _ = writeln!(text, "    variable_1 : input_net_transition ;");
     let _ = writeln!(text, "    variable_2 : normalized_voltage ;");
     let _ = writeln!(text, "  }}");

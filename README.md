@@ -46,8 +46,11 @@ These commands are used.
 | `make` | builds the cells and the routed block, `make cells` and `make block` |
 | `make pins` | builds the cells and routes each one's pins alone with OpenROAD, as described under Pin access |
 | `make block` | runs `make pins`, places and routes adder8 with OpenROAD, streams its GDS with KLayout and simulates its logic, as described under Block |
-| `make sum` | extracts the routed block with Magic and compares bit 2's SUM delay with the typical Liberty, as described under Block |
-| `make test` | runs `cargo test`, `make cells`, `make block`, the layer check, the bench tests, `lifta report hv`, `signoff run signoff/hv.toml` and the .mag run `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef`, then prints signoff/pending, the time of each stage and the total |
+| `make lib` | builds the cells, runs `signoff extract`, characterises both corners with `lifta char` and writes the Verilog models, as described under Characterisation |
+| `make views` | runs `make lib` and copies the LEF, Liberty, Verilog and CDL from build/hv into lib/hv, which signoff's rebuilt check holds equal to build/hv |
+| `make table` | writes doc/cells_tt.md, each cell's area, input capacitance, leakage and mid-table delays from the typical Liberty |
+| `make sum` | extracts the routed block with Magic, compares bit 2's SUM delay with the typical Liberty and every carry net with its driver's max_capacitance, as described under Block |
+| `make test` | runs `cargo test`, `make cells`, `make lib`, `make block`, `make sum`, the layer check, the bench tests, `lifta report hv`, `signoff run signoff/hv.toml` and the .mag run `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef`, then prints signoff/pending, the time of each stage and the total |
 
 `make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta build hv`.
 `make test` fails when any stage fails, and it prints the pending list and the stage times in every
@@ -63,7 +66,7 @@ $PDK_ROOT must point to the folder that holds sky130A.
 | Magic | extraction and DRC inside `signoff` |
 | netgen | LVS inside `signoff` |
 | KLayout | the kit's DRC deck inside `signoff`, and the block's GDS in `make block` |
-| ngspice 45 | simulation inside `signoff`, and the project's own benches |
+| ngspice 45 | simulation inside `signoff`, characterisation (`lifta char`) and the project's own benches |
 | OpenROAD | `make pins` and `make block`, with OpenROAD-flow-scripts' def2stream.py and sky130hd platform in $FLOW_HOME |
 | `signoff` | the sign-off command, configured in signoff/hv.toml |
 
@@ -85,6 +88,7 @@ that now exists.
 | `lifta build T [CELL...]` | builds the cells (all of cells/ when none is named) for template T and writes build/T/gds, build/T/lef and build/T/cdl |
 | `lifta rules T` | prints the rule table that template T takes from the tech file |
 | `lifta report T [CELL...]` | lists each cell as routed, routed with aid, not routed or pin blocked, with its open nets and the access points of each signal pin, and checks the carry path of each adder |
+| `lifta char T CORNER [CELL...] [-j N]` | characterises the cells at a corner of signoff/T.limits.toml and writes build/T/lib/CORNER/LIBRARY__CORNER.lib, as described under Characterisation |
 | `lifta verilog T [CELL...]` | writes each cell's Verilog model to build/T/verilog, with delays from the typical Liberty, as described under Verilog models |
 
 A CELL is a short name, a library name or the path of a .stick file. The options `--cells`,
@@ -111,16 +115,43 @@ names the file, the line and, where known, the column. No partly written view is
 `lifta report` also exits non-zero when a pin has fewer than two access points or a carry check
 fails, as described under Pin access and Carry report.
 
+## Characterisation
+
+`lifta char hv CORNER -j N` writes the Liberty of one corner from ngspice runs on the netlists that
+`signoff extract signoff/hv.toml` writes to build/extracted, the ones that signoff simulates again.
+The rules it follows, the index values and their reasons are in the characterisation rules of the
+doc/ folder. In short, each cell with logic pins gets a probe run for leakage in every input state,
+pin capacitance and max_capacitance, and then one ngspice process for each arc, which sweeps every
+side state that makes the arc sensitive over the 7 x 7 table of input slew by load and keeps the
+greatest value at each point. The SUM arcs of fa_even_1 and fa_odd_1 are taken with the carry output at
+its max_capacitance, in tables whose first index holds that load. tap_1, fill_1 and fill_2 appear with
+their area and supply pins and no logic pin. Each run has its folder under build/char/CORNER/, and
+build/char/CORNER/account.txt says what set each max_capacitance and which side states were slowest
+at each table corner.
+
+| option | effect |
+|---|---|
+| `-j N` | runs at most N ngspice processes at once (default 1) |
+| `--limits FILE` | takes the corners from FILE instead of signoff/T.limits.toml |
+| `--extracted DIR` | reads the netlists from DIR instead of build/extracted |
+
+The template's [char] table gives the slews, max_transition, the least load, the probe loads and the
+carry outputs' max_capacitance. Before any run, lifta reads every stick, netlist and LEF (for the
+area) and stops on a missing or malformed one, naming the file. A corner that the limits file does not
+name, a limits file for a kit other than sky130 or a corner with no process, vdd or temp stops it too.
+An ngspice error, a failed measure or an output that has not settled before the next edge stops that
+cell with a message that names its deck; the other cells go on and are written, and lifta lists the
+failed cell and exits non-zero.
+
 ## Verilog models
 
 `lifta verilog` writes build/T/verilog/LIBRARY__CELL.v for each cell, for example
 build/hv/verilog/lifta_hv__inv_1.v. The module is laid out as the kit's own cell models are. Its
 outputs come first and its inputs next, and the supplies follow them in the port list only when
 USE_POWER_PINS is defined. Otherwise VPWR and VPB are supply1 nets and VGND and VNB supply0 nets inside
-the module. signoff compiles the model without USE_POWER_PINS. Before any Liberty existed, its logic
-check was run on a copy of the project whose libraries held no cell, and every output of the six logic
-cells agreed with the transistors at both corners. Each output is a continuous assignment of the
-stick's function.
+the module. signoff compiles the model without USE_POWER_PINS, and its logic check simulates each cell
+against the model and the Liberty's function at both corners. Each output is a continuous assignment
+of the stick's function.
 
 The specify block holds one path, `(A => Y) = (rise, fall);`, for each input and output that the
 Liberty times, in ns under `` `timescale 1ns / 1ps``. The rise delay is the arc's cell_rise and the
