@@ -45,12 +45,14 @@ Index values
 
 The hv template's [char] table sets the indices, and these are its reasons. The input slews are
 0.05, 0.1, 0.2, 0.35, 0.6, 1.0 and 1.5 ns. The first is about the quickest edge that an hv cell gives
-at its least load (inv_1 made 0.040 ns rising and 0.032 ns falling at 2 fF, tt_025C_3v30). The last
-is max_transition, 1.5 ns, so that every slew that a design may present lies inside the table. inv_1
-reaches that transition near 140 fF at tt, some 30 input pins of hv cells. Each output's loads run in
-equal ratios from 0.5 fF to its max_capacitance, so the loads of a strong output differ from those of
-a weak one, and every table ends at its output's limit. The probe that finds max_capacitance takes
-the transitions at 10, 20, 40, 80, 160, 320 and 640 fF and interpolates between them.
+at its least load (inv_1 gives 0.028 ns rising and 0.024 ns falling at 0.5 fF in the tt_025C_3v30
+Liberty of d522bef). The last is max_transition, 1.5 ns, so that every slew that a design may present
+lies inside the table. inv_1 reaches that transition at 144 fF at tt (its max_capacitance in the same
+Liberty), some 30 inputs of inv_1 at 4.7 fF each. Each output's loads run in equal ratios from 0.5 fF
+to its max_capacitance, so the loads of a strong output differ from those of a weak one, and every
+table ends at its output's limit. The probe that finds max_capacitance takes the transitions at 10,
+20, 40, 80, 160, 320 and 640 fF and interpolates between them; with only 10, 40 and 160 fF, buf_2's
+limit came out where its table's transition passed max_transition by 7 %.
 
 Side states
 -----------

@@ -244,11 +244,11 @@ shown in the same way.
 Cases on characterisation
 -------------------------
 
-Two further cases were found by reading the plan and the specification. Nothing was simulated for
-them, because characterisation is not built yet. Both hold for the plan as written, whose
-characterisation sets only the slew and the load of the output under test and sweeps a single side
-state. Their rules are in the characterisation rules of this project, and both stand on
-signoff/pending until characterisation exists.
+The first two cases were found by reading the plan and the specification, before characterisation
+existed; both hold for the plan as written, whose characterisation sets only the slew and the load of
+the output under test and sweeps a single side state. Their rules are in the characterisation rules
+of this project. The last three were found while characterisation was built, in signoff's arcs check
+and in the SUM bench, and were fixed before the Liberty was committed.
 
 .. list-table::
    :header-rows: 1
@@ -263,13 +263,38 @@ signoff/pending until characterisation exists.
        on every bit, and a re-simulation with the same open pin agrees with the table.
      - Yes
      - The SUM arcs of these cells are characterised with the carry output loaded to its
-       max_capacitance, which covers the heaviest carry net of the block. One SUM delay is compared with
-       the extracted block. Not built yet (``lifta:char:sum-arcs-carry-load``).
+       max_capacitance, 22 fF, in tables whose first index holds that load, so that signoff's arcs
+       check loads the carry output the same way. ``make sum`` checks every carry net of adder8
+       against that limit (the heaviest, c4n, held 19.7 fF) and compares bit 2's SUM delay in the
+       extracted block with the table.
    * - Different side states are slowest at different corners of a table (for example CIN to SUM
        rising in fa_mirror_1, where the input threshold shifts the two states' delays in opposite
        directions with slew). Sweeping only one state leaves points between the corners up to about
        100 ps to 150 ps too fast.
      - Yes
-     - The whole table is swept in every side state that is slowest at any table corner, judged for each
-       output edge and for delay and slew apart, and the greatest value is kept at each point. Not built
-       yet (``lifta:char:side-state-sweep``).
+     - Every side state that makes an arc sensitive is swept over the whole table, so every state
+       slowest at any corner is, and the greatest value is kept at each point, for each output edge
+       and for delay and slew apart. Cargo tests take the greatest value and the states slowest at
+       the corners with unequal tables in both orders, and signoff's arcs check passes every cell at
+       both corners.
+   * - With ngspice's default trtol, lifta's transients took few steps on a quick output edge, and
+       the 20 % to 80 % slews came out 6 % to 11 % above signoff's runs in 35 of 272 items of its arcs
+       check (inv_1 falling at 0.1 ns and 0.5 fF: 37.8 ps against 34.8 ps), while every delay passed.
+     - Found in the build
+     - The transients take trtol 1. On that inv_1 case the slew went to 35.1 ps, and signoff's arcs
+       check then failed no slew.
+   * - The internal energy subtracted the supply's current at the end of each edge's window as
+       leakage over the whole window. Where the window ended before the current had died away, that
+       took real switching energy out: fa_mirror_1's COUT energy from CIN at ss_100C_3v00 was 300 fJ
+       against 410 fJ to 433 fJ in signoff's run, outside its factor of 1.35.
+     - Found in the build
+     - The energy subtracts the probe's DC leakage of the state that the edge ends in, and each window
+       is 2 ns longer. signoff's energy items then passed.
+   * - The SUM bench measured bit 2 only with a[2] = b[2], where the carry node of bit 2 stands
+       still, while the Liberty's CIN_N to SUM table holds the slowest side state, in which bit 2
+       propagates and the sum stage waits for its loaded carry node. The falling SUM was then 2.2
+       times slower in the Liberty than in the block, and the comparison said nothing about the state
+       that sets the table.
+     - Found in the build
+     - The bench adds the state a[2] = 1, b[2] = 0 and takes the slowest state for each edge; the
+       Liberty is then 1.17 and 1.10 times the block.

@@ -323,10 +323,11 @@ this machine, and two OpenROAD runs of block/adder8.tcl gave the same DEF byte f
 
 ### SUM delay
 
-`make sum` compares one SUM delay of the typical Liberty with the same path in the routed block. It
-needs `make block` and the typical Liberty, build/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib
-from `make lib`, and it is not part of `make test`. The target runs `signoff extract` for fa_odd_1, then block/extract.tcl in Magic and then
-benches/sum_block.py.
+`make sum` compares one SUM delay of the typical Liberty with the same path in the routed block, and
+every carry net of the block with the max_capacitance of the carry output that drives it. It needs
+`make block` and the typical Liberty, build/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib from
+`make lib`. `make test` runs it after `make block`. The target runs `signoff extract` for fa_even_1
+and fa_odd_1, then block/extract.tcl in Magic and then benches/sum_block.py.
 
 block/extract.tcl reads build/block/adder8.gds and extracts it with wiring capacitance and no
 resistance, with the settings of the cells' own extraction in signoff, into
@@ -336,31 +337,48 @@ renamed after it. A net is then named after one of the pins on it (bit2/CIN_N), 
 fails on a cell that the DEF and the GDS do not both place.
 
 benches/sum_block.py simulates that netlist with ngspice in build/block/sum, at tt, 25 C and 3.3 V.
-Bits 0 and 1 propagate, so an edge of cin reaches c2n, the carry input of bit 2 (fa_odd_1), and with
-a[2] = b[2] the output sum[2] follows it. Both edges are run with a[2] and b[2] at 0 and at 1. The
-bench measures the 20-80 % slew of c2n and the delay from c2n at 50 % to sum[2] at 50 %, and for
-each edge of sum[2] it takes the side state with the longer delay, because the Liberty holds the
-slowest one. No load is hung on the port. The load is the capacitance of sum[2] in the block less
-that of SUM in fa_odd_1's own extraction in build/extracted, because the Liberty's tables already
-hold the cell's own wiring. fa_odd_1's CIN_N to SUM cell_rise and cell_fall are interpolated
-bilinearly at that slew and load, and a positive_unate group of a split arc is passed over, because
-with a[2] = b[2] the arc is negative.
+Bits 0 and 1 propagate, so an edge of cin reaches c2n, the carry input of bit 2 (fa_odd_1). Both edges
+of sum[2] are run in three side states: a[2] = b[2] = 0 and a[2] = b[2] = 1, where sum[2] moves
+against c2n and bit 2's carry node stands still, and a[2] = 1, b[2] = 0, where bit 2 propagates, its
+carry node c3 moves with c2n and sum[2] waits for it. The bench measures the 20-80 % slew of c2n and
+the delay from c2n at 50 % to sum[2] at 50 %, and for each edge of sum[2] it takes the side state with
+the longest delay, because the Liberty holds the slowest one. No load is hung on the port. The load is
+the capacitance of sum[2] in the block less that of SUM in fa_odd_1's own extraction in
+build/extracted, because the Liberty's tables already hold the cell's own wiring. fa_odd_1's CIN_N to
+SUM cell_rise and cell_fall, whose tables hold COUT at its max_capacitance, are interpolated
+bilinearly at that slew and load.
 
-The bench fails when the Liberty is more than 5 % faster or more than 30 % slower than the block. It
-also fails, naming the file and line, on a missing or unreadable Liberty, cell, pin or table, a
-timing group that holds only under a `when`, thresholds other than 20, 80 and 50 %, a measure that
-ngspice could not make, and a slew or load outside the table. benches/test_sum_block.py tests the
-Liberty reading, the interpolation, the bars and these failures on the files in tests/cases/sum_block.
+For each net that a bare carry output drives (COUT_N of fa_even_1, COUT of fa_odd_1), the bench adds
+the net's capacitance in the block, less each pin's own capacitance in its cell's extraction, to the
+Liberty capacitance of each input on the net, and fails where the sum passes the driver's
+max_capacitance.
 
-On the commit that brought the bench, it measured the following, with 3.016 fF on sum[2] outside the
-cell (6.316 fF on the net, 3.300 fF of it inside fa_odd_1). The run took 36 s.
+The bench fails when the Liberty is more than 5 % faster or more than 30 % slower than the block, or
+a carry net is over its limit. It also fails, naming the file and line, on a missing or unreadable
+Liberty, cell, pin or table, a timing group that holds only under a `when`, thresholds other than 20,
+80 and 50 %, a measure that ngspice could not make, and a slew or load outside the table.
+benches/test_sum_block.py tests the Liberty reading (a table held at the carry load included), the
+interpolation, the bars, the side states' directions, a carry load worked by hand and these failures
+on the files in tests/cases/sum_block.
 
-| edge of sum[2] | a[2] = b[2] | c2n slew (ps) | delay (ps) |
+`make sum` on d522bef measured the following, with 3.016 fF on sum[2] outside the cell (6.316 fF on
+the net, 3.300 fF of it inside fa_odd_1).
+
+| edge of sum[2] | side state | c2n slew (ps) | delay (ps) |
 |---|---|---|---|
-| rise | 0 | 295.3 | 366.3 |
-| rise | 1 | 302.1 | 452.9 |
-| fall | 0 | 440.1 | 324.2 |
-| fall | 1 | 452.9 | 280.7 |
+| rise | a[2] = b[2] = 0 | 295.3 | 366.3 |
+| rise | a[2] = b[2] = 1 | 302.1 | 452.9 |
+| rise | a[2] = 1, b[2] = 0 | 457.9 | 633.4 |
+| fall | a[2] = b[2] = 0 | 440.1 | 324.2 |
+| fall | a[2] = b[2] = 1 | 452.9 | 280.7 |
+| fall | a[2] = 1, b[2] = 0 | 305.9 | 724.3 |
+
+The Liberty gave 741.0 ps for the rise (1.170 times the block) and 793.5 ps for the fall (1.095
+times). With a[2] = b[2] alone, as the bench first ran, the fall was 324.2 ps in the block against a
+table of every side state, and the comparison said nothing about the path that sets the table. The
+carry nets held 5.98 fF (c8n) to 19.72 fF (c4n, which also reaches the skip mux), against the
+22 fF max_capacitance of the carry outputs. An earlier run with a limit of 15 fF, on the same cells and
+block, found c4n over it and the propagating fall 5.5 % faster in the Liberty than in the block.
 
 ## Carry report
 
@@ -611,7 +629,9 @@ n = "."
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
 | block/ | the adder8 netlist, the OpenROAD scripts of `make block` and `make pins`, the driver of `make pins`, the GDS stream of the block and its Magic extraction |
-| doc/ | the design review table, the characterisation rules and the tables of the carry cases and the carry split |
+| doc/ | the design review table, the characterisation rules, the tables of the carry cases and the carry split, and the cells' figures at tt (cells_tt.md) |
+| lib/hv/ | the views a library user takes (LEF, Liberty at both corners, Verilog, CDL), copied from build/hv by `make views` |
+| benches/ | the carry, adder8, SUM and cell-table benches and their tests |
 | checks/ | the project's own checks (layers.py, the layer check) and their tests |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |
 | .ci/run | the CI entry point |
