@@ -261,6 +261,92 @@ fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings, vdd: f64
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::char::{ArcResult, CellResult, CellSpec, Probe};
+    use crate::geom::CellClass;
+    use crate::liberty::Library;
+    use std::collections::BTreeMap;
+    use std::path::{Path, PathBuf};
+
+    /// A two-output cell whose Y arc is taken with Z held at 20 fF, with tables whose entries tell
+    /// their row and column apart: delay (row + 1) ns + (column + 1) ps.
+    fn result() -> (CellResult, Settings, CornerSpec) {
+        let settings = Settings { slews: (1..=7).map(|at| at as f64 * 0.2e-9).collect(), max_transition: 1.4e-9, least_load: 1e-15, probe_loads: vec![], carry_max_capacitance: 20e-15 };
+        let corner = CornerSpec { name: "tt_025C_3v30".into(), process: "tt".into(), vdd: 3.3, temp: 25.0 };
+        let mut functions = BTreeMap::new();
+        functions.insert("Y".to_string(), crate::logic::parse("!A").unwrap());
+        functions.insert("Z".to_string(), crate::logic::parse("A").unwrap());
+        let spec = CellSpec {
+            name: "lifta_hv__two_1".into(),
+            short: "two_1".into(),
+            netlist: PathBuf::from("two.spice"),
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y", "Z"].map(String::from).to_vec(),
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into(), "Z".into()],
+            functions,
+            area: 5.8608,
+            carry: Some("Z".into()),
+            class: CellClass::Core,
+        };
+        let grid = |base: f64| -> Grid { (0..7).map(|row| (0..7).map(|column| base * (row + 1) as f64 + (column + 1) as f64 * 1e-12).collect()).collect() };
+        let mut probe = Probe::default();
+        probe.capacitance.insert("A".into(), 4.7e-15);
+        probe.max_capacitance.insert("Y".into(), 64e-15);
+        probe.max_capacitance.insert("Z".into(), 20e-15);
+        let mut low = BTreeMap::new();
+        low.insert("A".to_string(), false);
+        let mut high = BTreeMap::new();
+        high.insert("A".to_string(), true);
+        probe.leakage = vec![(low, 12e-12), (high, 4e-12)];
+        let arc = |output: &str, other: Option<(String, f64)>| ArcResult {
+            input: "A".into(),
+            output: output.into(),
+            sense: if output == "Y" { "negative_unate" } else { "positive_unate" },
+            delay: [grid(1e-9), grid(2e-9)],
+            slew: [grid(0.1e-9), grid(0.15e-9)],
+            energy: [grid(1e-15), grid(2e-15)],
+            other,
+            slowest: vec![],
+        };
+        let mut loads = BTreeMap::new();
+        loads.insert("Y".to_string(), settings.loads(64e-15));
+        loads.insert("Z".to_string(), settings.loads(20e-15));
+        let cell = CellResult { spec, probe, loads, arcs: vec![arc("Y", Some(("Z".into(), 20e-15))), arc("Z", None)] };
+        (cell, settings, corner)
+    }
+
+    #[test]
+    fn the_library_reads_back_in_its_units() {
+        let (cell, settings, corner) = result();
+        let template = crate::write::gds::tests::hv();
+        let text = liberty(&template, &corner, &settings, &[cell], "lifta char hv tt_025C_3v30").unwrap();
+        let library = Library::parse(Path::new("two.lib"), &text).unwrap();
+        assert_eq!(library.time_unit().unwrap(), 1e-9);
+        let read = library.cell("lifta_hv__two_1").unwrap();
+        let y = read.pins.iter().find(|pin| pin.name == "Y").unwrap();
+        let rise = y.arcs[0].cell_rise.clone().unwrap();
+        // slew by load in ns and pF, the held Z load taken off
+        assert_eq!(rise.index_1[0], 0.2);
+        assert!((rise.index_2[6] - 0.064).abs() < 1e-9);
+        assert!((rise.values[2][4] - 3.005).abs() < 1e-9, "{}", rise.values[2][4]);
+        let fall = y.arcs[0].cell_fall.clone().unwrap();
+        assert!((fall.values[0][0] - 2.001).abs() < 1e-9);
+        assert!(text.contains("related_output_pin : \"Z\" ;"));
+        assert!(text.contains("index_1 (\"0.0200000\") ;"));
+        assert!(text.contains("capacitance : 0.0047000 ;"));
+        assert!(text.contains("when : \"!A\" ;\n      value : 1.2000e-2 ;"));
+        assert!(text.contains("cell_leakage_power : 8.0000e-3 ;"));
+        assert!(text.contains("timing_sense : \"negative_unate\" ;"));
+        assert!(text.contains("function : \"!A\" ;"));
+    }
+
+    #[test]
+    fn a_table_past_its_limit_is_not_written() {
+        let (mut cell, settings, corner) = result();
+        cell.arcs[1].slew[0][6][6] = 1.5e-9;
+        let template = crate::write::gds::tests::hv();
+        let error = liberty(&template, &corner, &settings, &[cell], "lifta char").unwrap_err().to_string();
+        assert!(error.starts_with("lifta_hv__two_1 from A to Z: a transition of 1.5000 ns"), "{error}");
+    }
 
     fn grid(value: f64) -> Grid {
         vec![vec![value; 7]; 7]
