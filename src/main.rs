@@ -265,7 +265,11 @@ fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usi
     let path = cli.out.join(&template.name).join("lib").join(&corner.name).join(format!("{}.lib", lifta::write::liberty::library_name(&template, &corner)));
     write_text(&path, &text)?;
     for result in &results {
-        println!("{}: characterised at {}", result.spec.name, corner.name);
+        if result.spec.has_logic() {
+            println!("{}: characterised at {}", result.spec.name, corner.name);
+        } else {
+            println!("{}: no logic pins, written with its area and supplies", result.spec.name);
+        }
     }
     println!("wrote {}", path.display());
     Ok(failed.into_iter().map(|(cell, message)| format!("{cell}: not characterised: {message}")).collect())
