@@ -1,5 +1,5 @@
 //! Characterisation: Liberty tables from ngspice runs on the netlists that `signoff extract` writes,
-//! as the project's characterisation rules set them out (doc/characterisation.rst).
+//! as the project's characterisation rules set them out.
 //!
 //! Each cell with logic pins first gets a probe run (leakage in every input state, pin capacitance,
 //! and the transitions that set each output's max_capacitance). Then one ngspice process serves

@@ -155,13 +155,13 @@ pub fn liberty(template: &Template, corner: &CornerSpec, settings: &Settings, ce
     }
 
     for cell in cells {
-        cell_text(&mut text, cell, settings, vdd)?;
+        cell_text(&mut text, cell, settings)?;
     }
     text.push_str("}\n");
     Ok(text)
 }
 
-fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings, vdd: f64) -> Result<()> {
+fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) -> Result<()> {
     let spec = &cell.spec;
     let _ = writeln!(text, "  cell (\"{}\") {{", spec.name);
     let _ = writeln!(text, "    area : {:.4} ;", spec.area);
@@ -253,7 +253,6 @@ fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings, vdd: f64
         }
         let _ = writeln!(text, "    }}");
     }
-    let _ = vdd;
     let _ = writeln!(text, "  }}");
     Ok(())
 }
