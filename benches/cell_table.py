@@ -7,20 +7,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-from sum_block import BenchError, numbers, parse_liberty, read_table, single, units
+from sum_block import BenchError, load_liberty, one_number, read_table, single, units
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "build" / "hv" / "lib" / "tt_025C_3v30" / "lifta_hv__tt_025C_3v30.lib"
 
 
 def value(group, name, path):
-    found = single(group, name, path)
-    if found is None:
+    result = one_number(group, name, path)
+    if result is None:
         raise BenchError(f"{path}:{group.line}: {group.kind} {' '.join(group.args)} has no {name}")
-    result = numbers(found[0], path)
-    if len(result) != 1:
-        raise BenchError(f"{path}:{found[1]}: {name} holds {len(result)} numbers, not one")
-    return result[0]
+    return result
 
 
 def middle(table):
@@ -32,10 +29,7 @@ def middle(table):
 def figures(path):
     """(cells, arcs): per cell its area, leakage and input capacitances, and per arc the middle
     entries of cell_rise and cell_fall, in um2, nW, fF and ps."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path} is missing; make lib writes it")
-    library = parse_liberty(path.read_text(), path)
+    library, path = load_liberty(path)
     time_ps, cap_ff = units(library, path)
     unit = single(library, "leakage_power_unit", path)
     if unit is None or unit[0][0] != "1nW":

@@ -321,34 +321,44 @@ def read_table(group, templates, path, time_ps, cap_ff):
     )
 
 
-def pin_figures(path):
-    """{(cell, pin): {attribute: fF}} for the capacitance and max_capacitance of every pin."""
+def load_liberty(path):
+    """(the library group, its path), or a BenchError where the file is missing."""
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path} is missing; lifta char writes it")
-    library = parse_liberty(path.read_text(), path)
+    return parse_liberty(path.read_text(), path), path
+
+
+def one_number(group, name, path):
+    """The attribute's one number, None where the group does not give it."""
+    found = single(group, name, path)
+    if found is None:
+        return None
+    result = numbers(found[0], path)
+    if len(result) != 1:
+        raise BenchError(f"{path}:{found[1]}: {name} holds {len(result)} numbers, not one")
+    return result[0]
+
+
+def pin_figures(path):
+    """{(cell, pin): {attribute: fF}} for the capacitance and max_capacitance of every pin."""
+    library, path = load_liberty(path)
     _, cap_ff = units(library, path)
     found = {}
     for cell in (group for group in library.groups if group.kind == "cell" and group.args):
         for pin in (group for group in cell.groups if group.kind == "pin" and group.args):
             figures = {}
             for name in ("capacitance", "max_capacitance"):
-                value = single(pin, name, path)
-                if value:
-                    numbers_found = numbers(value[0], path)
-                    if len(numbers_found) != 1:
-                        raise BenchError(f"{path}:{value[1]}: {name} holds {len(numbers_found)} numbers, not one")
-                    figures[name] = numbers_found[0] * cap_ff
+                value = one_number(pin, name, path)
+                if value is not None:
+                    figures[name] = value * cap_ff
             found[(cell.args[0], pin.args[0])] = figures
     return found
 
 
 def sum_tables(path):
     """cell_rise and cell_fall of fa_odd_1's CIN_N to SUM arc, in ps by ps and fF."""
-    path = Path(path)
-    if not path.exists():
-        raise BenchError(f"{path} is missing; lifta char writes it")
-    library = parse_liberty(path.read_text(), path)
+    library, path = load_liberty(path)
     time_ps, cap_ff = units(library, path)
     check_thresholds(library, path)
     templates = {group.args[0]: group for group in library.groups if group.kind == "lu_table_template" and group.args}

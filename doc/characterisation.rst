@@ -95,8 +95,9 @@ slew and load, each with a rising and then a falling input edge. The decks write
 model library's section with each included file by its whole path, because ngspice took about 9 s of
 CPU to read ``.lib`` of the combined library and well under a second to read the same cards this way.
 Each process runs one thread (``set num_threads=1``) in its own folder under build/char/CORNER/, and
-``-j N`` bounds how many run at once. An ngspice error, a failed measure or an output that has not
-settled before the next edge stops the cell with a message that names the deck; the other cells go on,
+``-j N`` bounds how many run at once. An ngspice error, a failed measure, an output that has not
+settled before the next edge or a table whose transition passes max_transition by more than 5 % stops
+the cell with a message that names the deck; the other cells go on,
 the Liberty holds them, and lifta lists the failed cell and exits non-zero. The transient takes gear
 integration with reltol 1e-3 and trtol 1: with ngspice's default trtol the slews came out 6 % to 11 %
 above signoff's runs, whose steps are finer.

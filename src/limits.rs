@@ -40,10 +40,12 @@ pub fn parse(path: &Path, text: &str) -> Result<Vec<Corner>> {
     Ok(read(path, text)?.1)
 }
 
-/// The kit that the limits file names, if it names one.
-pub fn kit(path: &Path) -> Result<Option<String>> {
+/// The kit that the limits file names, if it names one, and the corner of that name (or with no
+/// name the one corner of process tt), from one reading of the file.
+pub fn kit_and_corner(path: &Path, name: Option<&str>) -> Result<(Option<String>, Corner)> {
     let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
-    Ok(read(path, &text)?.0)
+    let (kit, corners) = read(path, &text)?;
+    Ok((kit, choose(path, &corners, name)?))
 }
 
 fn read(path: &Path, text: &str) -> Result<(Option<String>, Vec<Corner>)> {

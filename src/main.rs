@@ -236,10 +236,8 @@ fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usi
     let limits = limits.map(Path::to_path_buf).unwrap_or_else(|| PathBuf::from("signoff").join(format!("{}.limits.toml", template.name)));
     let corner = lifta::char::corner(&limits, corner)?;
     let root = std::env::var("PDK_ROOT").map_err(|_| Error::Other("PDK_ROOT is not set, and lifta char takes the kit's models from there".into()))?;
-    let models = PathBuf::from(root).join("sky130A/libs.tech/combined/sky130.lib.spice");
-    if !models.exists() {
-        return Err(Error::Other(format!("{}: the kit's models are not there", models.display())));
-    }
+    let library = PathBuf::from(root).join("sky130A/libs.tech/combined/sky130.lib.spice");
+    let models = lifta::char::spice::section(&library, &corner.process)?;
     let extracted = extracted.map(Path::to_path_buf).unwrap_or_else(|| cli.out.join("extracted"));
     let lef = cli.out.join(&template.name).join("lef");
 
@@ -261,7 +259,7 @@ fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usi
     if !cells.is_empty() {
         command = format!("{command} {}", cells.join(" "));
     }
-    let text = lifta::write::liberty::liberty(&template, &corner, &settings, &results, &command)?;
+    let text = lifta::write::liberty::liberty(&template, &corner, &settings, &results, &command);
     let path = cli.out.join(&template.name).join("lib").join(&corner.name).join(format!("{}.lib", lifta::write::liberty::library_name(&template, &corner)));
     write_text(&path, &text)?;
     for result in &results {

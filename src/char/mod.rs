@@ -159,12 +159,12 @@ pub struct CornerSpec {
 
 /// The corner of that name in the limits file, which must be for the kit whose models are used here.
 pub fn corner(limits: &Path, name: &str) -> Result<CornerSpec> {
-    match crate::limits::kit(limits)? {
+    let (kit, found) = crate::limits::kit_and_corner(limits, Some(name))?;
+    match kit {
         Some(kit) if kit == "sky130" => {}
         Some(kit) => return Err(Error::Other(format!("{}: the kit is {kit}, and lifta char simulates with sky130's models only", limits.display()))),
         None => return Err(Error::Other(format!("{}: names no kit, and lifta char needs sky130", limits.display()))),
     }
-    let found = crate::limits::pick(limits, Some(name))?;
     let missing = |key: &str| Error::input(limits, found.line, None, format!("the corner {} gives no {key}", found.name));
     let process = found.process.clone().ok_or_else(|| missing("process"))?;
     if !["tt", "ss", "ff", "sf", "fs"].contains(&process.as_str()) {
@@ -348,6 +348,34 @@ pub fn arcs(cell: &CellSpec) -> Vec<ArcSpec> {
 
 // runs
 
+/// What a run measures at one input edge. Output measures name the output's place in the cell's
+/// outputs, so that the figure's name stays short.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Measure {
+    /// delay from the input to the output, at DELAY_SHARE
+    Delay(usize),
+    /// the output's transition from SLEW_LOWER to SLEW_UPPER
+    Slew(usize),
+    /// the output's level just before the next edge
+    Level(usize),
+    /// the charge that the supply gives over the window
+    Supply,
+    /// the charge that the toggled input's source gives over the window
+    Input,
+}
+
+impl Measure {
+    fn suffix(self) -> String {
+        match self {
+            Measure::Delay(at) => format!("d{at}"),
+            Measure::Slew(at) => format!("s{at}"),
+            Measure::Level(at) => format!("v{at}"),
+            Measure::Supply => "q".into(),
+            Measure::Input => "c".into(),
+        }
+    }
+}
+
 /// One transient: the toggled input rises at `start` and falls at `middle`, the run ends at `end`.
 #[derive(Clone, Debug)]
 struct Run {
@@ -389,10 +417,8 @@ impl Run {
         with(&self.levels, &self.input, edge == Edge::Fall)
     }
 
-    /// The control lines: sources, loads, the transient and its measures. `measures` names what is
-    /// taken for each edge: "d" delay and "s" slew of an output, "v" its level before the next edge,
-    /// "q" the supply's charge, "c" the toggled input's charge.
-    fn lines(&self, number: usize, cell: &CellSpec, vdd: f64, wanted: &[(Edge, String, String)], names: &mut Vec<String>) -> Vec<String> {
+    /// The control lines: sources, loads, the transient and the measures wanted at each edge.
+    fn lines(&self, number: usize, cell: &CellSpec, vdd: f64, wanted: &[(Edge, Measure)], names: &mut Vec<String>) -> Vec<String> {
         let mut lines = Vec::new();
         let ramp = self.ramp();
         for pin in &cell.inputs {
@@ -409,13 +435,13 @@ impl Run {
         }
         lines.push(format!("tran {:.4e} {:.6e} 0 {:.4e}", self.end / 1000.0, self.end, self.end / 40.0));
         let input = format!("v(i_{})", self.input.to_lowercase());
-        for (edge, what, pin) in wanted {
+        let output = |at: usize| format!("v(o_{})", cell.outputs[at].to_lowercase());
+        for (edge, measure) in wanted {
             let (from, to) = self.window(*edge);
-            let name = format!("m{number}_{}_{what}", edge.index());
-            let output = format!("v(o_{})", pin.to_lowercase());
-            let line = match &what[..1] {
-                "d" => {
-                    let out_edge = self.output_edge(cell, pin, *edge);
+            let name = measure_name(number, *edge, *measure);
+            let line = match *measure {
+                Measure::Delay(at) => {
+                    let (output, out_edge) = (output(at), self.output_edge(cell, &cell.outputs[at], *edge));
                     format!(
                         "meas tran {name} trig {input} val={:.6} td={from:.6e} {}=1 targ {output} val={:.6} td={from:.6e} {}=1",
                         DELAY_SHARE * vdd,
@@ -424,8 +450,8 @@ impl Run {
                         out_edge.word()
                     )
                 }
-                "s" => {
-                    let out_edge = self.output_edge(cell, pin, *edge);
+                Measure::Slew(at) => {
+                    let (output, out_edge) = (output(at), self.output_edge(cell, &cell.outputs[at], *edge));
                     let (first, second) = match out_edge {
                         Edge::Rise => (SLEW_LOWER, SLEW_UPPER),
                         Edge::Fall => (SLEW_UPPER, SLEW_LOWER),
@@ -437,9 +463,9 @@ impl Run {
                         w = out_edge.word()
                     )
                 }
-                "v" => format!("meas tran {name} find {output} at={:.6e}", to - 1e-12),
-                "q" => format!("meas tran {name} integ i(vvpwr) from={from:.6e} to={to:.6e}"),
-                _ => format!("meas tran {name} integ i(v_{}) from={from:.6e} to={to:.6e}", self.input.to_lowercase()),
+                Measure::Level(at) => format!("meas tran {name} find {} at={:.6e}", output(at), to - 1e-12),
+                Measure::Supply => format!("meas tran {name} integ i(vvpwr) from={from:.6e} to={to:.6e}"),
+                Measure::Input => format!("meas tran {name} integ i(v_{}) from={from:.6e} to={to:.6e}", self.input.to_lowercase()),
             };
             lines.push(line);
             names.push(name);
@@ -461,8 +487,12 @@ impl Run {
     }
 }
 
-fn figure(found: &BTreeMap<String, f64>, number: usize, edge: Edge, what: &str) -> f64 {
-    found[&format!("m{number}_{}_{what}", edge.index())]
+fn measure_name(number: usize, edge: Edge, measure: Measure) -> String {
+    format!("m{number}_{}_{}", edge.index(), measure.suffix())
+}
+
+fn figure(found: &BTreeMap<String, f64>, number: usize, edge: Edge, measure: Measure) -> f64 {
+    found[&measure_name(number, edge, measure)]
 }
 
 /// Fails where an output has not reached its rail, within 10 % of the supply, before the next edge.
@@ -484,7 +514,8 @@ fn settled(deck: &Path, run: &Run, cell: &CellSpec, pin: &str, edge: Edge, volts
 pub struct Context<'a> {
     pub corner: &'a CornerSpec,
     pub settings: &'a Settings,
-    pub models: &'a Path,
+    /// the cards of the corner's section of the kit's model library, written out once
+    pub models: &'a str,
     pub folder: &'a Path,
 }
 
@@ -567,12 +598,12 @@ pub fn probe(context: &Context, cell: &CellSpec) -> Result<Probe> {
         let mut wanted = Vec::new();
         for edge in [Edge::Rise, Edge::Fall] {
             if *kind == "capacitance" {
-                wanted.push((edge, "c".to_string(), String::new()));
+                wanted.push((edge, Measure::Input));
             } else {
                 for (at, pin) in cell.outputs.iter().enumerate() {
                     if run.switches(cell, pin, edge) {
-                        wanted.push((edge, format!("s{at}"), pin.clone()));
-                        wanted.push((edge, format!("v{at}"), pin.clone()));
+                        wanted.push((edge, Measure::Slew(at)));
+                        wanted.push((edge, Measure::Level(at)));
                     }
                 }
             }
@@ -607,14 +638,14 @@ pub fn probe(context: &Context, cell: &CellSpec) -> Result<Probe> {
     for (number, (run, kind)) in runs.iter().enumerate() {
         for edge in [Edge::Rise, Edge::Fall] {
             if *kind == "capacitance" {
-                charges.entry(run.input.clone()).or_default().push(figure(&found, number, edge, "c").abs() / vdd);
+                charges.entry(run.input.clone()).or_default().push(figure(&found, number, edge, Measure::Input).abs() / vdd);
                 continue;
             }
             for (at, pin) in cell.outputs.iter().enumerate() {
                 if run.switches(cell, pin, edge) {
-                    settled(&deck_path, run, cell, pin, edge, figure(&found, number, edge, &format!("v{at}")), vdd)?;
+                    settled(&deck_path, run, cell, pin, edge, figure(&found, number, edge, Measure::Level(at)), vdd)?;
                     let key = (pin.clone(), run.input.clone(), describe(&run.levels), run.output_edge(cell, pin, edge));
-                    transitions.entry(key).or_default().push((run.loads[pin], figure(&found, number, edge, &format!("s{at}"))));
+                    transitions.entry(key).or_default().push((run.loads[pin], figure(&found, number, edge, Measure::Slew(at))));
                 }
             }
         }
@@ -719,20 +750,18 @@ pub fn slowest_at_corners(values: &[&Grid]) -> Vec<usize> {
 type Figures = [(f64, f64, f64); 2];
 
 /// Runs the transients of an arc in one ngspice process in `folder`, and reads each run's figures.
-fn arc_runs(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe, runs: &[Run], folder: &Path, title: &str) -> Result<Vec<Figures>> {
+fn arc_runs(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe, runs: &[Run], folder: &Path) -> Result<Vec<Figures>> {
     let vdd = context.corner.vdd;
     let deck_path = folder.join("deck.cir");
-    let mut deck = spice::circuit(cell, context.corner, context.models, &format!("{} from {} to {}, {title}", cell.name, arc.input, arc.output))?;
+    let mut deck = spice::circuit(cell, context.corner, context.models, &format!("{} from {} to {}", cell.name, arc.input, arc.output))?;
     let mut control = vec![".control".to_string()];
     let mut names = Vec::new();
+    let output = cell.outputs.iter().position(|pin| *pin == arc.output).ok_or_else(|| Error::Other(format!("{} has no output {}", cell.name, arc.output)))?;
+    let wanted: Vec<(Edge, Measure)> = [Edge::Rise, Edge::Fall]
+        .into_iter()
+        .flat_map(|edge| [Measure::Delay(output), Measure::Slew(output), Measure::Level(output), Measure::Supply].map(|measure| (edge, measure)))
+        .collect();
     for (number, run) in runs.iter().enumerate() {
-        let mut wanted = Vec::new();
-        for edge in [Edge::Rise, Edge::Fall] {
-            for what in ["d", "s", "v"] {
-                wanted.push((edge, what.to_string(), arc.output.clone()));
-            }
-            wanted.push((edge, "q".to_string(), String::new()));
-        }
         control.extend(run.lines(number, cell, vdd, &wanted, &mut names));
     }
     control.push("quit".into());
@@ -745,7 +774,7 @@ fn arc_runs(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe, ru
     for (number, run) in runs.iter().enumerate() {
         let mut each = [(0.0, 0.0, 0.0); 2];
         for edge in [Edge::Rise, Edge::Fall] {
-            settled(&deck_path, run, cell, &arc.output, edge, figure(&found, number, edge, "v"), vdd)?;
+            settled(&deck_path, run, cell, &arc.output, edge, figure(&found, number, edge, Measure::Level(output)), vdd)?;
             let (from, to) = run.window(edge);
             // the supplies' energy over the window, less the leakage of the state it ends in (the
             // probe's) and the CV^2 of each output that rises
@@ -753,14 +782,14 @@ fn arc_runs(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe, ru
             let leakage = probe.leakage.iter().find(|(levels, _)| *levels == after).map(|(_, watts)| *watts).ok_or_else(|| {
                 Error::Other(format!("{}: the probe has no leakage for {}", deck_path.display(), describe(&after)))
             })?;
-            let drawn = -vdd * figure(&found, number, edge, "q") - leakage * (to - from);
+            let drawn = -vdd * figure(&found, number, edge, Measure::Supply) - leakage * (to - from);
             let loads: f64 = cell
                 .outputs
                 .iter()
                 .filter(|pin| run.switches(cell, pin, edge) && run.output_edge(cell, pin, edge) == Edge::Rise)
                 .map(|pin| run.loads[pin] * vdd * vdd)
                 .sum();
-            each[edge.index()] = (figure(&found, number, edge, "d"), figure(&found, number, edge, "s"), drawn - loads);
+            each[edge.index()] = (figure(&found, number, edge, Measure::Delay(output)), figure(&found, number, edge, Measure::Slew(output)), drawn - loads);
         }
         figures.push(each);
     }
@@ -801,11 +830,10 @@ pub fn arc_tables(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Pro
             }
         }
     }
-    let found = arc_runs(context, cell, arc, probe, &runs, &folder, "every side state over the whole table")?;
-    let swept: Vec<usize> = (0..arc.sides.len()).collect();
+    let found = arc_runs(context, cell, arc, probe, &runs, &folder)?;
     let empty = || vec![vec![0.0; POINTS]; POINTS];
     let mut grids: [Vec<(Grid, Grid, Grid, String)>; 2] = [Vec::new(), Vec::new()];
-    for (number, at) in swept.iter().enumerate() {
+    for (number, side) in arc.sides.iter().enumerate() {
         for edge in [Edge::Rise, Edge::Fall] {
             let (mut delay, mut slew, mut energy) = (empty(), empty(), empty());
             for row in 0..POINTS {
@@ -816,8 +844,8 @@ pub fn arc_tables(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Pro
                     energy[row][column] = e;
                 }
             }
-            let name = format!("{} {} {}", describe(&arc.sides[*at].levels), arc.input, edge.word());
-            grids[output_of(&arc.sides[*at], edge).index()].push((delay, slew, energy, name));
+            let name = format!("{} {} {}", describe(&side.levels), arc.input, edge.word());
+            grids[output_of(side, edge).index()].push((delay, slew, energy, name));
         }
     }
     let mut delay = [empty(), empty()];
@@ -846,7 +874,40 @@ pub fn arc_tables(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Pro
         }
         energy[out.index()] = mean;
     }
+    for table in &slew {
+        check_table(&folder.join("deck.cir"), &loads, probe.max_capacitance[&arc.output], table, settings.max_transition, TRANSITION_SLACK)?;
+    }
     Ok(ArcResult { input: arc.input.clone(), output: arc.output.clone(), sense: arc.sense(), delay, slew, energy, other, slowest })
+}
+
+/// How far an output transition may pass max_transition in a table: the probe sets max_capacitance
+/// by interpolation, and the sweep takes the same point again.
+pub const TRANSITION_SLACK: f64 = 0.05;
+
+/// Fails where a table's largest load is not its output's max_capacitance, or an output
+/// transition in it passes max_transition by more than `slack` (a share, 0.05 for 5 %). The error
+/// names the deck, and the cell then fails as an ngspice error does.
+pub fn check_table(deck: &Path, loads: &[f64], max_capacitance: f64, transitions: &Grid, max_transition: f64, slack: f64) -> Result<()> {
+    let last = *loads.last().ok_or_else(|| Error::Other(format!("{}: the table has no loads", deck.display())))?;
+    if (last - max_capacitance).abs() > 1e-6 * max_capacitance {
+        return Err(Error::Other(format!(
+            "{}: the table's largest load is {:.4} fF and max_capacitance is {:.4} fF; they must be equal",
+            deck.display(),
+            last * 1e15,
+            max_capacitance * 1e15
+        )));
+    }
+    let worst = transitions.iter().flatten().fold(0.0f64, |worst, value| worst.max(*value));
+    if worst > max_transition * (1.0 + slack) {
+        return Err(Error::Other(format!(
+            "{}: a transition of {:.4} ns in the table passes max_transition, {:.4} ns, by more than {:.0} %",
+            deck.display(),
+            worst * 1e9,
+            max_transition * 1e9,
+            slack * 100.0
+        )));
+    }
+    Ok(())
 }
 
 // the whole library
@@ -923,13 +984,13 @@ pub fn characterise(context: &Context, cells: &[CellSpec], jobs: usize) -> (Vec<
                         state.running -= 1;
                     }
                     Job::Arc(at, index) => {
-                        let skip = shared.lock().unwrap_or_else(|poison| poison.into_inner()).failed.contains_key(&at);
-                        let outcome = if skip {
-                            None
-                        } else {
-                            let probe = shared.lock().unwrap_or_else(|poison| poison.into_inner()).probes[&at].clone();
-                            Some(arc_tables(context, &cells[at], &arc_lists[at][index], &probe))
+                        // once an arc of the cell has failed, the cell is listed and its other arcs
+                        // are not run
+                        let probe = {
+                            let state = shared.lock().unwrap_or_else(|poison| poison.into_inner());
+                            (!state.failed.contains_key(&at)).then(|| state.probes[&at].clone())
                         };
+                        let outcome = probe.map(|probe| arc_tables(context, &cells[at], &arc_lists[at][index], &probe));
                         let mut state = shared.lock().unwrap_or_else(|poison| poison.into_inner());
                         match outcome {
                             Some(Ok(found)) => {
@@ -1016,6 +1077,21 @@ mod tests {
         let never = grid(0.1);
         assert_eq!(slowest_at_corners(&[&never, &quick_at_start]), vec![1]);
         assert_eq!(slowest_at_corners(&[&quick_at_start, &never]), vec![0]);
+    }
+
+    #[test]
+    fn a_table_at_the_limit_passes_and_one_past_it_fails() {
+        let deck = Path::new("a/deck.cir");
+        let loads = [1e-15, 2e-15, 4e-15];
+        check_table(deck, &loads, 4e-15, &grid(1.5e-9), 1.5e-9, 0.05).unwrap();
+        check_table(deck, &loads, 4e-15, &grid(1.575e-9), 1.5e-9, 0.05).unwrap();
+        let error = check_table(deck, &loads, 4e-15, &grid(1.58e-9), 1.5e-9, 0.05).unwrap_err().to_string();
+        assert!(error.starts_with("a/deck.cir: a transition of 1.5800 ns"), "{error}");
+        let error = check_table(deck, &loads, 3.9e-15, &grid(1e-9), 1.5e-9, 0.05).unwrap_err().to_string();
+        assert!(error.contains("must be equal"), "{error}");
+        let error = check_table(deck, &loads, 4.1e-15, &grid(1e-9), 1.5e-9, 0.05).unwrap_err().to_string();
+        assert!(error.contains("must be equal"), "{error}");
+        assert!(check_table(deck, &[], 4e-15, &grid(1e-9), 1.5e-9, 0.05).is_err());
     }
 
     #[test]

@@ -43,13 +43,14 @@ pub fn node(cell: &CellSpec, port: &str) -> Result<String> {
     }
 }
 
-/// The cards before `.control`: models, temperature, the cell, its supplies, one source on each
-/// input and one capacitor on each output. Runs change the sources and capacitors with `alter`.
-pub fn circuit(cell: &CellSpec, corner: &CornerSpec, models: &Path, title: &str) -> Result<String> {
+/// The cards before `.control`: the models' cards as `section` wrote them, temperature, the cell,
+/// its supplies, one source on each input and one capacitor on each output. Runs change the
+/// sources and capacitors with `alter`.
+pub fn circuit(cell: &CellSpec, corner: &CornerSpec, models: &str, title: &str) -> Result<String> {
     let mut text = String::new();
     let _ = writeln!(text, "* {title}");
     let _ = writeln!(text, "* written by lifta char for {} at {}", cell.name, corner.name);
-    text.push_str(&section(models, &corner.process)?);
+    text.push_str(models);
     let _ = writeln!(text, ".temp {}", corner.temp);
     let _ = writeln!(text, ".include \"{}\"", absolute(&cell.netlist).display());
     let _ = writeln!(text, ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1");

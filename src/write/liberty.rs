@@ -3,7 +3,6 @@
 use std::fmt::Write;
 
 use crate::char::{CellResult, CornerSpec, Grid, Settings, DELAY_SHARE, SLEW_LOWER, SLEW_UPPER};
-use crate::error::{Error, Result};
 use crate::template::Template;
 
 /// The library's name at a corner, which is also its file's stem.
@@ -36,34 +35,7 @@ fn nw(watts: f64) -> String {
     format!("{:.4e}", watts * 1e9)
 }
 
-/// Fails where a table's largest load is not its output's max_capacitance, or an output
-/// transition in it passes max_transition by more than `slack` (a share, 0.05 for 5 %).
-pub fn check_table(name: &str, loads: &[f64], max_capacitance: f64, transitions: &Grid, max_transition: f64, slack: f64) -> Result<()> {
-    let last = *loads.last().ok_or_else(|| Error::Other(format!("{name}: the table has no loads")))?;
-    if (last - max_capacitance).abs() > 1e-6 * max_capacitance {
-        return Err(Error::Other(format!(
-            "{name}: the table's largest load is {:.4} fF and max_capacitance is {:.4} fF; they must be equal",
-            last * 1e15,
-            max_capacitance * 1e15
-        )));
-    }
-    let worst = transitions.iter().flatten().fold(0.0f64, |worst, value| worst.max(*value));
-    if worst > max_transition * (1.0 + slack) {
-        return Err(Error::Other(format!(
-            "{name}: a transition of {:.4} ns in the table passes max_transition, {:.4} ns, by more than {:.0} %",
-            worst * 1e9,
-            max_transition * 1e9,
-            slack * 100.0
-        )));
-    }
-    Ok(())
-}
-
-/// How far an output transition may pass max_transition in a table: the probe sets max_capacitance
-/// by interpolation, and the sweep takes the same point again.
-pub const TRANSITION_SLACK: f64 = 0.05;
-
-pub fn liberty(template: &Template, corner: &CornerSpec, settings: &Settings, cells: &[CellResult], command: &str) -> Result<String> {
+pub fn liberty(template: &Template, corner: &CornerSpec, settings: &Settings, cells: &[CellResult], command: &str) -> String {
     let name = library_name(template, corner);
     let mut text = String::new();
     let vdd = corner.vdd;
@@ -155,13 +127,13 @@ pub fn liberty(template: &Template, corner: &CornerSpec, settings: &Settings, ce
     }
 
     for cell in cells {
-        cell_text(&mut text, cell, settings)?;
+        cell_text(&mut text, cell, settings);
     }
     text.push_str("}\n");
-    Ok(text)
+    text
 }
 
-fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) -> Result<()> {
+fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) {
     let spec = &cell.spec;
     let _ = writeln!(text, "  cell (\"{}\") {{", spec.name);
     let _ = writeln!(text, "    area : {:.4} ;", spec.area);
@@ -210,7 +182,6 @@ fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) -> Resul
     }
     for pin in &spec.outputs {
         let max = cell.probe.max_capacitance[pin];
-        let loads = &cell.loads[pin];
         let stem = format!("{}__{pin}", spec.short);
         let _ = writeln!(text, "    pin (\"{pin}\") {{");
         let _ = writeln!(text, "      direction : \"output\" ;");
@@ -219,9 +190,6 @@ fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) -> Resul
         let _ = writeln!(text, "      max_transition : {} ;", ns(settings.max_transition));
         related(text);
         for arc in cell.arcs.iter().filter(|arc| &arc.output == pin) {
-            for edge in 0..2 {
-                check_table(&format!("{} from {} to {pin}", spec.name, arc.input), loads, max, &arc.slew[edge], settings.max_transition, TRANSITION_SLACK)?;
-            }
             let _ = writeln!(text, "      timing () {{");
             let _ = writeln!(text, "        related_pin : \"{}\" ;", arc.input);
             let _ = writeln!(text, "        timing_sense : \"{}\" ;", arc.sense);
@@ -254,7 +222,6 @@ fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) -> Resul
         let _ = writeln!(text, "    }}");
     }
     let _ = writeln!(text, "  }}");
-    Ok(())
 }
 
 #[cfg(test)]
@@ -317,7 +284,7 @@ mod tests {
     fn the_library_reads_back_in_its_units() {
         let (cell, settings, corner) = result();
         let template = crate::write::gds::tests::hv();
-        let text = liberty(&template, &corner, &settings, &[cell], "lifta char hv tt_025C_3v30").unwrap();
+        let text = liberty(&template, &corner, &settings, &[cell], "lifta char hv tt_025C_3v30");
         let library = Library::parse(Path::new("two.lib"), &text).unwrap();
         assert_eq!(library.time_unit().unwrap(), 1e-9);
         let read = library.cell("lifta_hv__two_1").unwrap();
@@ -336,32 +303,5 @@ mod tests {
         assert!(text.contains("cell_leakage_power : 8.0000e-3 ;"));
         assert!(text.contains("timing_sense : \"negative_unate\" ;"));
         assert!(text.contains("function : \"!A\" ;"));
-    }
-
-    #[test]
-    fn a_table_past_its_limit_is_not_written() {
-        let (mut cell, settings, corner) = result();
-        cell.arcs[1].slew[0][6][6] = 1.5e-9;
-        let template = crate::write::gds::tests::hv();
-        let error = liberty(&template, &corner, &settings, &[cell], "lifta char").unwrap_err().to_string();
-        assert!(error.starts_with("lifta_hv__two_1 from A to Z: a transition of 1.5000 ns"), "{error}");
-    }
-
-    fn grid(value: f64) -> Grid {
-        vec![vec![value; 7]; 7]
-    }
-
-    #[test]
-    fn a_table_at_the_limit_passes_and_one_past_it_fails() {
-        let loads = [1e-15, 2e-15, 4e-15];
-        check_table("t", &loads, 4e-15, &grid(1.5e-9), 1.5e-9, 0.05).unwrap();
-        check_table("t", &loads, 4e-15, &grid(1.575e-9), 1.5e-9, 0.05).unwrap();
-        let error = check_table("t", &loads, 4e-15, &grid(1.58e-9), 1.5e-9, 0.05).unwrap_err().to_string();
-        assert!(error.contains("passes max_transition"), "{error}");
-        let error = check_table("t", &loads, 3.9e-15, &grid(1e-9), 1.5e-9, 0.05).unwrap_err().to_string();
-        assert!(error.contains("must be equal"), "{error}");
-        let error = check_table("t", &loads, 4.1e-15, &grid(1e-9), 1.5e-9, 0.05).unwrap_err().to_string();
-        assert!(error.contains("must be equal"), "{error}");
-        assert!(check_table("t", &[], 4e-15, &grid(1e-9), 1.5e-9, 0.05).is_err());
     }
 }

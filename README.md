@@ -139,8 +139,9 @@ The template's [char] table gives the slews, max_transition, the least load, the
 carry outputs' max_capacitance. Before any run, lifta reads every stick, netlist and LEF (for the
 area) and stops on a missing or malformed one, naming the file. A corner that the limits file does not
 name, a limits file for a kit other than sky130 or a corner with no process, vdd or temp stops it too.
-An ngspice error, a failed measure or an output that has not settled before the next edge stops that
-cell with a message that names its deck; the other cells go on and are written, and lifta lists the
+An ngspice error, a failed measure, an output that has not settled before the next edge or a table
+whose transition passes max_transition by more than 5 % stops that cell with a message that names
+its deck; the other cells go on and are written, and lifta lists the
 failed cell and exits non-zero.
 
 ## Verilog models
