@@ -725,7 +725,7 @@ mod tests {
         assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let template = Template::load(&root.join("templates/hv.toml")).unwrap();
-        let rules = RuleTable::load(&crate::rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+        let rules = RuleTable::for_template(&template).unwrap();
         let critical = critical_costs(&template, &rules, &load_caps(&template).unwrap());
         let stick = Stick::load(&root.join("tests/cases/pins/covered_pin.stick")).unwrap();
         build_with(&stick, &template, &rules, &critical, reserve).unwrap()

@@ -91,7 +91,7 @@ fn load_template(cli: &Cli, name: &str) -> Result<Template> {
 
 fn load(cli: &Cli, name: &str) -> Result<(Template, RuleTable)> {
     let template = load_template(cli, name)?;
-    let rules = RuleTable::load(&lifta::rules::tech_path()?, &template.rules, &template.path)?;
+    let rules = RuleTable::for_template(&template)?;
     Ok((template, rules))
 }
 

@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::error::{Error, Result};
-use crate::template::RuleRef;
+use crate::template::{RuleDeck, RuleRef};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum RuleKind {
@@ -19,6 +19,8 @@ pub enum RuleKind {
     /// An operation of a cifoutput layer (grow, bloat-or, bridge, ...), keyed "cif:LAYER.OP" or
     /// "cif:LAYER.OP#N" for the Nth such operation of that layer.
     Cif(String),
+    /// A check of the KLayout deck (width, space, separation, enclosing, ...) by its method name.
+    Check(String),
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -29,16 +31,25 @@ pub struct Rule {
     pub layers2: Vec<String>,
     /// Values in nm (an area statement: the area in nm^2 first, then the width).
     pub values: Vec<i64>,
-    /// 1-based line in the tech file.
+    /// The deck the value was read from, and its 1-based line there.
+    pub file: PathBuf,
     pub line: usize,
 }
 
-/// The rules a template uses, read from the kit's Magic tech file.
+/// The rules a template uses, read from the kit's Magic tech file and, for the thick-oxide
+/// periphery rules that the tech file lacks, from the kit's full KLayout deck.
 #[derive(Clone, Debug)]
 pub struct RuleTable {
-    pub source: PathBuf,
+    pub sources: Sources,
     /// Role (from the template) to the rule that serves it.
     pub roles: BTreeMap<String, Rule>,
+}
+
+/// The two decks that rules are read from.
+#[derive(Clone, Debug)]
+pub struct Sources {
+    pub tech: PathBuf,
+    pub klayout: PathBuf,
 }
 
 const KIT: &str = "sky130A";
@@ -75,28 +86,80 @@ impl RuleKind {
             RuleKind::CifSpacing => "cifspacing".into(),
             RuleKind::Edge4way => "edge4way".into(),
             RuleKind::Cif(operation) => format!("cif {operation}"),
+            RuleKind::Check(method) => method.clone(),
         }
     }
 }
 
 impl RuleTable {
-    pub fn load(tech: &Path, roles: &BTreeMap<String, RuleRef>, template: &Path) -> Result<RuleTable> {
-        let text = std::fs::read_to_string(tech).map_err(|error| Error::io(tech, error))?;
-        RuleTable::parse(tech, &text, roles, template)
+    /// The kit's decks under PDK_ROOT, for a template.
+    pub fn for_template(template: &crate::template::Template) -> Result<RuleTable> {
+        let table = RuleTable::load(&kit_sources()?, &template.rules, &template.path)?;
+        table.check_rows(template)?;
+        Ok(table)
     }
 
-    pub fn parse(tech: &Path, text: &str, roles: &BTreeMap<String, RuleRef>, template: &Path) -> Result<RuleTable> {
-        let deck = Deck::parse(tech, text)?;
+    /// The n row against the n-well over the p row, which starts nwell_pdiff_enclosure below the p
+    /// row: the template's rows are data, so a rule that moves the well is caught here.
+    pub fn check_rows(&self, template: &crate::template::Template) -> Result<()> {
+        if template.wells.nwell != "p" {
+            return Ok(());
+        }
+        let refuse = |message: String| Error::input(&template.path, template.rows.line, None, message);
+        let Some(spacing) = self.roles.get("nwell_ndiff_spacing") else {
+            return Err(refuse("the n-well lies over the p row, so the template needs the rule role nwell_ndiff_spacing".into()));
+        };
+        let well_bottom = template.rows.p_bottom - self.value("nwell_pdiff_enclosure");
+        let gap = well_bottom - template.rows.n_top;
+        if gap < spacing.values[0] {
+            return Err(refuse(format!(
+                "rows.n_top leaves {} um to the n-well, which starts at {} um, under the {} um of {} ({}:{})",
+                microns_text(gap),
+                microns_text(well_bottom),
+                microns_text(spacing.values[0]),
+                spacing.id,
+                file_name(&spacing.file),
+                spacing.line
+            )));
+        }
+        Ok(())
+    }
+
+    pub fn load(sources: &Sources, roles: &BTreeMap<String, RuleRef>, template: &Path) -> Result<RuleTable> {
+        let tech = std::fs::read_to_string(&sources.tech).map_err(|error| Error::io(&sources.tech, error))?;
+        let klayout = if roles.values().any(|reference| reference.deck == RuleDeck::Klayout) {
+            Some(std::fs::read_to_string(&sources.klayout).map_err(|error| Error::io(&sources.klayout, error))?)
+        } else {
+            None
+        };
+        RuleTable::parse(sources, &tech, klayout.as_deref(), roles, template)
+    }
+
+    /// Rules from the texts of the two decks; the KLayout deck is read only when a role names it.
+    pub fn parse(
+        sources: &Sources,
+        tech: &str,
+        klayout: Option<&str>,
+        roles: &BTreeMap<String, RuleRef>,
+        template: &Path,
+    ) -> Result<RuleTable> {
+        let deck = Deck::parse(&sources.tech, tech)?;
         let mut table = BTreeMap::new();
         for (role, reference) in roles {
-            let rule = match reference.id.strip_prefix("cif:") {
-                Some(id) => deck.cif_rule(role, reference, id, template)?,
-                None => deck.drc_rule(role, reference, template)?,
+            let rule = match (reference.deck, reference.id.strip_prefix("cif:")) {
+                (RuleDeck::Klayout, _) => {
+                    let text = klayout.ok_or_else(|| {
+                        Error::Other(format!("{}: the KLayout deck was not read", sources.klayout.display()))
+                    })?;
+                    klayout_rule(&sources.klayout, text, role, reference, template)?
+                }
+                (RuleDeck::Magic, Some(id)) => deck.cif_rule(role, reference, id, template)?,
+                (RuleDeck::Magic, None) => deck.drc_rule(role, reference, template)?,
             };
             table.insert(role.clone(), rule);
         }
         Ok(RuleTable {
-            source: tech.to_path_buf(),
+            sources: sources.clone(),
             roles: table,
         })
     }
@@ -115,7 +178,7 @@ impl RuleTable {
     }
 
     pub fn print(&self) -> String {
-        let mut rows = vec![["role", "id", "value (um)", "rule", "layers", "line"].map(String::from)];
+        let mut rows = vec![["role", "id", "value (um)", "rule", "layers", "where"].map(String::from)];
         for (role, rule) in &self.roles {
             let values = rule
                 .values
@@ -137,7 +200,7 @@ impl RuleTable {
                 values,
                 rule.kind.label(),
                 layers,
-                rule.line.to_string(),
+                format!("{}:{}", file_name(&rule.file), rule.line),
             ]);
         }
 
@@ -147,7 +210,11 @@ impl RuleTable {
                 *width = (*width).max(cell.chars().count());
             }
         }
-        let mut out = format!("rules read from {}\n", self.source.display());
+        let mut out = format!("rules read from {}", self.sources.tech.display());
+        if self.roles.values().any(|rule| rule.file == self.sources.klayout) {
+            out.push_str(&format!(" and {}", self.sources.klayout.display()));
+        }
+        out.push('\n');
         for row in &rows {
             let line = row
                 .iter()
@@ -180,10 +247,41 @@ pub fn kit_tech(pdk_root: &Path, kit: &str) -> Result<PathBuf> {
 }
 
 pub fn tech_path() -> Result<PathBuf> {
-    let root = std::env::var_os("PDK_ROOT")
+    kit_tech(&pdk_root()?, KIT)
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    std::env::var_os("PDK_ROOT")
         .filter(|root| !root.is_empty())
-        .ok_or_else(|| Error::Other(format!("PDK_ROOT is not set, so the {KIT} Magic tech file cannot be found")))?;
-    kit_tech(Path::new(&root), KIT)
+        .map(PathBuf::from)
+        .ok_or_else(|| Error::Other(format!("PDK_ROOT is not set, so the {KIT} rule decks cannot be found")))
+}
+
+pub fn klayout_path(pdk_root: &Path, kit: &str) -> PathBuf {
+    pdk_root.join(kit).join("libs.tech").join("klayout").join("drc").join(format!("{kit}.lydrc"))
+}
+
+/// The Magic tech file and the full KLayout deck of the kit under PDK_ROOT, each refused when it is
+/// not there.
+pub fn kit_sources() -> Result<Sources> {
+    let root = pdk_root()?;
+    let klayout = klayout_path(&root, KIT);
+    if !klayout.is_file() {
+        return Err(Error::Other(format!("{}: no KLayout deck for kit {KIT} under PDK_ROOT", klayout.display())));
+    }
+    Ok(Sources {
+        tech: kit_tech(&root, KIT)?,
+        klayout,
+    })
+}
+
+fn microns_text(value: i64) -> String {
+    let sign = if value < 0 { "-" } else { "" };
+    format!("{sign}{}.{:03}", value.abs() / 1000, value.abs() % 1000)
+}
+
+fn file_name(path: &Path) -> String {
+    path.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_else(|| path.display().to_string())
 }
 
 struct Statement {
@@ -382,6 +480,7 @@ impl Deck {
             layers1: vec![layer.to_string()],
             layers2: chosen.types.clone(),
             values,
+            file: self.path.clone(),
             line: chosen.line,
         })
     }
@@ -713,6 +812,7 @@ fn read_drc(path: &Path, section: &Section, cifoutput: &CifOutput) -> Result<(Ve
                 layers1,
                 layers2,
                 values,
+                file: path.to_path_buf(),
                 line: statement.line,
             }),
             Err(reason) => garbled.push(Garbled {
@@ -817,6 +917,184 @@ fn read_rule(kind: &str, tokens: &[Token], units: &Units) -> std::result::Result
     }
 }
 
+// checks of the KLayout deck that carry a distance, with the number of layer arguments before it
+const CHECKS: [(&str, usize); 8] = [
+    ("width", 0),
+    ("space", 0),
+    ("notch", 0),
+    ("isolated", 0),
+    ("separation", 1),
+    ("enclosing", 1),
+    ("enclosed", 1),
+    ("overlap", 1),
+];
+
+const METRICS: [&str; 3] = ["euclidian", "projection", "square"];
+
+/// The rule of a role from the kit's full KLayout deck: every `.output("ID", ...)` statement of the
+/// id, with the distance of the one check on its line.
+fn klayout_rule(path: &Path, text: &str, role: &str, reference: &RuleRef, template: &Path) -> Result<Rule> {
+    let id = &reference.id;
+    if let Some(layer) = &reference.layer {
+        return Err(Error::input(
+            template,
+            reference.line,
+            None,
+            format!("rule id {id} (role {role}) is read from the KLayout deck and takes no layer (given {layer})"),
+        ));
+    }
+
+    let mut found: Vec<Rule> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = unescape(raw);
+        let Some(output) = output_at(&line, id) else {
+            continue;
+        };
+        let (kind, layers1, layers2, value) = read_check(&line[..output]).map_err(|reason| {
+            Error::input(path, index + 1, None, format!("cannot read the check of rule id {id} (role {role}): {reason}"))
+        })?;
+        let rule = Rule {
+            id: id.clone(),
+            kind,
+            layers1,
+            layers2,
+            values: vec![value],
+            file: path.to_path_buf(),
+            line: index + 1,
+        };
+        if let Some(earlier) = found.iter().find(|earlier| earlier.values != rule.values) {
+            return Err(Error::input(
+                path,
+                rule.line,
+                None,
+                format!(
+                    "two values under rule id {id} (role {role}): {} here, {} at line {}",
+                    nanometres(&rule.values),
+                    nanometres(&earlier.values),
+                    earlier.line
+                ),
+            ));
+        }
+        found.push(rule);
+    }
+    found.into_iter().next().ok_or_else(|| {
+        Error::input(template, reference.line, None, format!("rule id {id} (role {role}) not found in {}", path.display()))
+    })
+}
+
+fn unescape(line: &str) -> String {
+    line.replace("&lt;", "<").replace("&gt;", ">").replace("&quot;", "\"").replace("&apos;", "'").replace("&amp;", "&")
+}
+
+/// Where `.output("ID"` (or with single quotes) starts on a line that is not a comment.
+fn output_at(line: &str, id: &str) -> Option<usize> {
+    if line.trim_start().starts_with('#') {
+        return None;
+    }
+    [format!(".output(\"{id}\""), format!(".output('{id}'")]
+        .iter()
+        .filter_map(|needle| line.find(needle.as_str()))
+        .min()
+}
+
+/// The one distance check of the text before an output: `LAYERS.CHECK([LAYER,] VALUE[, METRIC])`,
+/// followed by filters such as `.polygons` that carry no distance.
+fn read_check(before: &str) -> std::result::Result<(RuleKind, Vec<String>, Vec<String>, i64), String> {
+    let mut calls = Vec::new();
+    for (name, layer_count) in CHECKS {
+        let needle = format!(".{name}(");
+        let mut start = 0;
+        while let Some(offset) = before[start..].find(needle.as_str()) {
+            let at = start + offset;
+            calls.push((at, name, layer_count));
+            start = at + needle.len();
+        }
+    }
+    calls.sort();
+    let [(at, name, layer_count)] = calls.as_slice() else {
+        return Err(match calls.len() {
+            0 => "no width, space, separation or enclosing check before the output".to_string(),
+            count => format!("{count} checks before the output, where one is expected"),
+        });
+    };
+
+    let open = at + name.len() + 2;
+    let close = closing(before, open).ok_or("the check's parentheses are not closed")?;
+    let arguments = split_arguments(&before[open..close]);
+    let layers1 = before[..*at].trim();
+    if layers1.is_empty() {
+        return Err(format!("no layer before .{name}"));
+    }
+
+    let (layers, rest) = arguments.split_at((*layer_count).min(arguments.len()));
+    if layers.len() != *layer_count || layers.iter().any(|layer| layer.is_empty() || microns(layer).is_some()) {
+        return Err(format!(".{name} takes a layer before its distance"));
+    }
+    let value = match rest {
+        [value] => value,
+        [value, metric] if METRICS.contains(&metric.as_str()) => value,
+        [_, metric] => return Err(format!("unknown metric `{metric}` in .{name}")),
+        [] => return Err(format!(".{name} has no distance")),
+        _ => return Err(format!(".{name} has more arguments than a distance and a metric")),
+    };
+    let value = microns(value).ok_or_else(|| format!("`{value}` in .{name} is not a distance in um on the 1 nm grid"))?;
+    Ok((RuleKind::Check(name.to_string()), vec![layers1.to_string()], layers.to_vec(), value))
+}
+
+/// The index of the `)` that closes a parenthesis opened just before `open`.
+fn closing(text: &str, open: usize) -> Option<usize> {
+    let mut depth = 1;
+    for (offset, letter) in text[open..].char_indices() {
+        match letter {
+            '(' => depth += 1,
+            ')' => {
+                depth -= 1;
+                if depth == 0 {
+                    return Some(open + offset);
+                }
+            }
+            _ => {}
+        }
+    }
+    None
+}
+
+/// Top-level arguments of a call, split on commas outside parentheses.
+fn split_arguments(text: &str) -> Vec<String> {
+    let mut arguments = Vec::new();
+    let mut depth = 0;
+    let mut current = String::new();
+    for letter in text.chars() {
+        match letter {
+            '(' => depth += 1,
+            ')' => depth -= 1,
+            ',' if depth == 0 => {
+                arguments.push(current.trim().to_string());
+                current.clear();
+                continue;
+            }
+            _ => {}
+        }
+        current.push(letter);
+    }
+    if !current.trim().is_empty() || !arguments.is_empty() {
+        arguments.push(current.trim().to_string());
+    }
+    arguments
+}
+
+/// nm from a distance in um, written `0.43` or `0.43.um`.
+fn microns(text: &str) -> Option<i64> {
+    let number = text.strip_suffix(".um").unwrap_or(text);
+    let (whole_part, fraction) = number.split_once('.').unwrap_or((number, ""));
+    if whole_part.is_empty() || fraction.len() > 3 {
+        return None;
+    }
+    let units = whole(whole_part)?;
+    let thousandths = if fraction.is_empty() { 0 } else { whole(&format!("{fraction:0<3}"))? };
+    units.checked_mul(1000)?.checked_add(thousandths)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -839,6 +1117,7 @@ mod tests {
                 let reference = RuleRef {
                     id: id.to_string(),
                     layer: layer.map(str::to_string),
+                    deck: RuleDeck::Magic,
                     line: index + 2,
                 };
                 (role.to_string(), reference)
@@ -846,12 +1125,40 @@ mod tests {
             .collect()
     }
 
+    fn sources(tech: &str) -> Sources {
+        Sources {
+            tech: case(tech),
+            klayout: case("excerpt.lydrc"),
+        }
+    }
+
     fn load(name: &str, entries: &[(&str, &str, Option<&str>)]) -> Result<RuleTable> {
-        RuleTable::load(&case(name), &roles(entries), Path::new("roles.toml"))
+        RuleTable::load(&sources(name), &roles(entries), Path::new("roles.toml"))
     }
 
     fn parse(name: &str, tech: &str, entries: &[(&str, &str, Option<&str>)]) -> Result<RuleTable> {
-        RuleTable::parse(&case(name), tech, &roles(entries), Path::new("roles.toml"))
+        RuleTable::parse(&sources(name), tech, None, &roles(entries), Path::new("roles.toml"))
+    }
+
+    // roles of the KLayout deck, one to a line below a [rules] header
+    fn deck_roles(entries: &[(&str, &str)]) -> BTreeMap<String, RuleRef> {
+        entries
+            .iter()
+            .enumerate()
+            .map(|(index, (role, id))| {
+                let reference = RuleRef {
+                    id: id.to_string(),
+                    layer: None,
+                    deck: RuleDeck::Klayout,
+                    line: index + 2,
+                };
+                (role.to_string(), reference)
+            })
+            .collect()
+    }
+
+    fn from_deck(deck: &str, entries: &[(&str, &str)]) -> Result<RuleTable> {
+        RuleTable::parse(&sources("excerpt.tech"), &text("excerpt.tech"), Some(deck), &deck_roles(entries), Path::new("roles.toml"))
     }
 
     fn refusal(result: Result<RuleTable>) -> String {
@@ -1113,6 +1420,13 @@ mod tests {
 
         let error = refusal(load("absent.tech", &entries));
         assert!(error.contains("absent.tech"), "{error}");
+
+        let missing = Sources {
+            tech: case("excerpt.tech"),
+            klayout: case("absent.lydrc"),
+        };
+        let error = refusal(RuleTable::load(&missing, &deck_roles(&[("spacing", "hvdifftap.18")]), Path::new("roles.toml")));
+        assert!(error.contains("absent.lydrc"), "{error}");
     }
 
     #[test]
@@ -1154,18 +1468,152 @@ mod tests {
         assert!(lines[3].contains("0.083000um2 0.140"), "{printed}");
         assert!(lines[4].starts_with("met1_spacing "), "{printed}");
         assert!(lines[4].contains("  spacing  "), "{printed}");
-        assert!(lines[4].ends_with("  allm1,m1fill / allm1,*obsm1,m1fill  71"), "{printed}");
+        assert!(lines[4].ends_with("  allm1,m1fill / allm1,*obsm1,m1fill  excerpt.tech:71"), "{printed}");
         assert_eq!(lines.len(), 5);
         assert_eq!(printed, table.print());
+    }
+
+    #[test]
+    fn deck_checks_read_their_distance() {
+        let table = from_deck(
+            &text("excerpt.lydrc"),
+            &[
+                ("well_ndiff", "hvdifftap.18"),
+                ("ndiff_well", "hvdifftap.24"),
+                ("hv_width", "hvdifftap.14"),
+                ("hv_space", "hvdifftap.15a"),
+                ("np_space", "hvdifftap.15b"),
+                ("well_pdiff", "hvdifftap.17"),
+                ("marker_enclosure", "hvdifftap.22"),
+            ],
+        )
+        .unwrap();
+        assert_eq!(table.value("well_ndiff"), 430);
+        assert_eq!(table.value("ndiff_well"), 430);
+        assert_eq!(table.value("hv_width"), 290);
+        assert_eq!(table.value("hv_space"), 300);
+        assert_eq!(table.value("np_space"), 370);
+        assert_eq!(table.value("well_pdiff"), 330);
+        assert_eq!(table.value("marker_enclosure"), 180);
+
+        let rule = &table.roles["well_ndiff"];
+        assert_eq!(rule.kind, RuleKind::Check("separation".into()));
+        assert_eq!(rule.layers1, vec!["hvi.and(nwell)"]);
+        assert_eq!(rule.layers2, vec!["diff"]);
+        assert!(rule.file.ends_with("excerpt.lydrc"));
+        assert_eq!(rule.line, 14);
+        assert_eq!(table.roles["ndiff_well"].layers1, vec!["hvi.and(diff).not(nwell)"]);
+
+        let printed = table.print();
+        assert!(printed.lines().next().unwrap().ends_with("excerpt.lydrc"), "{printed}");
+        let row = printed.lines().find(|line| line.starts_with("well_ndiff ")).unwrap();
+        let columns: Vec<&str> = row.split("  ").map(str::trim).filter(|column| !column.is_empty()).collect();
+        assert_eq!(columns, ["well_ndiff", "hvdifftap.18", "0.430", "separation", "hvi.and(nwell) / diff", "excerpt.lydrc:14"]);
+    }
+
+    #[test]
+    fn deck_lines_just_past_each_form_fail_with_their_line() {
+        let original = text("excerpt.lydrc");
+        let statement = "hvi.and(nwell).separation(diff, 0.43, euclidian).output(\"hvdifftap.18\"";
+        assert!(original.contains(statement));
+        let entries = [("well_ndiff", "hvdifftap.18")];
+        for (changed, reason) in [
+            ("hvi.and(nwell).separation(0.43, euclidian)", "takes a layer before its distance"),
+            ("hvi.and(nwell).separation(diff, euclidian)", "is not a distance in um"),
+            ("hvi.and(nwell).separation(diff, 0.43, euclidean)", "unknown metric `euclidean`"),
+            ("hvi.and(nwell).separation(diff, 0.43, euclidian, 1)", "more arguments than a distance and a metric"),
+            ("hvi.and(nwell).separation(diff)", "has no distance"),
+            ("hvi.and(nwell).separation(diff, 0.4305, euclidian)", "not a distance in um on the 1 nm grid"),
+            ("hvi.and(nwell).separation(diff, 0.43.nm, euclidian)", "not a distance in um"),
+            ("hvi.and(nwell).separation(diff, -0.43, euclidian)", "not a distance in um"),
+            ("hvi.and(nwell).separation(diff, 0.43, euclidian).width(0.1)", "2 checks before the output"),
+            ("hvi.and(nwell).edges.not(diff.edges)", "no width, space, separation or enclosing check"),
+            ("hvi.and(nwell).separation(diff, 0.43, euclidian", "not closed"),
+            (".separation(diff, 0.43, euclidian)", "no layer before .separation"),
+        ] {
+            let deck = original.replace("hvi.and(nwell).separation(diff, 0.43, euclidian)", changed);
+            let error = refusal(from_deck(&deck, &entries));
+            assert!(error.contains("excerpt.lydrc:14: cannot read the check of rule id hvdifftap.18"), "{changed}: {error}");
+            assert!(error.contains(reason), "{changed}: {error}");
+        }
+
+        // the written forms on either side of them still read
+        for (changed, value) in [
+            ("hvi.and(nwell).separation(diff, 0.43)", 430),
+            ("hvi.and(nwell).separation(diff, 0.43.um, projection)", 430),
+            ("hvi.and(nwell).separation(diff, 0.429, euclidian)", 429),
+            ("hvi.and(nwell).separation(diff, 0.431, euclidian)", 431),
+            ("hvi.and(nwell).separation(diff.and(hvi), 1, euclidian)", 1000),
+        ] {
+            let deck = original.replace("hvi.and(nwell).separation(diff, 0.43, euclidian)", changed);
+            assert_eq!(from_deck(&deck, &entries).unwrap().value("well_ndiff"), value, "{changed}");
+        }
+    }
+
+    #[test]
+    fn deck_ids_missing_or_doubled_fail() {
+        let original = text("excerpt.lydrc");
+        let error = refusal(from_deck(&original, &[("well_ndiff", "hvdifftap.18"), ("gone", "hvdifftap.99")]));
+        assert!(error.starts_with("roles.toml:3: rule id hvdifftap.99 (role gone) not found in "), "{error}");
+        assert!(error.ends_with("excerpt.lydrc"), "{error}");
+
+        // a comment that names the id is not a statement
+        let error = refusal(from_deck(&original, &[("commented", "hvdifftap.30")]));
+        assert!(error.contains("rule id hvdifftap.30 (role commented) not found"), "{error}");
+
+        // a second statement under one id with another value, in both orders
+        let doubled = format!("{original}\nhvi.and(nwell).separation(diff, 0.44, euclidian).output(\"hvdifftap.18\", \"again\")\n");
+        let last = doubled.lines().count();
+        let error = refusal(from_deck(&doubled, &[("well_ndiff", "hvdifftap.18")]));
+        assert!(error.contains(&format!("excerpt.lydrc:{last}: two values under rule id hvdifftap.18")), "{error}");
+        assert!(error.contains("440 here, 430 at line 14"), "{error}");
+        let swapped = doubled.replacen("0.43, euclidian", "0.45, euclidian", 1).replace("0.44, euclidian", "0.43, euclidian").replace("0.45, euclidian", "0.44, euclidian");
+        let error = refusal(from_deck(&swapped, &[("well_ndiff", "hvdifftap.18")]));
+        assert!(error.contains("430 here, 440 at line 14"), "{error}");
+
+        // the same value again is one rule
+        let repeated = format!("{original}\nhvi.and(nwell).separation(diff, 0.43.um).output('hvdifftap.18', \"again\")\n");
+        assert_eq!(from_deck(&repeated, &[("well_ndiff", "hvdifftap.18")]).unwrap().value("well_ndiff"), 430);
+
+        let mut roles = deck_roles(&[("well_ndiff", "hvdifftap.18")]);
+        roles.get_mut("well_ndiff").unwrap().layer = Some("diff".into());
+        let error = refusal(RuleTable::parse(&sources("excerpt.tech"), &text("excerpt.tech"), Some(&original), &roles, Path::new("roles.toml")));
+        assert!(error.contains("roles.toml:2: rule id hvdifftap.18 (role well_ndiff) is read from the KLayout deck and takes no layer"), "{error}");
+    }
+
+    #[test]
+    fn n_row_just_past_the_well_spacing_fails() {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("templates/hv.toml");
+        let hv = std::fs::read_to_string(&path).unwrap();
+        let line = hv.lines().position(|line| line.starts_with("n_top =")).unwrap() + 1;
+        let table = RuleTable::for_template(&Template::load(&path).unwrap()).unwrap();
+
+        // the n-well starts at 2.000 - 0.330 um and the rule asks 0.430 um below it
+        let at = |n_top: &str| Template::parse(&path, &hv.replace("n_top = 1.24", &format!("n_top = {n_top}"))).unwrap();
+        assert!(table.check_rows(&at("1.24")).is_ok());
+        assert!(table.check_rows(&at("1.235")).is_ok());
+        let error = table.check_rows(&at("1.245")).unwrap_err().to_string();
+        assert!(error.contains(&format!("hv.toml:{line}: rows.n_top leaves 0.425 um to the n-well")), "{error}");
+        assert!(error.contains("under the 0.430 um of hvdifftap.18 (sky130A.lydrc:"), "{error}");
+
+        let moved = Template::parse(&path, &hv.replace("p_bottom = 2.0", "p_bottom = 1.995")).unwrap();
+        assert!(table.check_rows(&moved).is_err());
+
+        let mut bare = table.clone();
+        bare.roles.remove("nwell_ndiff_spacing");
+        let error = bare.check_rows(&at("1.24")).unwrap_err().to_string();
+        assert!(error.contains("needs the rule role nwell_ndiff_spacing"), "{error}");
     }
 
     // fails, never skips, when PDK_ROOT is unset
     #[test]
     fn rules_of_kit_for_hv() {
         let template = Template::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("templates/hv.toml")).unwrap();
-        let tech = tech_path().unwrap_or_else(|error| panic!("{error}"));
-        let table = RuleTable::load(&tech, &template.rules, &template.path).unwrap_or_else(|error| panic!("{error}"));
+        let table = RuleTable::for_template(&template).unwrap_or_else(|error| panic!("{error}"));
         assert_eq!(table.roles.len(), template.rules.len());
+        assert_eq!(table.value("nwell_ndiff_spacing"), 430);
+        assert_eq!(table.roles["nwell_ndiff_spacing"].id, "hvdifftap.18");
+        assert!(table.roles["nwell_ndiff_spacing"].file.ends_with("sky130A.lydrc"));
 
         for (role, value) in [
             ("met1_spacing", 140),

@@ -45,6 +45,8 @@ pub struct Devices {
 
 #[derive(Clone, Debug)]
 pub struct Rows {
+    /// 1-based line of n_top in the template, for messages.
+    pub line: usize,
     pub n_bottom: i64,
     pub n_top: i64,
     pub p_bottom: i64,
@@ -99,6 +101,7 @@ pub struct Layers {
 pub struct RuleRef {
     pub id: String,
     pub layer: Option<String>,
+    pub deck: RuleDeck,
     /// 1-based line of the entry in the template, for messages.
     pub line: usize,
 }
@@ -169,11 +172,23 @@ struct RawRouter {
     capacitance: String,
 }
 
+/// The deck a rule id is read from: the kit's Magic tech file, or its full KLayout deck for the
+/// thick-oxide periphery rules that the tech file lacks.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum RuleDeck {
+    #[default]
+    Magic,
+    Klayout,
+}
+
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawRule {
     id: String,
     layer: Option<String>,
+    #[serde(default)]
+    deck: RuleDeck,
 }
 
 /// Nanometres from micrometres, refusing values off the 5 nm manufacturing grid.
@@ -263,6 +278,7 @@ impl Template {
             &["n_bottom", "n_top", "p_bottom", "p_top", "gate_contact", "tap_width", "tap_height"],
         )?;
         let rows = Rows {
+            line: line_of("rows", "n_top"),
             n_bottom: row[0],
             n_top: row[1],
             p_bottom: row[2],
@@ -391,7 +407,7 @@ impl Template {
             .into_iter()
             .map(|(role, rule)| {
                 let line = line_of("rules", &role);
-                (role, RuleRef { id: rule.id, layer: rule.layer, line })
+                (role, RuleRef { id: rule.id, layer: rule.layer, deck: rule.deck, line })
             })
             .collect();
 

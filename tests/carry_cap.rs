@@ -40,7 +40,7 @@ fn net_line<'a>(report: &'a str, net: &str) -> &'a str {
 
 fn layout(path: &str) -> CellLayout {
     let template = Template::load(&root().join("templates/hv.toml")).unwrap();
-    let rules = RuleTable::load(&rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
     let stick = Stick::load(&root().join(path)).unwrap();
     let critical = build::critical_costs(&template, &rules, &build::load_caps(&template).unwrap());
     let outcome = build::build_cell(&stick, &template, &rules, &critical).unwrap();

@@ -21,7 +21,7 @@ fn template() -> Template {
 fn layouts() -> Vec<CellLayout> {
     assert!(std::env::var_os("PDK_ROOT").is_some_and(|root| !root.is_empty()), "PDK_ROOT must name the kit for this test");
     let template = template();
-    let rules = RuleTable::load(&rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
     let critical = build::critical_costs(&template, &rules, &build::load_caps(&template).unwrap());
     build::stick_paths(&root().join("cells"), &template, &[])
         .unwrap()

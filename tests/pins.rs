@@ -14,7 +14,7 @@ fn root() -> PathBuf {
 fn build(stick: &Stick) -> (Outcome, Rule) {
     assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for these tests");
     let template = Template::load(&root().join("templates/hv.toml")).unwrap();
-    let rules = RuleTable::load(&rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
     let critical = build::critical_costs(&template, &rules, &build::load_caps(&template).unwrap());
     let outcome = build::build_cell(stick, &template, &rules, &critical).unwrap();
     (outcome, Rule::read(&template, &rules))

@@ -29,7 +29,7 @@ fn contacts(placement: &place::Placement, column: usize, row: Row) -> Vec<(i64, 
 fn contacts_beside_a_critical_gate_are_single_and_supplies_sit_at_their_rail() {
     assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
     let template = Template::load(&root().join("templates/hv.toml")).unwrap();
-    let rules = RuleTable::load(&rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
     let stick = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
     let sized = size::size(&stick, &template, &rules).unwrap();
     let placement = place::place(&stick, &sized, &template, &rules).unwrap();

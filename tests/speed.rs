@@ -13,7 +13,7 @@ fn root() -> PathBuf {
 fn devices(path: &Path) -> (Stick, Vec<Device>) {
     assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for these tests");
     let template = Template::load(&root().join("templates/hv.toml")).unwrap();
-    let rules = RuleTable::load(&rules::tech_path().unwrap(), &template.rules, &template.path).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
     let stick = Stick::load(&root().join(path)).unwrap();
     let sized = lifta::size::size(&stick, &template, &rules).unwrap();
     (stick, sized.devices)
