@@ -4,7 +4,7 @@ use std::process::Command;
 
 use lifta::build;
 use lifta::geom::{CellClass, CellLayout, Layer, Rect};
-use lifta::rules::{self, RuleTable};
+use lifta::rules::RuleTable;
 use lifta::stick::Stick;
 use lifta::template::Template;
 

@@ -3,7 +3,7 @@ use std::path::PathBuf;
 use lifta::access::{self, PinAccess, Rule};
 use lifta::build::{self, Outcome};
 use lifta::geom::{Layer, Rect};
-use lifta::rules::{self, RuleTable};
+use lifta::rules::RuleTable;
 use lifta::stick::Stick;
 use lifta::template::Template;
 

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 
 use lifta::geom::Layer;
 use lifta::place::{self, Row};
-use lifta::rules::{self, RuleTable};
+use lifta::rules::RuleTable;
 use lifta::size;
 use lifta::stick::Stick;
 use lifta::template::Template;

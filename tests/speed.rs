@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 
 use lifta::geom::Device;
-use lifta::rules::{self, RuleTable};
+use lifta::rules::RuleTable;
 use lifta::speed::{self, Verdict};
 use lifta::stick::Stick;
 use lifta::template::Template;
