@@ -105,7 +105,7 @@ fn a_listed_row_leaves_a_missed_budget_open() {
     let output = report(&["fa_mirror_1", "--pending", &list.to_string_lossy()], None, &extracted());
     let (stdout, stderr) = text(&output);
     assert!(output.status.success(), "{stderr}");
-    assert!(stdout.contains(&format!("over the budget of 2.81 fF, open in {}", list.display())), "{stdout}");
+    assert!(stdout.contains(&format!("over the budget of 2.67 fF, open in {}", list.display())), "{stdout}");
 }
 
 #[test]
@@ -127,7 +127,7 @@ fn a_missing_extraction_fails_even_when_listed() {
     assert!(!output.status.success(), "{stdout}");
     let netlist = empty.join(format!("{CELL}.spice"));
     assert!(stderr.contains(&format!("{} is missing, so the carry budget cannot be checked", netlist.display())), "{stderr}");
-    assert!(stdout.contains("the budget of 2.81 fF cannot be checked"), "{stdout}");
+    assert!(stdout.contains("the budget of 2.67 fF cannot be checked"), "{stdout}");
 }
 
 #[test]

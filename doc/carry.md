@@ -18,8 +18,8 @@ fa_even_1 and fa_odd_1 alternate. The four cases of the last plan are listed in 
 The penalty of each adder is split by simulating the bench's chain with the junctions alone (every
 capacitor removed) and with the wiring alone (every diffusion area and perimeter set to zero), as in
 the generated table *Carry penalty by kind*. For the last plan at ss_100C_3v00 the junctions give
-about 4 % in every adder. The rest is the wiring of the carry nets, at 3.8 % per fF in fa_mirror_1,
-5.8 % per fF in fa_even_1 and 6.3 % per fF in fa_odd_1. A femtofarad costs more in the inverting
+4.0 to 4.3 % in every adder. The rest is the wiring of the carry nets, at 4.0 % per fF in
+fa_mirror_1, 6.1 % per fF in fa_even_1 and 6.5 % per fF in fa_odd_1. A femtofarad costs more in the inverting
 adders because each of their cells has a single carry stage, which drives the next cell's carry
 input directly.
 
@@ -30,17 +30,18 @@ way, and a carry input has three columns.
 
 | adder | counted carry wiring (fF) | of it gate poly (fF) | junctions and gate poly alone at ss (%) | li1 and met1 that 15 % would leave (fF) |
 |---|---|---|---|---|
-| fa_mirror_1 | 3.94 | 2.26 | 12.9 | 0.55 |
-| fa_even_1 | 2.79 | 1.56 | 13.0 | 0.35 |
-| fa_odd_1 | 2.63 | 1.52 | 13.7 | 0.21 |
+| fa_mirror_1 | 4.02 | 2.34 | 13.7 | 0.33 |
+| fa_even_1 | 2.78 | 1.62 | 13.9 | 0.19 |
+| fa_odd_1 | 2.70 | 1.56 | 14.4 | 0.09 |
 
-The carry input alone needs 0.34 to 0.39 fF of li1 for its gate pads and the strap between them.
-That is more than the inverting adders' allowance, and in fa_mirror_1 it leaves 0.18 fF for the li1
-and met1 of con and COUT, which hold 1.23 fF in plan 7. None of the adders can therefore meet 15 % at
-ss with this template's rows and thick-oxide devices and a one-row cell. The gate
-poly outside the diffusion is set by the gate length, the poly end cap (poly.8) and the gap between
-the rows, which the n-well's enclosure and spacing (diff/tap.17 and diff/tap.9) hold at 0.67 um
-around the gate contacts. The rows themselves were made as tall as the rules allow in plan 7.
+The figures are those of plan 8, from `lifta report hv` and the split on 7f4e23f. The carry input
+alone needs 0.33 to 0.37 fF of li1 for its gate pads and the strap between them, which is more than
+any adder's allowance. None of the adders can therefore meet 15 % at ss with this template's rows
+and thick-oxide devices and a one-row cell. The gate poly outside the diffusion is set by the gate
+length, the poly end cap (poly.8) and the gap between the rows, which the n-well's enclosure of the
+p row (diff/tap.17) and its spacing to the n row (hvdifftap.18) hold at 0.76 um around the gate
+contacts. The rows themselves were made as tall as the rules allow in plan 7, and plan 8 gave
+0.09 um of the n row back to hvdifftap.18.
 
 ## Plans
 
@@ -54,8 +55,9 @@ around the gate contacts. The rows themselves were made as tall as the rules all
 | 5 | ea9d7c6 | placements from a search over the device orders of both stages, ranked by `lifta report`'s estimate of the counted carry wiring, with the sum stage's carry gate beside the carry stage's series devices |
 | 6 | a6a1961 | plan 5 with a searched placement of its own for fa_odd_1 |
 | 7 | 988344d | plan 6 on taller diffusion rows (n from 0.535 um, p to 3.655 um, unit widths 0.795 and 1.655 um) |
+| 8 | 7f4e23f | plan 7 with the n row 0.43 um below the n-well (hvdifftap.18), so n from 0.535 to 1.24 um and a unit n width of 0.705 um |
 
-Plan 7 is kept. Each row of the next table names its run. Run M is `make test`. Run S is
+Plan 8 is kept, because plan 7 breaks hvdifftap.18. Each row of the next table names its run. Run M is `make test`. Run S is
 `make cells`, `signoff extract signoff/hv.toml`, `signoff run signoff/hv.toml --only spec,lvs,pex`
 and `lifta report hv --pending signoff/pending`. The delays are those of the worst-penalty case, plain
 and extracted, with the slowest extracted delay after them. The carry wiring is the carry node, the
@@ -85,6 +87,9 @@ area is signoff's area_um2.
 | 7, S | fa_mirror_1 | 402 / 479 ps, 19.3 %, slowest 561 ps | 283 / 336 ps, 18.5 %, slowest 401 ps | 3.93 / 3.94 | 64.5 |
 | 7, S | fa_even_1 | 406 / 488 ps, 20.2 %, slowest 595 ps | 277 / 331 ps, 19.5 %, slowest 429 ps | 2.79 / 2.79 | 58.6 |
 | 7, S | fa_odd_1 | 398 / 480 ps, 20.6 %, slowest 586 ps | 272 / 326 ps, 19.9 %, slowest 423 ps | 2.63 / 2.63 | 64.5 |
+| 8, S | fa_mirror_1 | 415 / 500 ps, 20.4 %, slowest 560 ps | 292 / 349 ps, 19.6 %, slowest 400 ps | 4.01 / 4.02 | 64.5 |
+| 8, S | fa_even_1 | 424 / 513 ps, 21.0 %, slowest 591 ps | 290 / 349 ps, 20.3 %, slowest 425 ps | 2.78 / 2.78 | 58.6 |
+| 8, S | fa_odd_1 | 417 / 507 ps, 21.8 %, slowest 582 ps | 285 / 345 ps, 21.0 %, slowest 419 ps | 2.70 / 2.70 | 68.4 |
 
 Plan 0's carry wiring counts the cell's own carry input, carry node and carry output, as the report
 did then. For fa_mirror_1 this is the same sum as the later one, and for fa_odd_1 it is not
@@ -101,29 +106,59 @@ another 6 points off it and 1.5 to 2 points off the inverting adders. The taller
 point and left fa_odd_1 unrouted, and the doubled propagate path could not be routed in one row of
 nine met1 tracks.
 
+## The n row and hvdifftap.18
+
+Plans 1 to 7 kept MV n diffusion 0.34 um from the n-well (diff/tap.9, the only such rule in Magic's
+tech file), and the kit's full KLayout deck with its front-end section on flagged hvdifftap.18 and
+hvdifftap.24 (0.43 um) in every cell with an n row. The extra 0.09 um can come from either row,
+because the n-well's lower edge is held diff/tap.17 below the p row. Three layouts were built from
+433b652's code with only the template's rows changed, and each ran as run S without the report.
+
+| rows | unit n, p (um) | adder | slowest rise at ss (ps) | slowest fall at ss (ps) | slowest at tt (ps) |
+|---|---|---|---|---|---|
+| n row 0.09 um shorter (plan 8) | 0.705, 1.655 | fa_mirror_1 | 546.0 | 559.5 | 399.8 |
+| | | fa_even_1 | 540.5 | 590.7 | 425.3 |
+| | | fa_odd_1 | 535.6 | 582.1 | 419.3 |
+| p row 0.09 um shorter | 0.795, 1.565 | fa_mirror_1 | 512.2 | 569.8 | 406.8 |
+| | | fa_even_1 | 504.6 | 605.5 | 436.8 |
+| | | fa_odd_1 | 498.4 | 595.9 | 430.2 |
+| each row 0.045 um shorter | 0.75, 1.61 | fa_mirror_1 | 530.3 | 565.9 | 403.8 |
+| | | fa_even_1 | 529.2 | 598.3 | 431.0 |
+| | | fa_odd_1 | 518.7 | 590.1 | 425.6 |
+
+The falling carry is the slowest case of every adder, and it is set by the pmos of the carry stage
+against the junctions and gates on the carry node. A shorter n row lightens that node, so the slowest
+delay falls by 1.5 to 4.3 ps against plan 7 at ss, while the weaker nmos slows the rising carry by 20
+to 30 ps. A shorter p row slows the falling carry by 9 to 11 ps. The n row gives up the 0.09 um,
+because the slowest extracted delay is the carry figure that the library is bounded by, and it is
+lowest with a shorter n row in every adder at both corners. Note that the even-odd chain alternates
+the edges, so its carry passes one rising and one falling case in each pair of cells. Summed in this
+way the shorter p row is faster, by 22 ps in 1,126 ps for the slower pair at ss, and the shorter n
+row is faster for a chain of fa_mirror_1 by 10 ps in each cell.
+
 ## Budgets
 
 Each adder's carry-wiring budget is the wiring at which its junction share and its cost per fF at
-ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit 988344d (`make
+ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit 7f4e23f (`make
 split`). The budgets are held against Magic's extraction by `lifta report hv`, and every adder
 misses its budget.
 
 | adder | junctions at ss (%) | slope at ss (% per fF) | budget (fF) | Magic's extraction (fF) |
 |---|---|---|---|---|
-| fa_mirror_1 | 4.19 | 3.84 | 2.81 | 3.94 |
-| fa_even_1 | 3.87 | 5.84 | 1.90 | 2.79 |
-| fa_odd_1 | 4.15 | 6.26 | 1.73 | 2.63 |
+| fa_mirror_1 | 4.28 | 4.02 | 2.67 | 4.02 |
+| fa_even_1 | 4.00 | 6.10 | 1.80 | 2.78 |
+| fa_odd_1 | 4.28 | 6.48 | 1.65 | 2.70 |
 
 ## Area and delay
 
 Release 1 (a1e0969) is the state before this study, and plan 1 (ffdd68d) the first run of all three
 adders on the chains they are used in.
 
-| adder | area (um2), release 1 / plan 1 / plan 7 | slowest extracted delay at ss (ps), release 1 / plan 1 / plan 7 | at tt (ps), release 1 / plan 1 / plan 7 |
+| adder | area (um2), release 1 / plan 1 / plan 7 / plan 8 | slowest extracted delay at ss (ps), release 1 / plan 1 / plan 7 / plan 8 | at tt (ps), release 1 / plan 1 / plan 7 / plan 8 |
 |---|---|---|---|
-| fa_mirror_1 | 60.6 / 52.7 / 64.5 | 619 / 606 / 561 | 440 / 431 / 401 |
-| fa_even_1 | - / 46.9 / 58.6 | - / 644 / 595 | - / 463 / 429 |
-| fa_odd_1 | 60.6 / 52.7 / 64.5 | 534 / 635 / 586 | 389 / 458 / 423 |
+| fa_mirror_1 | 60.6 / 52.7 / 64.5 / 64.5 | 619 / 606 / 561 / 560 | 440 / 431 / 401 / 400 |
+| fa_even_1 | - / 46.9 / 58.6 / 58.6 | - / 644 / 595 / 591 | - / 463 / 429 / 425 |
+| fa_odd_1 | 60.6 / 52.7 / 64.5 / 68.4 | 534 / 635 / 586 / 582 | 389 / 458 / 423 / 419 |
 
 fa_odd_1's release-1 delay was measured beside a stand-in for the even cell, whose carry edge was
 faster than the real neighbour's, so only its plan 1 figure compares with plan 7. Against release 1,
