@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block lib views table layers test split sum
+.PHONY: all cells pins block lib views table layers feol test split sum
 
 all: cells block
 
@@ -44,6 +44,11 @@ layers:
 	signoff extract signoff/hv.toml -D view=mag --to build/hv/magic --out build/signoff/hv-magic
 	python3 checks/layers.py
 
+# the kit's full KLayout deck with its front-end rules switched on, on every cell placed between two
+# tap_1 and on the routed block as it is. It needs make cells and make block first.
+feol:
+	python3 checks/feol.py -j 2
+
 # a failed stage fails the target only at the end, so that CI still prints the open
 # items and the times. signoff is not started after a failed build, to avoid judging
 # views left from an earlier one.
@@ -55,13 +60,17 @@ test:
 	begin=$$(date +%s); \
 	$(MAKE) --no-print-directory cells || { status=1; built=no; }; \
 	cells=$$(( $$(date +%s) - begin )); \
-	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; block=0; lib=0; sum=0; \
+	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; block=0; feol=0; lib=0; sum=0; \
 	if [ $$built = yes ]; then \
 		$(MAKE) --no-print-directory lib || status=1; \
 		lib=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory block || status=1; \
 		block=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
+		python3 -m unittest checks/test_feol.py || status=1; \
+		$(MAKE) --no-print-directory feol || status=1; \
+		feol=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory sum || status=1; \
 		sum=$$(( $$(date +%s) - begin )); \
@@ -90,9 +99,9 @@ test:
 	signoff=$$(( $$(date +%s) - begin - mag - benches - report )); \
 	echo; echo "open items in signoff/pending:"; cat signoff/pending; \
 	echo; echo "stage times:"; \
-	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "make lib" $$lib "make block" $$block "SUM bench" $$sum \
+	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "make lib" $$lib "make block" $$block "feol check" $$feol "SUM bench" $$sum \
 		"layer check" $$layers "bench tests" $$benches "carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
-		"total" $$(( tests + cells + lib + block + sum + layers + benches + report + signoff + mag )); \
+		"total" $$(( tests + cells + lib + block + feol + sum + layers + benches + report + signoff + mag )); \
 	echo "  make lib has a budget of 600 s on 2 cores"; \
 	echo "  the budget of the whole CI run is 3000 s"; \
 	exit $$status
