@@ -130,7 +130,10 @@ def write_row(cell_gds, cell, tap_gds, tap, boundary, path):
         shift = db.DTrans(db.DVector(left - box.left, -box.bottom))
         top.insert(db.DCellInstArray(target.cell_index(), shift))
         left += box.width()
-    row.write(str(path))
+    try:
+        row.write(str(path))
+    except RuntimeError as error:
+        raise FeolError(f"{path} cannot be written: {error}") from None
     return top.name
 
 
@@ -374,9 +377,10 @@ def main(argv=None):
     for cell in cells:
         job = Job(cell, out / cell)
         jobs.append(job)
+        # an earlier run's report must never be read as this one's
         shutil.rmtree(job.folder, ignore_errors=True)
-        job.folder.mkdir(parents=True, exist_ok=True)
         try:
+            job.folder.mkdir(parents=True, exist_ok=True)
             if cell == block.stem:
                 read_block(block, cell)
                 job.top = cell
@@ -386,8 +390,10 @@ def main(argv=None):
                 job.top = write_row(gds / f"{cell}.gds", cell, gds / f"{tap}.gds", tap, boundary, job.input)
         except FeolError as error:
             job.error = str(error)
+        except OSError as error:
+            job.error = f"{job.folder} cannot be made: {error.strerror}"
 
-    # the block takes longest, so it starts first
+    # the block's run is the longest and starts first
     runnable = sorted((job for job in jobs if job.error is None), key=lambda job: job.name != block.stem)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         list(pool.map(lambda job: run_deck(job, copy), runnable))

@@ -308,6 +308,14 @@ class Inputs(unittest.TestCase):
         layout.write(str(project.block))
         self.assertEqual(project.run("blk")[1][0], f"blk: {project.block} has the top cells blk, other, where blk alone is needed")
 
+    def test_a_run_folder_that_cannot_be_made_fails(self):
+        project = Project(self.addCleanup, cells={"spaced_1": cell_shapes(0.43)})
+        project.out.mkdir()
+        (project.out / "lifta_tv__spaced_1").write_text("a file where the folder should be")
+        status, lines = project.run("spaced_1")
+        self.assertEqual(status, 1)
+        self.assertEqual(lines[0], f"lifta_tv__spaced_1: {project.out / 'lifta_tv__spaced_1'} cannot be made: File exists")
+
     def test_no_cell_source_fails(self):
         project = Project(self.addCleanup)
         status, lines = project.run()
