@@ -4,7 +4,8 @@ Characterisation
 The Liberty files of each library are made by the project's own ngspice runs. ``lifta char T CORNER``
 reads build/extracted/CELL.spice, the netlist that ``signoff extract`` writes and that signoff
 simulates again, with the kit's models from libs.tech/combined/sky130.lib.spice, in the section of the
-corner's process. It writes one library for each corner of the locked limits file,
+corner's process. ``--extracted DIR`` reads the netlists from DIR instead, and the Liberty's header
+names the folder that was read. It writes one library for each corner of the locked limits file,
 build/T/lib/CORNER/LIBRARY__CORNER.lib, and the Verilog delays are then taken from the typical library
 there. ``make lib`` runs ``signoff extract``, both corners of hv and ``lifta verilog hv``.
 
@@ -97,8 +98,11 @@ CPU to read ``.lib`` of the combined library and well under a second to read the
 Each process runs one thread (``set num_threads=1``) in its own folder under build/char/CORNER/, and
 ``-j N`` bounds how many run at once. An ngspice error, a failed measure, an output that has not
 settled before the next edge or a table whose transition passes max_transition by more than 5 % stops
-the cell with a message that names the deck; the other cells go on,
-the Liberty holds them, and lifta lists the failed cell and exits non-zero. The transient takes gear
+the cell with a message that names the deck. A message about ngspice also names the cell's netlist
+and ngspice's first error line, which is taken from its standard error before its standard output,
+because ngspice reports a bad netlist there. The other cells go on and are written, a failed cell
+keeps its entry from the Liberty that the run replaces where that file has one, and lifta lists the
+failed cell and exits non-zero. The transient takes gear
 integration with reltol 1e-3 and trtol 1: with ngspice's default trtol the slews came out 6 % to 11 %
 above signoff's runs, whose steps are finer.
 

@@ -20,6 +20,8 @@ pub struct Group {
     pub kind: String,
     pub names: Vec<String>,
     pub line: usize,
+    /// the line of the closing brace
+    pub end: usize,
     pub attributes: Vec<Attribute>,
     pub groups: Vec<Group>,
 }
@@ -254,20 +256,20 @@ impl Parser<'_> {
     }
 
     /// The statements up to the `}` of the group opened by `open` (kind and line), or to the end of
-    /// the file when `open` is None.
-    fn statements(&mut self, open: Option<(&str, usize)>) -> Result<(Vec<Attribute>, Vec<Group>)> {
+    /// the file when `open` is None, and the line where they end.
+    fn statements(&mut self, open: Option<(&str, usize)>) -> Result<(Vec<Attribute>, Vec<Group>, usize)> {
         let mut attributes = Vec::new();
         let mut groups = Vec::new();
         loop {
             let Some(token) = self.next() else {
                 return match open {
                     Some((kind, line)) => Err(self.at_end(format!("the file ends inside the group `{kind}` opened on line {line}"))),
-                    None => Ok((attributes, groups)),
+                    None => Ok((attributes, groups, self.end.0)),
                 };
             };
             let name = match &token.kind {
                 Kind::Mark(';') => continue,
-                Kind::Mark('}') if open.is_some() => return Ok((attributes, groups)),
+                Kind::Mark('}') if open.is_some() => return Ok((attributes, groups, token.line)),
                 Kind::Mark('}') => return Err(self.at(&token, "`}` closes no group")),
                 Kind::Word(word) => word.clone(),
                 other => return Err(self.at(&token, format!("expected an attribute or a group, found {}", describe(other)))),
@@ -277,11 +279,12 @@ impl Parser<'_> {
                 Some(Token { kind: Kind::Mark('('), .. }) => {
                     let arguments = self.arguments(&token, &name)?;
                     if self.skip_mark('{') {
-                        let (inner_attributes, inner_groups) = self.statements(Some((&name, token.line)))?;
+                        let (inner_attributes, inner_groups, end) = self.statements(Some((&name, token.line)))?;
                         groups.push(Group {
                             kind: name,
                             names: arguments,
                             line: token.line,
+                            end,
                             attributes: inner_attributes,
                             groups: inner_groups,
                         });
@@ -420,7 +423,7 @@ impl Library {
         let tokens = scanner.tokens()?;
         let end = crate::error::line_column(text, text.len());
         let mut parser = Parser { path, tokens, position: 0, end };
-        let (attributes, mut groups) = parser.statements(None)?;
+        let (attributes, mut groups, _) = parser.statements(None)?;
         if let Some(attribute) = attributes.first() {
             return Err(Error::input(path, attribute.line, None, format!("`{}` stands outside the library group", attribute.name)));
         }
@@ -677,6 +680,8 @@ mod tests {
         let cell = library.cell("inv").unwrap();
         assert_eq!(cell.line, 12);
         let group = library.root.children("cell").next().unwrap();
+        assert_eq!(group.end, 32);
+        assert_eq!(library.root.children("lu_table_template").next().unwrap().end, 11);
         assert_eq!(group.simple(Path::new("test.lib"), "area").unwrap(), Some("12.5"));
         let names: Vec<(&str, &str)> = cell.pins.iter().map(|pin| (pin.name.as_str(), pin.direction.as_str())).collect();
         assert_eq!(names, [("A", "input"), ("Y", "output")]);

@@ -231,6 +231,8 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
 }
 
 fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usize, limits: Option<&Path>, extracted: Option<&Path>) -> Result<Vec<String>> {
+    use lifta::write::liberty::{self as writer, Entry};
+
     let template = load_template(cli, name)?;
     let settings = lifta::char::Settings::read(&template.path)?;
     let limits = limits.map(Path::to_path_buf).unwrap_or_else(|| PathBuf::from("signoff").join(format!("{}.limits.toml", template.name)));
@@ -246,6 +248,20 @@ fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usi
     let sticks: Vec<Stick> = paths.iter().map(|path| Stick::load(path)).collect::<Result<_>>()?;
     let specs: Vec<lifta::char::CellSpec> = sticks.iter().map(|stick| lifta::char::cell_spec(stick, &template, &extracted, &lef)).collect::<Result<_>>()?;
 
+    // the Liberty already there, whose cells the run keeps
+    let path = cli.out.join(&template.name).join("lib").join(&corner.name).join(format!("{}.lib", writer::library_name(&template, &corner)));
+    let earlier = writer::earlier(&path, &template, &corner, &settings)?;
+    let whole = cells.is_empty();
+    let library: Vec<String> = if whole || !cli.cell_folder.is_dir() {
+        specs.iter().map(|spec| spec.name.clone()).collect()
+    } else {
+        build::stick_paths(&cli.cell_folder, &template, &[])?
+            .iter()
+            .filter_map(|path| path.file_stem())
+            .map(|stem| template.cell_name(&stem.to_string_lossy()))
+            .collect()
+    };
+
     let folder = cli.out.join("char").join(&corner.name);
     if folder.exists() {
         std::fs::remove_dir_all(&folder).map_err(|error| Error::io(&folder, error))?;
@@ -255,22 +271,37 @@ fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usi
     let (results, failed) = lifta::char::characterise(&context, &specs, jobs);
     write_text(&folder.join("account.txt"), &lifta::char::account(&results))?;
 
+    let earlier = earlier.unwrap_or_default();
+    let mut failures = Vec::new();
+    for (cell, message) in failed {
+        let note = if earlier.iter().any(|kept| kept.name == cell) { format!("its entry in {} is kept", path.display()) } else { "no earlier entry to keep".to_string() };
+        failures.push(format!("{cell}: not characterised ({note}): {message}"));
+    }
+    if results.is_empty() {
+        let state = if path.exists() { "left as it was" } else { "not written" };
+        failures.push(format!("{}: {state}, since no cell was characterised", path.display()));
+        return Ok(failures);
+    }
+
     let mut command = format!("lifta char {} {}", template.name, corner.name);
-    if !cells.is_empty() {
+    if !whole {
         command = format!("{command} {}", cells.join(" "));
     }
-    let text = lifta::write::liberty::liberty(&template, &corner, &settings, &results, &command);
-    let path = cli.out.join(&template.name).join("lib").join(&corner.name).join(format!("{}.lib", lifta::write::liberty::library_name(&template, &corner)));
+    let entries = writer::entries(&library, &results, &earlier, whole);
+    let text = writer::liberty(&template, &corner, &settings, &entries, &command, &extracted);
     write_text(&path, &text)?;
-    for result in &results {
-        if result.spec.has_logic() {
-            println!("{}: characterised at {}", result.spec.name, corner.name);
-        } else {
-            println!("{}: no logic pins, written with its area and supplies", result.spec.name);
+    for entry in &entries {
+        match entry {
+            Entry::Fresh(result) if result.spec.has_logic() => println!("{}: characterised at {}", result.spec.name, corner.name),
+            Entry::Fresh(result) => println!("{}: no logic pins, written with its area and supplies", result.spec.name),
+            Entry::Kept(kept) => println!("{}: kept from the earlier file", kept.name),
         }
     }
+    for kept in earlier.iter().filter(|kept| !entries.iter().any(|entry| entry.name() == kept.name)) {
+        println!("{}: no cell source in {}, left out", kept.name, cli.cell_folder.display());
+    }
     println!("wrote {}", path.display());
-    Ok(failed.into_iter().map(|(cell, message)| format!("{cell}: not characterised: {message}")).collect())
+    Ok(failures)
 }
 
 struct Report<'a> {

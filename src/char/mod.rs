@@ -614,8 +614,8 @@ pub fn probe(context: &Context, cell: &CellSpec) -> Result<Probe> {
     control.push(".endc".into());
     deck.push_str(&control.join("\n"));
     deck.push_str("\n.end\n");
-    let log = spice::run(&folder, &deck)?;
-    let found = spice::figures(&deck_path, &log, &names)?;
+    let log = spice::run(&folder, &deck, &cell.netlist)?;
+    let found = spice::figures(&log, &names)?;
 
     let mut result = Probe::default();
     for (number, levels) in all.iter().enumerate() {
@@ -768,8 +768,8 @@ fn arc_runs(context: &Context, cell: &CellSpec, arc: &ArcSpec, probe: &Probe, ru
     control.push(".endc".into());
     deck.push_str(&control.join("\n"));
     deck.push_str("\n.end\n");
-    let log = spice::run(folder, &deck)?;
-    let found = spice::figures(&deck_path, &log, &names)?;
+    let log = spice::run(folder, &deck, &cell.netlist)?;
+    let found = spice::figures(&log, &names)?;
     let mut figures = Vec::new();
     for (number, run) in runs.iter().enumerate() {
         let mut each = [(0.0, 0.0, 0.0); 2];

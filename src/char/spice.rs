@@ -134,46 +134,77 @@ pub fn alter_load(pin: &str, farads: f64) -> String {
     format!("alter c_{} = {farads:.6e}", pin.to_lowercase())
 }
 
+/// What ngspice printed for one deck.
+#[derive(Clone, Debug, Default)]
+pub struct Log {
+    pub deck: PathBuf,
+    /// the cell's netlist, which the deck includes
+    pub netlist: PathBuf,
+    pub stdout: String,
+    pub stderr: String,
+}
+
+impl Log {
+    fn place(&self) -> String {
+        format!("{} (netlist {})", self.deck.display(), self.netlist.display())
+    }
+
+    /// The first line that makes the figures worthless. ngspice reports a bad netlist on stderr and
+    /// only its consequences on stdout, so stderr is searched first.
+    pub fn first_error(&self) -> Option<&str> {
+        self.stderr.lines().chain(self.stdout.lines()).map(str::trim).find(|line| {
+            let lower = line.to_lowercase();
+            FATAL.iter().any(|word| lower.contains(word))
+        })
+    }
+}
+
 /// Writes the deck into its own folder with the start-up file and runs ngspice there in batch mode.
-/// Returns the log, which is also left beside the deck.
-pub fn run(folder: &Path, deck: &str) -> Result<String> {
+/// The log is also left beside the deck, as deck.log.
+pub fn run(folder: &Path, deck: &str, netlist: &Path) -> Result<Log> {
     std::fs::create_dir_all(folder).map_err(|error| Error::io(folder, error))?;
     let path = folder.join("deck.cir");
     std::fs::write(folder.join(".spiceinit"), SPICEINIT).map_err(|error| Error::io(folder, error))?;
     std::fs::write(&path, deck).map_err(|error| Error::io(&path, error))?;
+    let mut log = Log { deck: path, netlist: netlist.to_path_buf(), ..Log::default() };
     let output = Command::new("ngspice")
         .arg("-b")
         .arg("deck.cir")
         .current_dir(folder)
         .env("SPICE_USERINIT_DIR", folder)
         .output()
-        .map_err(|error| Error::Other(format!("{}: ngspice could not be started: {error}", path.display())))?;
-    let mut log = String::from_utf8_lossy(&output.stdout).into_owned();
-    log.push_str(&String::from_utf8_lossy(&output.stderr));
+        .map_err(|error| Error::Other(format!("{}: ngspice could not be started: {error}", log.place())))?;
+    log.stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    log.stderr = String::from_utf8_lossy(&output.stderr).into_owned();
     let log_path = folder.join("deck.log");
-    std::fs::write(&log_path, &log).map_err(|error| Error::io(&log_path, error))?;
+    std::fs::write(&log_path, format!("{}{}", log.stdout, log.stderr)).map_err(|error| Error::io(&log_path, error))?;
     if !output.status.success() {
-        return Err(Error::Other(format!("{}: ngspice stopped with {}; see {}", path.display(), output.status, log_path.display())));
+        let how = match output.status.code() {
+            Some(code) => format!("ngspice stopped with exit status {code}"),
+            None => "ngspice was stopped by a signal".to_string(),
+        };
+        return Err(Error::Other(match log.first_error() {
+            Some(line) => format!("{}: {how}: {line}", log.place()),
+            None => format!("{}: {how} and printed no error line; see {}", log.place(), log_path.display()),
+        }));
     }
     Ok(log)
 }
 
-/// Every `name = value` line of a log whose name is one that the deck asked for, and an error for
+/// Every `name = value` line of the log whose name is one that the deck asked for, and an error for
 /// a fatal line, a name that is missing, given twice or not a number.
-pub fn figures(deck: &Path, log: &str, wanted: &[String]) -> Result<BTreeMap<String, f64>> {
-    for line in log.lines() {
+pub fn figures(log: &Log, wanted: &[String]) -> Result<BTreeMap<String, f64>> {
+    if let Some(line) = log.first_error() {
         let lower = line.to_lowercase();
-        if FATAL.iter().any(|word| lower.contains(word)) {
-            let measure = lower.split_whitespace().skip_while(|word| *word != "measure").nth(1);
-            return Err(match measure {
-                Some(name) => Error::Other(format!("{}: the measure {name} failed: {}", deck.display(), line.trim())),
-                None => Error::Other(format!("{}: ngspice says: {}", deck.display(), line.trim())),
-            });
-        }
+        let measure = lower.split_whitespace().skip_while(|word| *word != "measure").nth(1);
+        return Err(match measure {
+            Some(name) => Error::Other(format!("{}: the measure {name} failed: {line}", log.place())),
+            None => Error::Other(format!("{}: ngspice says: {line}", log.place())),
+        });
     }
     let mut found: BTreeMap<String, f64> = BTreeMap::new();
     let asked: std::collections::BTreeSet<&str> = wanted.iter().map(String::as_str).collect();
-    for line in log.lines() {
+    for line in log.stdout.lines().chain(log.stderr.lines()) {
         let Some((name, rest)) = line.split_once('=') else { continue };
         let name = name.trim();
         if !asked.contains(name) {
@@ -184,13 +215,13 @@ pub fn figures(deck: &Path, log: &str, wanted: &[String]) -> Result<BTreeMap<Str
             .parse()
             .ok()
             .filter(|value: &f64| value.is_finite())
-            .ok_or_else(|| Error::Other(format!("{}: the figure {name} is `{word}`, not a number", deck.display())))?;
+            .ok_or_else(|| Error::Other(format!("{}: the figure {name} is `{word}`, not a number", log.place())))?;
         if found.insert(name.to_string(), value).is_some() {
-            return Err(Error::Other(format!("{}: the figure {name} is printed twice", deck.display())));
+            return Err(Error::Other(format!("{}: the figure {name} is printed twice", log.place())));
         }
     }
     if let Some(missing) = wanted.iter().find(|name| !found.contains_key(name.as_str())) {
-        return Err(Error::Other(format!("{}: ngspice printed no figure {missing}", deck.display())));
+        return Err(Error::Other(format!("{}: ngspice printed no figure {missing}", log.place())));
     }
     Ok(found)
 }
@@ -226,34 +257,48 @@ k0 = 1.234000e-12\n";
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
+    fn log(stdout: &str, stderr: &str) -> Log {
+        Log { deck: PathBuf::from("a/deck.cir"), netlist: PathBuf::from("x/lifta_hv__inv_1.spice"), stdout: stdout.into(), stderr: stderr.into() }
+    }
+
     #[test]
     fn figures_are_read_by_name() {
-        let found = figures(Path::new("deck.cir"), LOG, &names(&["m0_0_d0", "k0", "m0_0_s0"])).unwrap();
+        let found = figures(&log(LOG, ""), &names(&["m0_0_d0", "k0", "m0_0_s0"])).unwrap();
         assert_eq!(found["m0_0_d0"], 5.686021e-10);
         assert_eq!(found["k0"], 1.234e-12);
         assert_eq!(found.len(), 3);
     }
 
     #[test]
-    fn a_missing_or_garbled_figure_fails_naming_the_deck() {
-        let error = figures(Path::new("a/deck.cir"), LOG, &names(&["m0_0_d0", "m0_1_d0"])).unwrap_err().to_string();
-        assert_eq!(error, "a/deck.cir: ngspice printed no figure m0_1_d0");
+    fn a_missing_or_garbled_figure_fails_naming_the_deck_and_the_netlist() {
+        let error = figures(&log(LOG, ""), &names(&["m0_0_d0", "m0_1_d0"])).unwrap_err().to_string();
+        assert_eq!(error, "a/deck.cir (netlist x/lifta_hv__inv_1.spice): ngspice printed no figure m0_1_d0");
         let garbled = LOG.replace("1.234000e-12", "1.2.3");
-        let error = figures(Path::new("a/deck.cir"), &garbled, &names(&["k0"])).unwrap_err().to_string();
-        assert_eq!(error, "a/deck.cir: the figure k0 is `1.2.3`, not a number");
+        let error = figures(&log(&garbled, ""), &names(&["k0"])).unwrap_err().to_string();
+        assert_eq!(error, "a/deck.cir (netlist x/lifta_hv__inv_1.spice): the figure k0 is `1.2.3`, not a number");
         let twice = format!("{LOG}k0 = 2e-12\n");
-        assert!(figures(Path::new("a/deck.cir"), &twice, &names(&["k0"])).unwrap_err().to_string().contains("printed twice"));
+        assert!(figures(&log(&twice, ""), &names(&["k0"])).unwrap_err().to_string().contains("printed twice"));
         let nan = LOG.replace("1.234000e-12", "nan");
-        assert!(figures(Path::new("a/deck.cir"), &nan, &names(&["k0"])).is_err());
+        assert!(figures(&log(&nan, ""), &names(&["k0"])).is_err());
+        assert!(figures(&log("", ""), &names(&["k0"])).is_err());
     }
 
     #[test]
     fn a_failed_measure_or_an_error_line_fails() {
-        let failed = format!("{LOG}Error: measure  m0_1_d0  trig(TARG) : out of interval\n");
-        let error = figures(Path::new("a/deck.cir"), &failed, &names(&["m0_0_d0"])).unwrap_err().to_string();
-        assert!(error.starts_with("a/deck.cir: the measure m0_1_d0 failed: "), "{error}");
+        let failed = "\nError: measure  m0_1_d0  trig(TARG) : out of interval\n";
+        let error = figures(&log(LOG, failed), &names(&["m0_0_d0"])).unwrap_err().to_string();
+        assert!(error.starts_with("a/deck.cir (netlist x/lifta_hv__inv_1.spice): the measure m0_1_d0 failed: Error: measure"), "{error}");
         let stopped = format!("{LOG}doAnalyses: TRAN:  Timestep too small; time = 1e-9\n");
-        let error = figures(Path::new("a/deck.cir"), &stopped, &names(&["m0_0_d0"])).unwrap_err().to_string();
-        assert!(error.starts_with("a/deck.cir: ngspice says: doAnalyses"), "{error}");
+        let error = figures(&log(&stopped, ""), &names(&["m0_0_d0"])).unwrap_err().to_string();
+        assert!(error.ends_with("): ngspice says: doAnalyses: TRAN:  Timestep too small; time = 1e-9"), "{error}");
+    }
+
+    #[test]
+    fn the_first_error_line_is_taken_from_stderr_before_stdout() {
+        let stdout = format!("{LOG}Error: there aren't any circuits loaded\n");
+        let stderr = "\nError: unknown subckt: xdut.x1 o_y i_a\n    in line no. 5\nError: incomplete or empty netlist\n";
+        assert_eq!(log(&stdout, stderr).first_error(), Some("Error: unknown subckt: xdut.x1 o_y i_a"));
+        assert_eq!(log(&stdout, "").first_error(), Some("Error: there aren't any circuits loaded"));
+        assert_eq!(log(LOG, "Warning: gmin stepping\n").first_error(), None);
     }
 }
