@@ -723,35 +723,157 @@ pub fn read_netlist(path: &Path) -> Result<BTreeMap<String, f64>> {
     parse_netlist(path, &text)
 }
 
+/// Reads what Magic's ext2spice writes for one cell, as signoff passes it on: comments, one
+/// `.subckt` closed by `.ends` and an optional `.end`, device lines (X, M, D), resistors and
+/// capacitors, `+` continuations and `$` comments at the end of a line. Every other line fails with
+/// its number, and so does a netlist without its `.ends`, because a cut file would give a sum that
+/// is too small.
 pub fn parse_netlist(path: &Path, text: &str) -> Result<BTreeMap<String, f64>> {
     let mut total: BTreeMap<String, f64> = BTreeMap::new();
-    for (index, line) in text.lines().enumerate() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let Some(name) = words.first() else { continue };
-        if !name.starts_with(['C', 'c']) {
-            continue;
+    let mut subckt: Option<(String, usize)> = None;
+    let mut closed = false;
+    let mut ended = false;
+    for (line, statement) in statements(path, text)? {
+        let words: Vec<&str> = statement.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let fail = |reason: String| Error::input(path, line, None, reason);
+        let keyword = first.to_ascii_lowercase();
+        if ended {
+            return Err(fail(format!("`{}` follows .end", statement.trim())));
         }
-        let garbled = || Error::input(path, index + 1, None, format!("cannot read the capacitor '{}'", line.trim()));
-        let [_, a, b, value, rest @ ..] = words.as_slice() else { return Err(garbled()) };
-        if rest.iter().any(|word| !word.contains('=')) {
-            return Err(garbled());
+        if closed && keyword != ".end" {
+            return Err(fail(format!("`{}` follows the .ends of the cell", statement.trim())));
         }
-        let farads = spice_number(value).filter(|value| value.is_finite() && *value >= 0.0).ok_or_else(garbled)?;
-        let attofarads = farads * 1e18;
-        *total.entry(a.to_string()).or_default() += attofarads;
-        if a != b {
-            *total.entry(b.to_string()).or_default() += attofarads;
+        match keyword.as_str() {
+            ".subckt" => {
+                if let Some((name, at)) = &subckt {
+                    return Err(fail(format!("a second .subckt, inside {name} of line {at}")));
+                }
+                let name = words.get(1).ok_or_else(|| fail(".subckt without a name".to_string()))?;
+                subckt = Some((name.to_string(), line));
+            }
+            ".ends" => {
+                let Some((name, _)) = &subckt else { return Err(fail(".ends without a .subckt".to_string())) };
+                match words[1..] {
+                    [] => {}
+                    [other] if other == name => {}
+                    _ => return Err(fail(format!("`{}` does not close .subckt {name}", statement.trim()))),
+                }
+                closed = true;
+            }
+            ".end" if closed && words.len() == 1 => ended = true,
+            _ if subckt.is_none() => return Err(fail(format!("`{}` stands outside a .subckt", statement.trim()))),
+            _ => match keyword.chars().next() {
+                Some('c') => {
+                    let (a, b, attofarads) = capacitor(&words).map_err(|reason| fail(format!("cannot read the capacitor `{}`: {reason}", statement.trim())))?;
+                    *total.entry(a.to_string()).or_default() += attofarads;
+                    if a != b {
+                        *total.entry(b.to_string()).or_default() += attofarads;
+                    }
+                }
+                Some('r') => resistor(&words).map_err(|reason| fail(format!("cannot read the resistor `{}`: {reason}", statement.trim())))?,
+                Some('x' | 'm' | 'd') => device(&words).map_err(|reason| fail(format!("cannot read the device `{}`: {reason}", statement.trim())))?,
+                _ => return Err(fail(format!("`{}` is no line of Magic's extraction", statement.trim()))),
+            },
         }
     }
-    Ok(total)
+    let last = text.lines().count().max(1);
+    match subckt {
+        None => Err(Error::input(path, last, None, "the netlist holds no .subckt")),
+        Some((name, at)) if !closed => Err(Error::input(path, last, None, format!("the netlist ends without the .ends of .subckt {name} (line {at})"))),
+        Some(_) => Ok(total),
+    }
+}
+
+/// The netlist's statements with the line each starts on: `+` lines joined to the one before, and
+/// comments dropped.
+fn statements(path: &Path, text: &str) -> Result<Vec<(usize, String)>> {
+    let mut found: Vec<(usize, String)> = Vec::new();
+    for (index, raw) in text.lines().enumerate() {
+        let line = match raw.char_indices().find(|&(at, character)| character == '$' && raw[..at].ends_with(char::is_whitespace)) {
+            Some((at, _)) => &raw[..at],
+            None => raw,
+        };
+        let body = line.trim_start();
+        if body.starts_with('*') {
+            continue;
+        }
+        if let Some(rest) = body.strip_prefix('+') {
+            match found.last_mut() {
+                Some((_, statement)) if !statement.trim().is_empty() => {
+                    statement.push(' ');
+                    statement.push_str(rest);
+                }
+                _ => return Err(Error::input(path, index + 1, None, "a `+` line continues no statement")),
+            }
+            continue;
+        }
+        found.push((index + 1, line.to_string()));
+    }
+    Ok(found)
+}
+
+/// The two nodes and the value in aF of `Cname a b value`.
+fn capacitor<'a>(words: &[&'a str]) -> std::result::Result<(&'a str, &'a str, f64), String> {
+    let [_, a, b, value] = words else {
+        return Err(format!("{} words where a name, two nodes and a value are expected", words.len()));
+    };
+    if a.contains('=') || b.contains('=') {
+        return Err("a parameter stands where a node is expected".to_string());
+    }
+    Ok((a, b, capacitance(value)? * 1e18))
+}
+
+/// A capacitor's value in farads. Magic writes a scale suffix (0.79f) or zero, and signoff passes it
+/// on with an exponent (7.9e-16), so a value with neither is refused: 0.3158 would be taken as 0.3158 F.
+fn capacitance(word: &str) -> std::result::Result<f64, String> {
+    let (number, suffix) = split_number(word).ok_or_else(|| format!("`{word}` is not a number"))?;
+    let value = spice_number(word).filter(|value| value.is_finite() && *value >= 0.0).ok_or_else(|| format!("`{word}` is not a capacitance"))?;
+    if !["", "a", "af", "f", "ff", "p", "pf", "n", "nf", "u", "uf"].contains(&suffix.to_ascii_lowercase().as_str()) {
+        return Err(format!("`{word}` has a scale other than a, f, p, n or u"));
+    }
+    if value != 0.0 && suffix.is_empty() && !number.contains(['e', 'E']) {
+        return Err(format!("`{word}` has neither a scale suffix nor an exponent, so it would be read as {word} F"));
+    }
+    Ok(value)
+}
+
+fn resistor(words: &[&str]) -> std::result::Result<(), String> {
+    let [_, a, b, value] = words else {
+        return Err(format!("{} words where a name, two nodes and a value are expected", words.len()));
+    };
+    if a.contains('=') || b.contains('=') {
+        return Err("a parameter stands where a node is expected".to_string());
+    }
+    spice_number(value).filter(|value| value.is_finite() && *value >= 0.0).map(|_| ()).ok_or_else(|| format!("`{value}` is not a resistance"))
+}
+
+/// `Xname node... model key=value...`: at least one node and a model, then parameters only.
+fn device(words: &[&str]) -> std::result::Result<(), String> {
+    let positional = words.iter().take_while(|word| !word.contains('=')).count();
+    if positional < 3 {
+        return Err("a device needs a name, a node and a model".to_string());
+    }
+    for word in &words[positional..] {
+        let (key, value) = word.split_once('=').ok_or_else(|| format!("`{word}` follows the parameters"))?;
+        if key.is_empty() || spice_number(value).is_none_or(|value| !value.is_finite()) {
+            return Err(format!("`{word}` is not a parameter with a number"));
+        }
+    }
+    Ok(())
+}
+
+/// A word split into its longest leading number and the letters after it.
+fn split_number(word: &str) -> Option<(&str, &str)> {
+    let end = (1..=word.len()).rev().find(|end| word.is_char_boundary(*end) && word[..*end].parse::<f64>().is_ok())?;
+    Some(word.split_at(end))
 }
 
 /// A SPICE number with its optional scale suffix and farad unit (1.5e-16, 0.15f, 150aF).
 fn spice_number(word: &str) -> Option<f64> {
-    let lower = word.to_ascii_lowercase();
-    let split = (1..=lower.len()).rev().find(|end| lower.is_char_boundary(*end) && lower[..*end].parse::<f64>().is_ok())?;
-    let (number, suffix) = lower.split_at(split);
-    let suffix = suffix.strip_suffix('f').filter(|rest| !rest.is_empty()).unwrap_or(suffix);
+    let (number, suffix) = split_number(word)?;
+    let lower = suffix.to_ascii_lowercase();
+    let suffix = lower.strip_suffix('f').filter(|rest| !rest.is_empty()).unwrap_or(&lower);
     let scale = match suffix {
         "" => 1.0,
         "t" => 1e12,
@@ -1063,12 +1185,60 @@ end
     }
 
     #[test]
+    fn magics_own_lines_are_read() {
+        let text = "* NGSPICE file created from flat.ext - technology: sky130A\n\n.subckt flat A\n+ B\nX0 A B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.1113 pd=1.075 w=0.795 l=0.5\nC0 A B 0.00229f\nC1 A VGND 0\nC2 B VNB 5.5959f $ **FLOATING\nC3 A B 0.1p\nRfloat0 VNB 0 1e15\n.ends\n.end\n";
+        let caps = parse_netlist(Path::new("t.spice"), text).unwrap();
+        assert!(close(caps["A"], 100002.29) && close(caps["B"], 105598.19) && close(caps["VGND"], 0.0), "{caps:?}");
+    }
+
+    fn refused(body: &str, line: usize, words: &str) {
+        let text = format!("* t\n.subckt t A B\nC0 A B 1e-15\n{body}");
+        let error = parse_netlist(Path::new("t.spice"), &text).unwrap_err().to_string();
+        assert!(error.starts_with(&format!("t.spice:{line}: ")), "{body}: {error}");
+        assert!(error.contains(words), "{body}: {error}");
+        assert_eq!(error.lines().count(), 1, "{error}");
+    }
+
+    #[test]
     fn a_garbled_capacitor_names_its_line() {
-        for line in ["C1 A B 1x5e-16", "C1 A B", "C1 A B -1e-15", "C1 A B 1e-15 extra"] {
-            let text = format!("* t\nC0 A B 1e-15\n{line}\n");
-            let error = parse_netlist(Path::new("t.spice"), &text).unwrap_err().to_string();
-            assert!(error.starts_with("t.spice:3:"), "{line}: {error}");
+        for line in ["C1 A B 1x5e-16", "C1 A B", "C1 A B -1e-15", "C1 A B 1e-15 extra", "C1 A B 2meg", "C1 A B inf", "C1 A m=2 1e-15"] {
+            refused(&format!("{line}\n.ends\n"), 4, "cannot read the capacitor");
         }
         assert!(read_netlist(Path::new("tests/cases/no_such.spice")).is_err());
+    }
+
+    #[test]
+    fn a_value_without_scale_or_exponent_is_refused() {
+        refused("C1 A B 0.3158\n.ends\n", 4, "would be read as 0.3158 F");
+        refused("C1 A B 3\n.ends\n", 4, "would be read as 3 F");
+        for value in ["3.158e-16", "0.3158f", "315.8a", "0.3158fF", "0", "0.0"] {
+            let text = format!("* t\n.subckt t A B\nC1 A B {value}\n.ends\n");
+            assert!(parse_netlist(Path::new("t.spice"), &text).is_ok(), "{value}");
+        }
+    }
+
+    #[test]
+    fn a_netlist_without_its_ends_is_refused_at_its_last_line() {
+        refused("C1 A B 2e-15\n", 4, "ends without the .ends of .subckt t (line 2)");
+        refused("C1 A B 2e-15\n* trailing comment\n", 5, "ends without the .ends");
+        let error = parse_netlist(Path::new("t.spice"), "* t\nC0 A B 1e-15\n").unwrap_err().to_string();
+        assert!(error.starts_with("t.spice:2: ") && error.contains("stands outside a .subckt"), "{error}");
+        let error = parse_netlist(Path::new("t.spice"), "").unwrap_err().to_string();
+        assert!(error.starts_with("t.spice:1: ") && error.contains("holds no .subckt"), "{error}");
+    }
+
+    #[test]
+    fn lines_that_magic_does_not_write_are_refused() {
+        refused("V1 A 0 3.3\n.ends\n", 4, "no line of Magic's extraction");
+        refused(".include models.spice\n.ends\n", 4, "no line of Magic's extraction");
+        refused("X1 A\n.ends\n", 4, "cannot read the device");
+        refused("X1 A B model w=wide\n.ends\n", 4, "cannot read the device");
+        refused("X1 A B model w=1 C\n.ends\n", 4, "cannot read the device");
+        refused("R1 A B ten\n.ends\n", 4, "cannot read the resistor");
+        refused(".ends u\n", 4, "does not close .subckt t");
+        refused(".subckt u\n.ends\n", 4, "a second .subckt");
+        refused(".ends\nC1 A B 1e-15\n", 5, "follows the .ends");
+        refused(".ends\n.end\n.end\n", 6, "follows .end");
+        refused("\n+ C1 A B 1e-15\n.ends\n", 5, "continues no statement");
     }
 }

@@ -451,11 +451,13 @@ impl Nets {
     }
 }
 
+// a column of ten with a space in front, so that a figure too wide for it cannot run into the next
 fn femto(value: Option<f64>) -> String {
-    match value {
-        Some(value) => format!("{:>7.3} fF", value / 1000.0),
-        None => format!("{:>10}", "-"),
-    }
+    let text = match value {
+        Some(value) => format!("{:.3} fF", value / 1000.0),
+        None => "-".to_string(),
+    };
+    format!(" {text:>9}")
 }
 
 fn main() -> ExitCode {

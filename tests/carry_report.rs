@@ -223,3 +223,60 @@ fn a_garbled_or_missing_pending_list_stops_the_report() {
     assert!(!output.status.success());
     assert!(stderr.contains("tests/cases/carry/no_such_pending: "), "{stderr}");
 }
+
+fn failure(output: &Output) -> String {
+    let (stdout, stderr) = text(output);
+    assert!(!output.status.success(), "{stdout}");
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    stderr
+}
+
+#[test]
+fn a_netlist_without_its_ends_fails_with_its_last_line() {
+    let stderr = failure(&report(&["fa_mirror_1"], None, &root().join("tests/cases/report/cut")));
+    let wanted = format!("tests/cases/report/cut/{CELL}.spice:6: the netlist ends without the .ends of .subckt {CELL} (line 2)\n");
+    assert!(stderr.ends_with(&wanted), "{stderr}");
+
+    // the extraction cut to its first 100 lines, whose sum would meet the budget, fails as well
+    let text = std::fs::read_to_string(extracted().join(format!("{CELL}.spice"))).unwrap();
+    let folder = scratch("cut-100");
+    let netlist = folder.join(format!("{CELL}.spice"));
+    std::fs::write(&netlist, text.lines().take(100).map(|line| format!("{line}\n")).collect::<String>()).unwrap();
+    let list = pending("cut-100-list", &format!("{ROW}  over the budget\n"));
+    let stderr = failure(&report(&["fa_mirror_1", "--pending", &list.to_string_lossy()], None, &folder));
+    assert_eq!(stderr, format!("lifta: {}:100: the netlist ends without the .ends of .subckt {CELL} (line 2)\n", netlist.display()));
+}
+
+#[test]
+fn a_capacitor_without_scale_or_exponent_fails_with_its_line() {
+    let stderr = failure(&report(&["fa_mirror_1"], None, &root().join("tests/cases/report/unitless")));
+    assert!(stderr.contains(&format!("tests/cases/report/unitless/{CELL}.spice:6: cannot read the capacitor `Cw2 COUT VGND 0.3158`")), "{stderr}");
+    assert!(stderr.ends_with("so it would be read as 0.3158 F\n"), "{stderr}");
+
+    // the extraction with its last capacitor's value cut to 0.3158
+    let text = std::fs::read_to_string(extracted().join(format!("{CELL}.spice"))).unwrap();
+    let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let last = lines.iter().rposition(|line| line.starts_with('C')).expect("the extraction holds capacitors");
+    let mut words: Vec<&str> = lines[last].split_whitespace().collect();
+    words[3] = "0.3158";
+    lines[last] = words.join(" ");
+    let folder = scratch("unitless");
+    let netlist = folder.join(format!("{CELL}.spice"));
+    std::fs::write(&netlist, lines.join("\n") + "\n").unwrap();
+    let list = pending("unitless-list", &format!("{ROW}  over the budget\n"));
+    let stderr = failure(&report(&["fa_mirror_1", "--pending", &list.to_string_lossy()], None, &folder));
+    assert!(stderr.starts_with(&format!("lifta: {}:{}: cannot read the capacitor", netlist.display(), last + 1)), "{stderr}");
+}
+
+// a figure wider than its column stays apart from the one before it
+#[test]
+fn a_wide_figure_does_not_run_into_the_estimate() {
+    let output = report(&["fa_mirror_1"], None, &root().join("tests/cases/report/wide"));
+    let (stdout, stderr) = text(&output);
+    assert!(!output.status.success());
+    let line = stdout.lines().find(|line| line.trim_start().starts_with("con ")).unwrap_or_else(|| panic!("{stdout}"));
+    let words: Vec<&str> = line.split_whitespace().collect();
+    assert_eq!(words.len(), 5, "{line}");
+    assert_eq!(words[3..], ["1234.500", "fF"], "{line}");
+    assert!(stderr.contains("over the budget of 2.81 fF"), "{stderr}");
+}
