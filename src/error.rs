@@ -69,3 +69,40 @@ pub fn line_column(text: &str, offset: usize) -> (usize, usize) {
     let column = before.rsplit('\n').next().map(|part| part.chars().count()).unwrap_or(0) + 1;
     (line, column)
 }
+
+/// The reason of a TOML error on one line. toml gives an empty message where the text ends after
+/// `key =`, so a reason is supplied for that case.
+pub fn toml_reason(text: &str, error: &toml::de::Error) -> String {
+    let lines: Vec<&str> = error.message().lines().map(str::trim).filter(|line| !line.is_empty()).collect();
+    if !lines.is_empty() {
+        return lines.join(", ");
+    }
+    let start = error.span().map(|span| span.start).unwrap_or(text.len()).min(text.len());
+    if text[start..].trim().is_empty() && text[..start].trim_end().ends_with('=') {
+        "the file ends after `=`, where a value is expected".to_string()
+    } else {
+        "the TOML parser stops here and gives no reason".to_string()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn reason(text: &str) -> String {
+        toml_reason(text, &toml::from_str::<toml::Table>(text).unwrap_err())
+    }
+
+    #[test]
+    fn a_file_cut_after_the_equals_sign_has_a_reason() {
+        for text in ["name =", "name = ", "name = \"x\"\nname =", "[rows]\np = "] {
+            assert_eq!(reason(text), "the file ends after `=`, where a value is expected", "{text:?}");
+        }
+    }
+
+    #[test]
+    fn the_parsers_own_reason_is_kept_on_one_line() {
+        assert_eq!(reason("a = [1,"), "invalid array, expected `]`");
+        assert_eq!(reason("a = 1\na = 2"), "duplicate key `a` in document root");
+    }
+}

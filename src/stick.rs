@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use serde::de::{Deserialize, Deserializer, MapAccess, SeqAccess, Visitor};
 use toml::Spanned;
 
-use crate::error::{line_column, Error, Result};
+use crate::error::{line_column, toml_reason, Error, Result};
 use crate::geom::CellClass;
 use crate::logic;
 
@@ -824,13 +824,7 @@ impl Source<'_> {
     }
 
     fn toml_error(&self, error: &toml::de::Error) -> Error {
-        let message: Vec<&str> = error
-            .message()
-            .lines()
-            .map(str::trim)
-            .filter(|line| !line.is_empty())
-            .collect();
-        let mut message = format!("bad TOML: {}", message.join(", "));
+        let mut message = format!("bad TOML: {}", toml_reason(self.text, error));
 
         // toml hands a date to the visitor as a map under a private key, so the type error names that key
         if message.contains("$__toml_private_datetime") {

@@ -198,7 +198,7 @@ impl Template {
                 .span()
                 .map(|span| line_column(text, span.start))
                 .unwrap_or((1, 1));
-            Error::input(path, line, Some(column), error.message().to_string())
+            Error::input(path, line, Some(column), crate::error::toml_reason(text, &error))
         })?;
 
         // a key's line, for messages about values that parsed but make no sense

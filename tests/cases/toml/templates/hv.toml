@@ -1,0 +1,2 @@
+# a template cut after its first equals sign
+name =
