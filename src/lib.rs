@@ -14,6 +14,7 @@ pub mod rules;
 pub mod size;
 pub mod speed;
 pub mod stick;
+pub mod switch;
 pub mod template;
 pub mod write;
 pub mod build;

@@ -8,6 +8,7 @@ use toml::Spanned;
 use crate::error::{line_column, toml_reason, Error, Result};
 use crate::geom::CellClass;
 use crate::logic;
+use crate::switch;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum TokenKind {
@@ -423,6 +424,7 @@ impl Stick {
             None => return Err(missing("function")),
         };
         let mut function = BTreeMap::new();
+        let mut function_lines = BTreeMap::new();
         for (key, node) in function_entries {
             let output = key.get_ref();
             if !output_names.contains(output.as_str()) {
@@ -460,6 +462,7 @@ impl Stick {
                 }
             }
             function.insert(output.clone(), expression.to_string());
+            function_lines.insert(output.clone(), source.line(key.span().start));
         }
         for output in &outputs {
             if !function.contains_key(&output.name) {
@@ -548,6 +551,26 @@ impl Stick {
             }
             None => None,
         };
+
+        // devices against the function
+        let input_list: Vec<String> = inputs.iter().map(|port| port.name.clone()).collect();
+        let output_list: Vec<String> = outputs.iter().map(|port| port.name.clone()).collect();
+        if input_list.len() > switch::MOST_INPUTS {
+            let line = lines.get("inputs").copied().unwrap_or(1);
+            return Err(Error::input(path, line, None, format!("{} inputs, and the devices are checked against the function for at most {}", input_list.len(), switch::MOST_INPUTS)));
+        }
+        let expressions: BTreeMap<String, logic::Expr> = function
+            .iter()
+            .map(|(output, text)| logic::parse(text).map(|expression| (output.clone(), expression)))
+            .collect::<std::result::Result<_, _>>()
+            .expect("every function parsed above");
+        if let Some(miss) = switch::check(&input_list, &output_list, &expressions, &switch::switches(&p, &n)) {
+            let line = match &miss.finding {
+                switch::Finding::Differs { output, .. } | switch::Finding::Output { output, .. } => function_lines[output],
+                switch::Finding::Node { .. } => lines["rows"],
+            };
+            return Err(Error::input(path, line, None, miss.to_string()));
+        }
 
         Ok(Stick {
             path: path.to_path_buf(),
@@ -1414,8 +1437,9 @@ n = "VGND [A] Y Y""#)).unwrap();
 
     #[test]
     fn stick_gate_over_empty_or_break_is_allowed() {
-        parse(&edit(NAND, "n = \"Y [A] m [B] VGND\"", "n = \"Y [A] VGND . .\"")).unwrap();
-        parse(&edit(NAND, "n = \"Y [A] m [B] VGND\"", "n = \"Y [A] VGND | .\"")).unwrap();
+        let apart = edit(NAND, "p = \"Y [A] VPWR [B] Y\"", "p = \"Y [A] VPWR [B] Y . .\"");
+        parse(&edit(&apart, "n = \"Y [A] m [B] VGND\"", "n = \"Y [A] m . m [B] VGND\"")).unwrap();
+        parse(&edit(&apart, "n = \"Y [A] m [B] VGND\"", "n = \"Y [A] m | m [B] VGND\"")).unwrap();
     }
 
     #[test]
