@@ -2,7 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use lifta::access;
 use lifta::build::{self, Outcome, Status};
@@ -14,27 +14,85 @@ use lifta::stick::{Carry, Stick};
 use lifta::template::Template;
 
 #[derive(Parser)]
-#[command(name = "lifta", about = "Retargets stick cells to SKY130 row templates")]
-struct Cli {
-    /// folder of the cell sources
-    #[arg(long = "cells", id = "cell_folder", default_value = "cells", global = true)]
-    cell_folder: PathBuf,
-    /// folder of the templates
-    #[arg(long, default_value = "templates", global = true)]
-    templates: PathBuf,
-    /// folder that receives build/TEMPLATE/...
-    #[arg(long, default_value = "build", global = true)]
-    out: PathBuf,
+#[command(name = "lifta", version, about = "Retargets stick cells to SKY130 row templates")]
+struct Arguments {
+    #[command(flatten)]
+    folders: Folders,
     #[command(subcommand)]
     command: Command,
+}
+
+// given before the command or after it, but once
+#[derive(Args, Clone, Default)]
+struct Folders {
+    /// folder of the cell sources [default: cells]
+    #[arg(long = "cells", id = "cell_folder", value_name = "DIR")]
+    cell_folder: Option<PathBuf>,
+    #[command(flatten)]
+    templates: TemplateFolder,
+    /// folder that receives TEMPLATE/... [default: build]
+    #[arg(long, value_name = "DIR")]
+    out: Option<PathBuf>,
+}
+
+#[derive(Args, Clone, Default)]
+struct TemplateFolder {
+    /// folder of the templates [default: templates]
+    #[arg(long, value_name = "DIR")]
+    templates: Option<PathBuf>,
+}
+
+struct Cli {
+    cell_folder: PathBuf,
+    templates: PathBuf,
+    out: PathBuf,
+    command: Command,
+}
+
+impl Cli {
+    fn new(arguments: Arguments) -> Result<Cli> {
+        let before = arguments.folders;
+        let (after, name) = match &arguments.command {
+            Command::Rules { folder, .. } => {
+                if before.cell_folder.is_some() || before.out.is_some() {
+                    return Err(Error::Other("lifta rules reads no cells and writes nothing, so it takes neither --cells nor --out".into()));
+                }
+                (Folders { templates: folder.clone(), ..Folders::default() }, "rules")
+            }
+            Command::Build { folders, .. } => (folders.clone(), "build"),
+            Command::Report { folders, .. } => (folders.clone(), "report"),
+            Command::Char { folders, .. } => (folders.clone(), "char"),
+            Command::Verilog { folders, .. } => (folders.clone(), "verilog"),
+        };
+        let pick = |option: &str, before: &Option<PathBuf>, after: &Option<PathBuf>, default: &str| match (before, after) {
+            (Some(_), Some(_)) => Err(Error::Other(format!("--{option} is given both before and after {name}"))),
+            (Some(path), None) | (None, Some(path)) => Ok(path.clone()),
+            (None, None) => Ok(PathBuf::from(default)),
+        };
+        Ok(Cli {
+            cell_folder: pick("cells", &before.cell_folder, &after.cell_folder, "cells")?,
+            templates: pick("templates", &before.templates.templates, &after.templates.templates, "templates")?,
+            out: pick("out", &before.out, &after.out, "build")?,
+            command: arguments.command,
+        })
+    }
 }
 
 #[derive(Subcommand)]
 enum Command {
     /// Build cells for a template and write their GDS, LEF and CDL
-    Build { template: String, cells: Vec<String> },
+    Build {
+        template: String,
+        cells: Vec<String>,
+        #[command(flatten)]
+        folders: Folders,
+    },
     /// Print the rule table in use
-    Rules { template: String },
+    Rules {
+        template: String,
+        #[command(flatten)]
+        folder: TemplateFolder,
+    },
     /// List each cell as routed, routed with aid or not routed, and each adder's speed rule and
     /// carry wiring against the template's budget
     Report {
@@ -46,6 +104,8 @@ enum Command {
         /// pending list whose lifta:figure:carry-wiring-CELL rows leave a missed carry budget open
         #[arg(long, value_name = "FILE")]
         pending: Option<PathBuf>,
+        #[command(flatten)]
+        folders: Folders,
     },
     /// Characterise the cells at one corner of the limits file and write its Liberty
     Char {
@@ -61,6 +121,8 @@ enum Command {
         /// folder of extracted netlists, CELL.spice [default: OUT/extracted]
         #[arg(long, value_name = "DIR")]
         extracted: Option<PathBuf>,
+        #[command(flatten)]
+        folders: Folders,
     },
     /// Write each cell's Verilog model, with specify delays from the typical Liberty
     Verilog {
@@ -78,6 +140,8 @@ enum Command {
         /// folder for the models [default: OUT/TEMPLATE/verilog]
         #[arg(long, value_name = "DIR")]
         to: Option<PathBuf>,
+        #[command(flatten)]
+        folders: Folders,
     },
 }
 
@@ -119,7 +183,7 @@ fn write_text(path: &Path, text: &str) -> Result<()> {
 /// Runs one command and returns the reasons it fails on, one line each.
 fn run(cli: &Cli) -> Result<Vec<String>> {
     match &cli.command {
-        Command::Build { template, cells } => {
+        Command::Build { template, cells, .. } => {
             let (template, rules) = load(cli, template)?;
             let outcomes: Vec<Outcome> = outcomes(cli, &template, &rules, cells)?.into_iter().map(|(_, outcome)| outcome).collect();
             let folder = cli.out.join(&template.name);
@@ -138,11 +202,11 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
             }
             write_text(&folder.join("failed"), &build::failed_text(&outcomes))?;
         }
-        Command::Rules { template } => {
+        Command::Rules { template, .. } => {
             let (_, rules) = load(cli, template)?;
             print!("{}", rules.print());
         }
-        Command::Report { template, cells, extracted, pending } => {
+        Command::Report { template, cells, extracted, pending, .. } => {
             let (template, rules) = load(cli, template)?;
             let model = lifta::cap::Model::read(&lifta::rules::tech_path()?)?;
             let listed = match pending {
@@ -181,10 +245,10 @@ fn run(cli: &Cli) -> Result<Vec<String>> {
             }
             return Ok(report.failures);
         }
-        Command::Char { template, corner, cells, jobs, limits, extracted } => {
+        Command::Char { template, corner, cells, jobs, limits, extracted, .. } => {
             return characterise(cli, template, corner, cells, *jobs, limits.as_deref(), extracted.as_deref());
         }
-        Command::Verilog { template, cells, liberty, corner, limits, to } => {
+        Command::Verilog { template, cells, liberty, corner, limits, to, .. } => {
             let template = load_template(cli, template)?;
             let paths = build::stick_paths(&cli.cell_folder, &template, cells)?;
             let sticks: Vec<Stick> = paths.iter().map(|path| Stick::load(path)).collect::<Result<_>>()?;
@@ -461,8 +525,7 @@ fn femto(value: Option<f64>) -> String {
 }
 
 fn main() -> ExitCode {
-    let cli = Cli::parse();
-    match run(&cli) {
+    match Cli::new(Arguments::parse()).and_then(|cli| run(&cli)) {
         Ok(failures) if failures.is_empty() => ExitCode::SUCCESS,
         Ok(failures) => {
             for reason in failures {

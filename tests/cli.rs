@@ -139,3 +139,71 @@ fn a_size_at_the_least_width_builds() {
     let cdl = std::fs::read_to_string(out.join("hv/cdl/lifta_hv__slim_inv.cdl")).unwrap();
     assert!(cdl.contains("w=0.42 "), "{cdl}");
 }
+
+fn bare(args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_lifta")).current_dir(root()).args(args).output().expect("lifta runs")
+}
+
+#[test]
+fn the_version_is_printed() {
+    for option in ["--version", "-V"] {
+        let result = bare(&[option]);
+        assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+        assert_eq!(String::from_utf8_lossy(&result.stdout), format!("lifta {}\n", env!("CARGO_PKG_VERSION")));
+    }
+}
+
+// the long options of a help text, in order
+fn options(help: &str) -> Vec<String> {
+    help.lines()
+        .filter_map(|line| line.split(|c: char| c.is_whitespace() || c == ',').find(|word| word.starts_with("--")))
+        .map(str::to_string)
+        .collect()
+}
+
+#[test]
+fn each_commands_help_lists_only_the_options_it_uses() {
+    let folders = ["--cells", "--templates", "--out"];
+    let cases: [(&str, Vec<&str>); 5] = [
+        ("build", folders.to_vec()),
+        ("rules", vec!["--templates"]),
+        ("report", [&["--extracted", "--pending"][..], &folders].concat()),
+        ("char", [&["--jobs", "--limits", "--extracted"][..], &folders].concat()),
+        ("verilog", [&["--liberty", "--corner", "--limits", "--to"][..], &folders].concat()),
+    ];
+    for (command, expected) in cases {
+        let result = bare(&[command, "--help"]);
+        assert!(result.status.success(), "{command}");
+        let mut expected: Vec<String> = expected.iter().map(|option| option.to_string()).collect();
+        expected.push("--help".to_string());
+        assert_eq!(options(&String::from_utf8_lossy(&result.stdout)), expected, "{command}");
+    }
+}
+
+#[test]
+fn an_option_that_a_command_does_not_use_is_refused() {
+    for args in [["rules", "hv", "--cells", "cells"], ["rules", "hv", "--out", "build"]] {
+        let result = bare(&args);
+        assert_eq!(result.status.code(), Some(2), "{args:?}");
+        assert!(String::from_utf8_lossy(&result.stderr).contains(&format!("unexpected argument '{}'", args[2])), "{args:?}");
+    }
+    for args in [["--cells", "cells", "rules", "hv"], ["--out", "build", "rules", "hv"]] {
+        let result = bare(&args);
+        assert_eq!(result.status.code(), Some(1), "{args:?}");
+        assert_eq!(String::from_utf8_lossy(&result.stderr), "lifta: lifta rules reads no cells and writes nothing, so it takes neither --cells nor --out\n");
+    }
+}
+
+#[test]
+fn a_folder_given_before_and_after_the_command_is_refused() {
+    let out = scratch("twice");
+    let result = bare(&["--out", out.to_str().unwrap(), "build", "hv", "inv_1", "--out", out.to_str().unwrap()]);
+    assert_eq!(result.status.code(), Some(1));
+    assert_eq!(String::from_utf8_lossy(&result.stderr), "lifta: --out is given both before and after build\n");
+    assert!(files(&out).is_empty());
+
+    // either place alone is taken
+    let result = bare(&["--out", out.to_str().unwrap(), "build", "hv", "inv_1"]);
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    assert!(out.join("hv/gds/lifta_hv__inv_1.gds").exists());
+}
