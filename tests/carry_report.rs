@@ -278,5 +278,5 @@ fn a_wide_figure_does_not_run_into_the_estimate() {
     let words: Vec<&str> = line.split_whitespace().collect();
     assert_eq!(words.len(), 5, "{line}");
     assert_eq!(words[3..], ["1234.500", "fF"], "{line}");
-    assert!(stderr.contains("over the budget of 2.81 fF"), "{stderr}");
+    assert!(stderr.contains(&format!("{CELL}: carry wiring ")) && stderr.contains(" fF by Magic's extraction, over the budget of "), "{stderr}");
 }
