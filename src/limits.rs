@@ -51,7 +51,7 @@ pub fn kit_and_corner(path: &Path, name: Option<&str>) -> Result<(Option<String>
 fn read(path: &Path, text: &str) -> Result<(Option<String>, Vec<Corner>)> {
     let raw: RawLimits = toml::from_str(text).map_err(|error| {
         let (line, column) = error.span().map(|span| line_column(text, span.start)).unwrap_or((1, 1));
-        Error::input(path, line, Some(column), error.message().to_string())
+        Error::input(path, line, Some(column), crate::error::toml_reason(text, &error))
     })?;
     let corners = raw
         .corner
@@ -154,5 +154,7 @@ process = "ss"
         assert!(error.starts_with("x.toml:1:1: ") && error.contains("name"), "{error}");
         let error = corners(Path::new("tests/cases/verilog/absent.toml")).unwrap_err().to_string();
         assert!(error.starts_with("tests/cases/verilog/absent.toml: "), "{error}");
+        let error = parse(Path::new("x.toml"), "[[corner]]\nname =").unwrap_err().to_string();
+        assert!(error.starts_with("x.toml:2:") && error.ends_with("the file ends after `=`, where a value is expected"), "{error}");
     }
 }

@@ -63,6 +63,26 @@ fn a_missing_or_garbled_netlist_fails_before_any_run() {
     assert!(stderr(&output).contains("tests/cases/char/extracted/lifta_hv__garbled_1.spice: no .subckt lifta_hv__garbled_1"), "{}", stderr(&output));
 }
 
+#[test]
+fn a_cut_netlist_or_a_capacitor_without_its_unit_fails_before_any_run() {
+    let inv = text(&root().join("tests/cases/char/extracted/lifta_hv__inv_1.spice"));
+    let cut = inv.replace(".ends lifta_hv__inv_1\n", "");
+    let bare = inv.replace("C1 Y VGND 0.4f", "C1 Y VGND 0.4");
+    for (name, netlist, message) in [
+        ("cut", cut, ".spice:7: the netlist ends without the .ends of .subckt lifta_hv__inv_1 (line 3)"),
+        ("bare", bare, ".spice:7: cannot read the capacitor"),
+    ] {
+        let out = scratch(name);
+        let extracted = out.join("extracted");
+        std::fs::create_dir_all(&extracted).unwrap();
+        std::fs::write(extracted.join("lifta_hv__inv_1.spice"), netlist).unwrap();
+        let output = lifta(&["--cells", "tests/cases/char/cells", "--out", out.to_str().unwrap(), "char", "hv", "tt_025C_3v30", "inv_1", "--extracted", extracted.to_str().unwrap()]);
+        assert!(!output.status.success(), "{name}");
+        assert!(stderr(&output).contains(message), "{name}: {}", stderr(&output));
+        assert!(!out.join("char").exists(), "{name}: no run started");
+    }
+}
+
 /// The 20 to 80 % transitions (rise, fall) of the test inverter's output at a load, with the input
 /// at 1.5 ns, from a deck written here that loads the kit's models by `.lib`.
 fn transitions(folder: &Path, load: f64) -> (f64, f64) {

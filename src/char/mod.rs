@@ -104,7 +104,7 @@ impl Settings {
     pub fn parse(path: &Path, text: &str) -> Result<Settings> {
         let raw: RawFile = toml::from_str(text).map_err(|error| {
             let (line, column) = error.span().map(|span| line_column(text, span.start)).unwrap_or((1, 1));
-            Error::input(path, line, Some(column), error.message().to_string())
+            Error::input(path, line, Some(column), crate::error::toml_reason(text, &error))
         })?;
         let Some(spanned) = raw.characterisation else {
             return Err(Error::Other(format!("{}: the template has no [char] table, which lifta char needs", path.display())));
@@ -245,6 +245,9 @@ pub fn cell_spec(stick: &Stick, template: &Template, extracted: &Path, lef: &Pat
     let netlist = extracted.join(format!("{name}.spice"));
     let text = std::fs::read_to_string(&netlist).map_err(|error| Error::io(&netlist, error))?;
     let ports = subckt_ports(&netlist, &text, &name)?;
+
+    // a cut netlist or a capacitor without its unit would still simulate
+    crate::cap::parse_netlist(&netlist, &text)?;
     for pin in stick.inputs.iter().chain(&stick.outputs) {
         if !ports.contains(pin) {
             return Err(Error::Other(format!("{}: the subcircuit {name} has no port {pin}, which {} names", netlist.display(), stick.path.display())));
