@@ -70,7 +70,7 @@ test:
 		$(MAKE) --no-print-directory layers || status=1; \
 		layers=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
-		python3 -m unittest benches/test_carry.py benches/test_adder8.py benches/test_sum_block.py benches/test_cell_table.py block/test_pins.py || status=1; \
+		python3 -m unittest benches/test_carry.py benches/test_adder8.py benches/test_sum_block.py benches/test_cell_table.py block/test_pins.py block/test_stream.py || status=1; \
 		benches=$$(( $$(date +%s) - begin )); \
 		signoff extract signoff/hv.toml || status=1; \
 		started=$$(date +%s); \

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Logic of block/adder8.v on its cells' CDL, by ngspice, against the sums computed here."""
 
+import bisect
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from textfile import read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "block" / "adder8.v"
@@ -47,27 +50,73 @@ def expected(a, b, cin):
 def net_name(text):
     match = re.fullmatch(r"\s*(\w+)\s*(?:\[(\d+)\])?\s*", text)
     if not match:
-        raise BenchError(f"cannot read the net '{text.strip()}'")
+        raise BenchError(f"cannot read the net '{' '.join(text.split())}'")
     name, bit = match.groups()
     return f"{name}_{bit}" if bit is not None else name
 
 
+class Instance(tuple):
+    """(cell, name, {port: net}), with the file and line it was read from."""
+
+    def __new__(cls, cell, name, connections, where):
+        instance = super().__new__(cls, (cell, name, connections))
+        instance.where = where
+        return instance
+
+
+DECLARATION = re.compile(r"(module|endmodule|input|output|inout|wire)\b")
+INSTANCE = re.compile(r"(\w+)\s+(\w+)\s*\((.*)\)", re.S)
+
+
 def read_netlist(text, path="adder8.v"):
-    """Instances of a structural module: (cell, name, {port: net})."""
-    body = re.sub(r"//[^\n]*", "", text)
+    """Instances of a structural module of library cells; every other statement must be a declaration."""
+    # comments are blanked rather than removed, so that offsets keep their lines
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", lambda match: re.sub(r"[^\n]", " ", match.group()), text, flags=re.S)
+    starts = [0] + [match.end() for match in re.finditer(r"\n", body)]
+
+    def where(offset):
+        return f"{path}:{bisect.bisect_right(starts, offset)}"
+
     instances = []
-    for match in re.finditer(r"\b(lifta_\w+)\s+(\w+)\s*\((.*?)\)\s*;", body, re.S):
+    names = set()
+    offset = 0
+    for statement in body.split(";"):
+        at = offset + len(statement) - len(statement.lstrip())
+        offset += len(statement) + 1
+        words = statement.strip()
+        if not words or DECLARATION.match(words):
+            continue
+        match = INSTANCE.fullmatch(words)
+        if not match:
+            raise BenchError(f"{where(at)}: cannot read '{' '.join(words.split())}'")
         cell, name, ports = match.groups()
+        if not cell.startswith("lifta_"):
+            raise BenchError(f"{where(at)}: instance {name} is of {cell}, not of a library cell")
+        if name in names:
+            raise BenchError(f"{where(at)}: a second instance {name}")
+        names.add(name)
         connections = {}
+        item_at = at + words.index("(") + 1
         for item in ports.split(","):
+            place = where(item_at + len(item) - len(item.lstrip()))
+            item_at += len(item) + 1
             port = re.fullmatch(r"\s*\.(\w+)\s*\((.*)\)\s*", item, re.S)
             if not port:
-                raise BenchError(f"{path}: instance {name}: cannot read '{item.strip()}'")
-            connections[port.group(1)] = net_name(port.group(2))
-        instances.append((cell, name, connections))
+                raise BenchError(f"{place}: instance {name}: cannot read '{' '.join(item.split())}'")
+            if port.group(1) in connections:
+                raise BenchError(f"{place}: instance {name}: {port.group(1)} is connected twice")
+            try:
+                connections[port.group(1)] = net_name(port.group(2))
+            except BenchError as error:
+                raise BenchError(f"{place}: instance {name}: {error}") from None
+        instances.append(Instance(cell, name, connections, where(at)))
     if not instances:
         raise BenchError(f"{path}: no instance of a library cell")
     return instances
+
+
+def load_netlist(path):
+    return read_netlist(read_text(path, BenchError), path)
 
 
 def subckt_ports(text, cell, path):
@@ -100,7 +149,8 @@ def deck(instances, ports, vectors, models):
             points.append(f"{start + SLEW}n {levels[index] * VDD}")
         lines.append(f"V{net} {net} 0 PWL({' '.join(points)})")
 
-    for cell, name, connections in instances:
+    for instance in instances:
+        cell, name, connections = instance
         nets = []
         for port in ports[cell]:
             if port in SUPPLIES:
@@ -108,7 +158,8 @@ def deck(instances, ports, vectors, models):
             elif port in connections:
                 nets.append(connections[port])
             else:
-                raise BenchError(f"instance {name}: port {port} of {cell} is not connected")
+                place = getattr(instance, "where", "the netlist")
+                raise BenchError(f"{place}: instance {name}: port {port} of {cell} is not connected")
         lines.append(f"X{name} {' '.join(nets)} {cell}")
 
     outputs = [f"sum_{bit}" for bit in range(8)] + ["cout"]
@@ -166,16 +217,16 @@ def main():
     try:
         if not models.exists():
             raise BenchError(f"{models} is missing; PDK_ROOT must name the kit")
-        instances = read_netlist(NETLIST.read_text(), str(NETLIST))
+        instances = load_netlist(NETLIST)
         ports = {}
         for cell in sorted({cell for cell, _, _ in instances}):
             path = CDL / f"{cell}.cdl"
             if not path.exists():
                 raise BenchError(f"{path} is missing; run make cells")
-            ports[cell] = subckt_ports(path.read_text(), cell, path)
+            ports[cell] = subckt_ports(read_text(path, BenchError), cell, path)
         FOLDER.mkdir(parents=True, exist_ok=True)
         (FOLDER / "deck.sp").write_text(deck(instances, ports, VECTORS, models))
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=FOLDER, capture_output=True, text=True, timeout=1800)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=FOLDER, capture_output=True, text=True, errors="replace", timeout=1800)
         output = run.stdout + run.stderr
         (FOLDER / "ngspice.log").write_text(output)
         if run.returncode != 0:

@@ -8,6 +8,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from textfile import read_text
+
 LIBRARY = "lifta_hv"
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -151,7 +153,7 @@ def simulate(folder, text, env=None):
     (folder / "deck.sp").write_text(text)
     try:
         run = subprocess.run(
-            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1200, env=env
+            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, errors="replace", timeout=1200, env=env
         )
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice did not finish in {folder}") from None
@@ -173,9 +175,11 @@ def netlists(cell, extracted_cell):
     extracted = [Path(extracted_cell)] + [
         ROOT / "build" / "extracted" / f"{LIBRARY}__{name}.spice" for name in needed if name != cell
     ]
+    # a netlist that is not text is refused here, where the message can name it, and not in ngspice
     for path in plain + extracted:
         if not path.exists():
             raise BenchError(f"{path} is missing")
+        read_text(path, BenchError)
     return plain, extracted
 
 
@@ -204,7 +208,7 @@ def case_delays(output, side):
 def read_waves(path):
     """Time and the two carry voltages from wrdata's columns (time, v(c2), time, v(c3))."""
     rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    for number, line in enumerate(read_text(path, BenchError).splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue

@@ -16,6 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import carry  # noqa: E402
+from textfile import read_text  # noqa: E402
 
 ROOT = carry.ROOT
 CELLS = ROOT / "cells"
@@ -128,10 +129,9 @@ def wiring(text, path):
 
 
 def read(path):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise SplitError(f"{path} is missing") from None
+    if not Path(path).exists():
+        raise SplitError(f"{path} is missing")
+    return read_text(path, SplitError)
 
 
 # carry nets

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from textfile import read_text
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "carry_cases.md"
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
@@ -21,7 +23,7 @@ class TableError(Exception):
 def read_log(log):
     """Each case's plain and extracted delay, and the cases that the bench named worst and slowest."""
     values, named = {}, {}
-    for number, line in enumerate(log.read_text().splitlines(), start=1):
+    for number, line in enumerate(read_text(log, TableError).splitlines(), start=1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue

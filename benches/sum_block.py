@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import adder8  # noqa: E402
 from carry import BenchError, read_measures, simulate  # noqa: E402
+from textfile import read_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = "lifta_hv"
@@ -92,7 +93,9 @@ class Word(str):
         return word
 
 
-TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\r?\n|"(?:[^"\\\n]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+# A string ends on its own line. A line continuation inside one is refused, because with a closing
+# quote left out it would pair the quotes of the lines below and name a later line.
+TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\r?\n|"(?:[^"\\\r\n]|\\[^\r\n])*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
 
 
 def tokens(text, path):
@@ -105,7 +108,7 @@ def tokens(text, path):
         line = bisect.bisect_right(starts, position)
         column = position - starts[line - 1] + 1
         if not match:
-            raise BenchError(f"{path}:{line}:{column}: an unterminated string")
+            raise BenchError(f"{path}:{line}:{column}: an unterminated string, which must close on its own line")
         token = match.group()
         if token.startswith("/*") and not token.endswith("*/"):
             raise BenchError(f"{path}:{line}:{column}: an unterminated comment")
@@ -326,7 +329,7 @@ def load_liberty(path):
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path} is missing; lifta char writes it")
-    return parse_liberty(path.read_text(), path), path
+    return parse_liberty(read_text(path, BenchError), path), path
 
 
 def one_number(group, name, path):
@@ -506,7 +509,7 @@ def bare_carries(folder):
     found = {}
     for stick in sorted(Path(folder).glob("*.stick")):
         try:
-            data = tomllib.loads(stick.read_text())
+            data = tomllib.loads(read_text(stick, BenchError))
         except tomllib.TOMLDecodeError as error:
             raise BenchError(f"{stick}: {error}") from None
         carry = data.get("carry")
@@ -716,11 +719,11 @@ def main():
         for path, step in ((EXTRACTED, "make sum"), (CELL_EXTRACTED, "signoff extract signoff/hv.toml")):
             if not path.exists():
                 raise BenchError(f"{path} is missing; {step} writes it")
-        instances = adder8.read_netlist(adder8.NETLIST.read_text(), str(adder8.NETLIST))
+        instances = adder8.load_netlist(adder8.NETLIST)
         check_instance(instances, adder8.NETLIST)
-        text = EXTRACTED.read_text()
+        text = read_text(EXTRACTED, BenchError)
         block = read_spice(text, EXTRACTED)
-        cell = read_spice(CELL_EXTRACTED.read_text(), CELL_EXTRACTED)
+        cell = read_spice(read_text(CELL_EXTRACTED, BenchError), CELL_EXTRACTED)
         for netlist, path, name in ((block, EXTRACTED, "adder8"), (cell, CELL_EXTRACTED, CELL)):
             if netlist.name != name:
                 raise BenchError(f"{path}: the subcircuit is {netlist.name}, not {name}")
@@ -753,7 +756,7 @@ def main():
             path = ROOT / "build" / "extracted" / f"{cell}.spice"
             if not path.exists():
                 raise BenchError(f"{path} is missing; signoff extract signoff/hv.toml writes it")
-            extractions[cell] = read_spice(path.read_text(), path)
+            extractions[cell] = read_spice(read_text(path, BenchError), path)
         loads = carry_loads(instances, block, EXTRACTED, pin_figures(LIBERTY), extractions, carries)
     except (BenchError, OSError) as error:
         print(f"sum_block.py: {error}", file=sys.stderr)

@@ -1,6 +1,11 @@
+import contextlib
+import io
+import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -34,6 +39,45 @@ class Netlist(unittest.TestCase):
         with self.assertRaises(adder8.BenchError):
             adder8.read_netlist("module empty; endmodule")
 
+    def fails(self, old, new, message):
+        text = adder8.NETLIST.read_text()
+        self.assertIn(old, text)
+        with self.assertRaises(adder8.BenchError) as caught:
+            adder8.read_netlist(text.replace(old, new, 1), "adder8.v")
+        self.assertEqual(str(caught.exception), message)
+
+    # bit 5 is on line 21, and restore on line 28
+    def test_errors_name_the_file_and_line(self):
+        self.fails(".CIN(c5),", "CIN(c5),", "adder8.v:21: instance bit5: cannot read 'CIN(c5)'")
+        self.fails(".SUM(sum[5])", ".SUM(sum[5)", "adder8.v:21: instance bit5: cannot read the net 'sum[5'")
+        self.fails(".SUM(sum[5])", ".CIN(sum[5])", "adder8.v:21: instance bit5: CIN is connected twice")
+        self.fails("lifta_hv__inv_1 restore", "lfta_hv__inv_1 restore", "adder8.v:28: instance restore is of lfta_hv__inv_1, not of a library cell")
+        self.fails("lifta_hv__inv_1 restore", "lifta_hv__inv_1 skip", "adder8.v:28: a second instance skip")
+        self.fails(".Y(carry));", ".Y(carry))", "adder8.v:28: instance restore: cannot read the net 'carry)) lifta_hv__buf_2 drive (.A(carry'")
+        self.fails("    wire carry_n, carry;", "    assign carry_n = carry;", "adder8.v:14: cannot read 'assign carry_n = carry'")
+
+    def test_a_port_on_a_line_of_its_own(self):
+        text = adder8.NETLIST.read_text().replace(".S(p_hi),", "\n        .S(p_hi),\n        ")
+        instances = adder8.read_netlist(text, "adder8.v")
+        skip = next(instance for instance in instances if instance[1] == "skip")
+        self.assertEqual((skip.where, skip[2]["S"]), ("adder8.v:27", "p_hi"))
+        broken = text.replace(".S(p_hi)", ".S(p_hi.)")
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:28: instance skip: cannot read the net 'p_hi\.'$"):
+            adder8.read_netlist(broken, "adder8.v")
+
+    # the comment adds one line, so bit 6 moves from line 22 to 23
+    def test_a_block_comment_keeps_the_lines(self):
+        text = adder8.NETLIST.read_text().replace("    // c1, c3", "    /* a\n   b */ // c1, c3")
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:23: instance bit6"):
+            adder8.read_netlist(text.replace(".CIN_N(c6n)", ".CIN_N(c6n("), "adder8.v")
+
+    def test_an_unconnected_port_names_the_instance_line(self):
+        instances = adder8.read_netlist(adder8.NETLIST.read_text().replace(", .Y(carry)", ""), "adder8.v")
+        ports = {cell: sorted(connections) for cell, _, connections in instances}
+        ports["lifta_hv__inv_1"] = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:28: instance restore: port Y of lifta_hv__inv_1 is not connected$"):
+            adder8.deck(instances, ports, adder8.VECTORS[:1], "models.lib")
+
 
 class Measures(unittest.TestCase):
     def output(self, count):
@@ -65,6 +109,44 @@ class Measures(unittest.TestCase):
         levels["cout"] = 3.3
         levels["sum_2"] = 3.3
         self.assertEqual(adder8.bits(levels), (0x04, 1))
+
+
+class BinaryInputs(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        models = self.folder / "sky130A" / adder8.MODELS
+        models.parent.mkdir(parents=True)
+        models.write_text("* models\n")
+
+    def run_main(self, **paths):
+        error = io.StringIO()
+        with mock.patch.dict(os.environ, {"PDK_ROOT": str(self.folder)}), contextlib.redirect_stderr(error):
+            with contextlib.ExitStack() as stack:
+                for name, path in paths.items():
+                    stack.enter_context(mock.patch.object(adder8, name, path))
+                status = adder8.main()
+        return status, error.getvalue().splitlines()
+
+    def test_a_binary_netlist_gives_one_line(self):
+        netlist = self.folder / "adder8.v"
+        netlist.write_bytes(b"// adder\nmodule adder8;\n\xfe\xff\n")
+        status, lines = self.run_main(NETLIST=netlist)
+        self.assertEqual((status, lines), (1, [f"adder8.py: {netlist}:3: not a text file (byte 0xfe is not UTF-8)"]))
+
+    def test_a_binary_cdl_gives_one_line(self):
+        cdl = self.folder / "cdl"
+        cdl.mkdir()
+        for cell in sorted({cell for cell, _, _ in adder8.load_netlist(adder8.NETLIST)}):
+            (cdl / f"{cell}.cdl").write_text(f".SUBCKT {cell} A Y\n.ENDS\n")
+        (cdl / "lifta_hv__buf_2.cdl").write_bytes(b"* buf\n\x00\x9c\n")
+        status, lines = self.run_main(CDL=cdl)
+        self.assertEqual((status, lines), (1, [f"adder8.py: {cdl}/lifta_hv__buf_2.cdl:2: not a text file (byte 0x9c is not UTF-8)"]))
+
+    def test_a_folder_as_netlist_gives_one_line(self):
+        status, lines = self.run_main(NETLIST=self.folder)
+        self.assertEqual((status, lines), (1, [f"adder8.py: {self.folder}: Is a directory"]))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,12 @@
+import contextlib
+import io
 import os
 import shutil
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -284,6 +287,54 @@ class Waves(unittest.TestCase):
         with self.assertRaises(carry.BenchError):
             carry.waveform_delay(path, "rise", 3.3)
 
+    def test_binary_waves_fail_with_their_line(self):
+        path = self.write("0 0 0 0\n")
+        path.write_bytes(b"0 0 0 0\n1e-9 \xb0 1e-9 0\n")
+        with self.assertRaisesRegex(carry.BenchError, rf"^{path}:2: not a text file \(byte 0xb0 is not UTF-8\)$"):
+            carry.read_waves(path)
+
+
+class BinaryNetlist(unittest.TestCase):
+    """signoff hands the bench the cell's extracted netlist, which only ngspice reads."""
+
+    def setUp(self):
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        self.folder = folder
+        cdl = folder / "build" / "hv" / "cdl"
+        cdl.mkdir(parents=True)
+        (cdl / "lifta_hv__fa_mirror_1.cdl").write_text(".SUBCKT lifta_hv__fa_mirror_1 A B CIN VGND VNB VPB VPWR SUM COUT\n.ENDS\n")
+        self.netlist = folder / "extracted.spice"
+        self.netlist.write_bytes(b"* extracted\n.subckt lifta_hv__fa_mirror_1\n\x89PNG\n")
+
+    def test_the_netlist_is_refused_before_ngspice(self):
+        with mock.patch.object(carry, "ROOT", self.folder):
+            with self.assertRaisesRegex(carry.BenchError, rf"^{self.netlist}:3: not a text file \(byte 0x89 is not UTF-8\)$"):
+                carry.netlists("fa_mirror_1", self.netlist)
+
+    def test_the_bench_prints_one_line(self):
+        environment = {
+            "SIGNOFF_HEADER": str(self.folder / "header.spice"),
+            "SIGNOFF_NETLIST": str(self.netlist),
+            "SIGNOFF_DIR": str(self.folder / "run"),
+            "SIGNOFF_VDD": "3.3",
+        }
+        error = io.StringIO()
+        with mock.patch.object(carry, "ROOT", self.folder), mock.patch.dict(os.environ, environment):
+            with contextlib.redirect_stderr(error):
+                status = carry.main(["carry.py", "fa_mirror_1"])
+        self.assertEqual(status, 1)
+        self.assertEqual(error.getvalue(), f"carry.py: {self.netlist}:3: not a text file (byte 0x89 is not UTF-8)\n")
+
+    # ngspice echoes the bytes of a netlist it cannot read into its log
+    def test_ngspice_output_that_is_not_text_is_read(self):
+        if shutil.which("ngspice") is None:
+            raise AssertionError("ngspice is not on PATH")
+        deck = f"* binary include\n.include {self.netlist}\nV1 a 0 1\n.end\n"
+        with self.assertRaisesRegex(carry.BenchError, r"^ngspice exited with 1 in "):
+            carry.simulate(self.folder / "run", deck)
+        self.assertIn("\ufffd", (self.folder / "run" / "ngspice.log").read_text())
+
 
 class TableLog(unittest.TestCase):
     LOG = (
@@ -328,6 +379,17 @@ class TableLog(unittest.TestCase):
         ]:
             with self.subTest(old=old), self.assertRaises(carry_table.TableError):
                 carry_table.read_log(self.write(self.LOG.replace(old, new))[1])
+
+    def test_a_binary_log_fails_with_its_line(self):
+        folder, log = self.write(self.LOG)
+        log.write_bytes(self.LOG.encode().replace(b"penalty_pct", b"penalty_\xe2\x80pct"))
+        with self.assertRaisesRegex(carry_table.TableError, rf"^{log}:8: not a text file \(byte 0xe2 is not UTF-8\)$"):
+            carry_table.read_log(log)
+        error = io.StringIO()
+        with mock.patch.object(carry_table, "OUTPUT", folder / "carry_cases.md"), contextlib.redirect_stderr(error):
+            status = carry_table.main(["carry_table.py", "--commit", "HEAD", "--command", "test", str(folder)])
+        self.assertEqual((status, error.getvalue()), (1, f"carry_table.py: {log}:8: not a text file (byte 0xe2 is not UTF-8)\n"))
+        self.assertFalse((folder / "carry_cases.md").exists())
 
     def test_no_logs_fail(self):
         folder = Path(tempfile.mkdtemp())

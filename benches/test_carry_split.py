@@ -154,6 +154,17 @@ Cw2 COUT VPWR 1e-16
         with self.assertRaisesRegex(carry_split.SplitError, r"fa_odd_1\.stick is missing"):
             carry_split.carry_wiring("fa_even_1", cells, extracted)
 
+    def test_binary_inputs_fail_with_their_line(self):
+        cells, extracted = self.project()
+        netlist = Path(extracted) / "lifta_hv__fa_mirror_1.spice"
+        netlist.write_bytes(self.MIRROR.encode().replace(b".ends", b"\xc0.ends"))
+        with self.assertRaisesRegex(carry_split.SplitError, rf"^{netlist}:10: not a text file \(byte 0xc0 is not UTF-8\)$"):
+            carry_split.carry_wiring("fa_mirror_1", cells, extracted)
+        stick = Path(cells) / "fa_mirror_1.stick"
+        stick.write_bytes(b'name = "fa_mirror_1\xff"\n')
+        with self.assertRaisesRegex(carry_split.SplitError, rf"^{stick}:1: not a text file \(byte 0xff is not UTF-8\)$"):
+            carry_split.carry_wiring("fa_mirror_1", cells, extracted)
+
 
 class Figures(unittest.TestCase):
     # both 27.3 %, junctions 6.5 %, 5.2 fF of carry wiring: 20.8 / 5.2 = 4 %/fF, and

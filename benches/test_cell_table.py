@@ -1,3 +1,4 @@
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -46,6 +47,22 @@ class CellTableTest(unittest.TestCase):
             unread.write_text(text.replace("    cell_leakage_power : 0.006 ;\n", ""))
             with self.assertRaisesRegex(BenchError, "no cell_leakage_power"):
                 cell_table.figures(unread)
+
+
+    def test_a_binary_liberty_gives_one_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "binary.lib"
+            path.write_bytes((CASES / "two_cells.lib").read_bytes().replace(b"cell (inv)", b"cell (\xe9inv)"))
+            run = subprocess.run(
+                [sys.executable, str(Path(cell_table.__file__)), "--liberty", str(path)], capture_output=True, text=True
+            )
+        self.assertEqual(run.returncode, 1)
+        self.assertEqual(run.stdout, "")
+        self.assertEqual(run.stderr, f"cell_table.py: {path}:12: not a text file (byte 0xe9 is not UTF-8)\n")
+
+    def test_a_folder_gives_one_line(self):
+        run = subprocess.run([sys.executable, str(Path(cell_table.__file__)), "--liberty", str(CASES)], capture_output=True, text=True)
+        self.assertEqual((run.returncode, run.stderr), (1, f"cell_table.py: {CASES}: Is a directory\n"))
 
 
 if __name__ == "__main__":

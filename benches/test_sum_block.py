@@ -1,8 +1,12 @@
+import contextlib
+import io
+import os
 import re
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -159,6 +163,23 @@ class BadLiberty(unittest.TestCase):
 
     def test_an_unterminated_string(self):
         self.fails(self.changed('"A ^ B ^ !CIN_N" ;', '"A ^ B ^ !CIN_N ;'), "changed.lib:29:18:", "unterminated")
+
+    # with its closing quote left out, the row's string ran on over the continuation into the next
+    # row, and the error named line 56
+    def test_a_string_left_open_before_a_continuation(self):
+        self.fails(self.changed('"0.400, 0.440, 0.500", \\', '"0.400, 0.440, 0.500, \\'), "changed.lib:54:19:", "unterminated")
+
+    def test_a_string_left_open_on_a_plain_line(self):
+        self.fails(self.changed('time_unit : "1ns" ;', 'time_unit : "1ns ;'), "changed.lib:5:15:", "unterminated")
+
+    # a Latin-1 micro sign, as an editor of another encoding would write it
+    def test_a_binary_file(self):
+        path = self.changed('time_unit : "1ns" ;', 'time_unit : "1ns" ;')
+        path.write_bytes(path.read_bytes().replace(b'"1ns"', b'"1\xb5s"'))
+        self.fails(path, "changed.lib:5: not a text file (byte 0xb5 is not UTF-8)")
+
+    def test_a_folder(self):
+        self.fails(CASES, f"{CASES}: Is a directory")
 
     def test_a_missing_semicolon(self):
         self.fails(self.changed("direction : output ;", "direction : output"), "changed.lib:28:7:", "does not end with")
@@ -326,6 +347,54 @@ class CarryLoads(unittest.TestCase):
         self.assertFalse(sum_block.over(11.0, 11.0))
         self.assertTrue(sum_block.over(11.001, 11.0))
         self.assertFalse(sum_block.over(10.0, 11.0))
+
+
+
+def binary(folder, name, line=1):
+    """A file whose given line holds bytes that are not UTF-8."""
+    path = Path(folder) / name
+    path.write_bytes(b"* text\n" * (line - 1) + b"\x89PNG\r\n\x1a\n")
+    return path
+
+
+class BinaryInputs(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        models = self.folder / "sky130A" / sum_block.MODELS
+        models.parent.mkdir(parents=True)
+        models.write_text("* models\n")
+
+    def run_main(self, **paths):
+        error = io.StringIO()
+        with mock.patch.dict(os.environ, {"PDK_ROOT": str(self.folder)}), contextlib.redirect_stderr(error):
+            with contextlib.ExitStack() as stack:
+                for name, path in paths.items():
+                    stack.enter_context(mock.patch.object(sum_block, name, path))
+                status = sum_block.main()
+        return status, error.getvalue().splitlines()
+
+    def test_a_binary_block_extraction_gives_one_line(self):
+        block = binary(self.folder, "adder8.spice", line=3)
+        cell = self.folder / "cell.spice"
+        cell.write_text((CASES / "cell.spice").read_text())
+        status, lines = self.run_main(EXTRACTED=block, CELL_EXTRACTED=cell)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines, [f"sum_block.py: {block}:3: not a text file (byte 0x89 is not UTF-8)"])
+
+    def test_a_binary_cell_extraction_gives_one_line(self):
+        block = self.folder / "adder8.spice"
+        block.write_text((CASES / "block.spice").read_text())
+        cell = binary(self.folder, "cell.spice")
+        status, lines = self.run_main(EXTRACTED=block, CELL_EXTRACTED=cell)
+        self.assertEqual(status, 1)
+        self.assertEqual(lines, [f"sum_block.py: {cell}:1: not a text file (byte 0x89 is not UTF-8)"])
+
+    def test_a_binary_stick(self):
+        stick = binary(self.folder, "fa_odd_1.stick", line=2)
+        with self.assertRaisesRegex(sum_block.BenchError, rf"^{re.escape(str(stick))}:2: not a text file"):
+            sum_block.bare_carries(self.folder)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from textfile import read_text  # noqa: E402
+
 TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 KIT_TRACKS = "platforms/sky130hd/make_tracks.tcl"
 TEMPLATE_TRACKS = (("li1", "x", "li1_x"), ("met1", "x", "met1_x"), ("met1", "y", "met1_y"))
@@ -17,6 +21,7 @@ TEMPLATE_TRACKS = (("li1", "x", "li1_x"), ("met1", "x", "met1_x"), ("met1", "y",
 NO_ACCESS = re.compile(r"\[(?:ERROR|WARNING) DRT-0073\] No access point for [^/\s]+/(\S+) ")
 ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\].*$", re.MULTILINE)
 RESULT = re.compile(r"^pins: (ports|reached)(.*)$", re.MULTILINE)
+USAGE = "usage: pins.py [TEMPLATE] (every cell of cells/ on templates/TEMPLATE.toml, default hv)"
 
 
 class PinsError(Exception):
@@ -25,10 +30,7 @@ class PinsError(Exception):
 
 def load_toml(path):
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise PinsError(f"{path}: {error.strerror}") from error
+        return tomllib.loads(read_text(path, PinsError))
     except tomllib.TOMLDecodeError as error:
         raise PinsError(f"{path}: {error}") from error
 
@@ -101,17 +103,25 @@ def run_cell(cell, ports, environment, out):
     environment = dict(environment, PINS_CELL=cell, PINS_OUT=str(out))
     command = ["openroad", "-no_init", "-exit", "-threads", "1", str(ROOT / "block" / "pins.tcl")]
     try:
-        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+        result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, errors="replace")
     except OSError as error:
         raise PinsError(f"openroad cannot be started ({error.strerror})") from error
     log = result.stdout + result.stderr
     (out / "openroad.log").write_text(log)
-    report = out / "drc.rpt"
-    drc = report.read_text() if report.exists() else None
-    return judge(cell, ports, result.returncode, log, drc)
+    return judge(cell, ports, result.returncode, log, read_report(out / "drc.rpt"))
+
+
+def read_report(path):
+    """The DRC report's text, or None where OpenROAD wrote none."""
+    if not path.exists():
+        return None
+    return read_text(path, PinsError)
 
 
 def main(arguments):
+    if len(arguments) > 1 or any(argument.startswith("-") for argument in arguments):
+        print(USAGE, file=sys.stderr)
+        return 2
     template_name = arguments[0] if arguments else "hv"
     template_path = ROOT / "templates" / f"{template_name}.toml"
     template = load_toml(template_path)

@@ -9,11 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "block"
+sys.path.insert(0, str(ROOT / "benches"))
+
+from textfile import read_text  # noqa: E402
 
 
 def technology(platform_lyt, lefs):
     """The platform's KLayout technology with this block's LEF files in place of the flow's merged one."""
-    text = platform_lyt.read_text()
+    text = read_text(platform_lyt, lambda message: SystemExit(f"stream.py: {message}"))
     entries = "".join(f"<lef-files>{path}</lef-files>" for path in lefs)
     result, count = re.subn(r"<lef-files>[^<]*</lef-files>", entries, text, count=1)
     if count != 1:
@@ -46,7 +49,7 @@ def main():
         "-rd", "layer_map=",
         "-r", str(script),
     ]
-    run = subprocess.run(command, capture_output=True, text=True)
+    run = subprocess.run(command, capture_output=True, text=True, errors="replace")
     (OUT / "stream.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or not (OUT / "adder8.gds").exists():
         print(f"stream.py: KLayout failed with {run.returncode}, see {OUT / 'stream.log'}", file=sys.stderr)

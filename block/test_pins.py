@@ -1,4 +1,8 @@
+import contextlib
+import io
+import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -85,10 +89,44 @@ class Inputs(unittest.TestCase):
         with self.assertRaisesRegex(pins.PinsError, "nokit.toml"):
             pins.load_toml(CASES / "nokit.toml")
 
+    def test_a_binary_template_names_file_and_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "hv.toml"
+            path.write_bytes(b'name = "hv"\nlibrary = "lifta_\xe4hv"\n')
+            with self.assertRaisesRegex(pins.PinsError, rf"^{path}:2: not a text file \(byte 0xe4 is not UTF-8\)$"):
+                pins.load_toml(path)
+
+    def test_a_binary_drc_report_names_file_and_line(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "drc.rpt"
+            self.assertIsNone(pins.read_report(path))
+            path.write_bytes(b"violation type: Short\n\x00\xa0\n")
+            with self.assertRaisesRegex(pins.PinsError, rf"^{path}:2: not a text file \(byte 0xa0 is not UTF-8\)$"):
+                pins.read_report(path)
+
     def test_ports_must_be_names(self):
         self.assertEqual(pins.signal_ports({"inputs": ["A0", "S"], "outputs": ["X"]}, "x.stick"), ["A0", "S", "X"])
         with self.assertRaisesRegex(pins.PinsError, "x.stick: inputs"):
             pins.signal_ports({"inputs": "A"}, "x.stick")
+
+
+class Arguments(unittest.TestCase):
+    def test_unknown_arguments_print_the_usage(self):
+        for arguments in (["hv", "inv_1"], ["hv", "inv_1", "bogus"], ["--cell", "inv_1"], ["-h"]):
+            error = io.StringIO()
+            with contextlib.redirect_stderr(error):
+                status = pins.main(arguments)
+            self.assertEqual((status, error.getvalue()), (2, pins.USAGE + "\n"), arguments)
+
+    def test_the_script_stops_before_any_run(self):
+        run = subprocess.run(
+            [sys.executable, str(ROOT / "block" / "pins.py"), "hv", "inv_1", "bogus"], capture_output=True, text=True, timeout=60
+        )
+        self.assertEqual((run.returncode, run.stdout, run.stderr), (2, "", pins.USAGE + "\n"))
+
+    def test_an_unknown_template_names_its_file(self):
+        with self.assertRaisesRegex(pins.PinsError, r"templates/nokit\.toml: No such file or directory$"):
+            pins.main(["nokit"])
 
 
 if __name__ == "__main__":

@@ -9,6 +9,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from textfile import read_text  # noqa: E402
+
 
 class LayerError(Exception):
     pass
@@ -31,10 +35,7 @@ def where(path, text, key=None):
 
 def read_template(path):
     """(name, library, drawn layers by name, skipped (layer, datatype) pairs and purposes)."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LayerError(f"{path}: {error.strerror}") from None
+    text = read_text(path, LayerError)
     try:
         template = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -229,6 +229,16 @@ class Failures(unittest.TestCase):
             self.assertIn(message, lines[0])
             self.assertEqual(lines[-1], "LAYERS FAIL: the template cannot be read")
 
+    def test_a_binary_template_names_its_line(self):
+        project = Project(self)
+        project.template.write_bytes(TEMPLATE.encode().replace(b"hvntm", b"hvntm\xb2"))
+        status, lines = project.run()
+        self.assertEqual(status, 1)
+        self.assertEqual(lines, [
+            f"layers: {project.template}:7: not a text file (byte 0xb2 is not UTF-8)",
+            "LAYERS FAIL: the template cannot be read",
+        ])
+
     def test_no_cell_source_fails(self):
         project = Project(self)
         output = io.StringIO()
