@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block lib views table layers test split sum
+.PHONY: all cells pins block lib views table layers abc test split sum
 
 all: cells block
 
@@ -28,7 +28,7 @@ lib: cells
 
 # the views a library user takes, as built; signoff's rebuilt check holds them equal to build/hv
 views: lib
-	rm -rf lib/hv
+	rm -rf lib/hv/lef lib/hv/lib lib/hv/verilog lib/hv/cdl
 	mkdir -p lib/hv
 	cp -r build/hv/lef build/hv/lib build/hv/verilog build/hv/cdl lib/hv/
 
@@ -44,6 +44,11 @@ layers:
 	signoff extract signoff/hv.toml -D view=mag --to build/hv/magic --out build/signoff/hv-magic
 	python3 checks/layers.py
 
+# both corners' Liberty as ABC reads it, with the cells of lib/hv/yosys/dont_use.txt left out. It
+# needs make lib first.
+abc:
+	python3 checks/abc_read.py
+
 # a failed stage fails the target only at the end, so that CI still prints the open
 # items and the times. signoff is not started after a failed build, to avoid judging
 # views left from an earlier one.
@@ -55,10 +60,14 @@ test:
 	begin=$$(date +%s); \
 	$(MAKE) --no-print-directory cells || { status=1; built=no; }; \
 	cells=$$(( $$(date +%s) - begin )); \
-	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; block=0; lib=0; sum=0; \
+	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; block=0; lib=0; abc=0; sum=0; \
 	if [ $$built = yes ]; then \
 		$(MAKE) --no-print-directory lib || status=1; \
 		lib=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
+		python3 -m unittest checks/test_abc_read.py || status=1; \
+		$(MAKE) --no-print-directory abc || status=1; \
+		abc=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory block || status=1; \
 		block=$$(( $$(date +%s) - begin )); \
@@ -90,9 +99,9 @@ test:
 	signoff=$$(( $$(date +%s) - begin - mag - benches - report )); \
 	echo; echo "open items in signoff/pending:"; cat signoff/pending; \
 	echo; echo "stage times:"; \
-	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "make lib" $$lib "make block" $$block "SUM bench" $$sum \
+	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "make lib" $$lib "ABC read" $$abc "make block" $$block "SUM bench" $$sum \
 		"layer check" $$layers "bench tests" $$benches "carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
-		"total" $$(( tests + cells + lib + block + sum + layers + benches + report + signoff + mag )); \
+		"total" $$(( tests + cells + lib + abc + block + sum + layers + benches + report + signoff + mag )); \
 	echo "  make lib has a budget of 600 s on 2 cores"; \
 	echo "  the budget of the whole CI run is 3000 s"; \
 	exit $$status
