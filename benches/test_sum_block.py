@@ -178,6 +178,10 @@ class BadLiberty(unittest.TestCase):
         path.write_bytes(path.read_bytes().replace(b'"1ns"', b'"1\xb5s"'))
         self.fails(path, "changed.lib:5: not a text file (byte 0xb5 is not UTF-8)")
 
+    def test_a_nul_byte(self):
+        path = self.changed('time_unit : "1ns" ;', 'time_unit : "1ns\0" ;')
+        self.fails(path, "changed.lib:5: not a text file (a NUL byte)")
+
     def test_a_folder(self):
         self.fails(CASES, f"{CASES}: Is a directory")
 
