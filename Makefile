@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block lib views table layers feol test split sum
+.PHONY: all cells pins block lib views table layers feol abc test split sum
 
 all: cells block
 
@@ -28,7 +28,7 @@ lib: cells
 
 # the views a library user takes, as built; signoff's rebuilt check holds them equal to build/hv
 views: lib
-	rm -rf lib/hv
+	rm -rf lib/hv/lef lib/hv/lib lib/hv/verilog lib/hv/cdl
 	mkdir -p lib/hv
 	cp -r build/hv/lef build/hv/lib build/hv/verilog build/hv/cdl lib/hv/
 
@@ -49,9 +49,14 @@ layers:
 feol:
 	python3 checks/feol.py -j 2
 
+# both corners' Liberty as ABC reads it, with the cells of lib/hv/yosys/dont_use.txt left out. It
+# needs make lib first.
+abc:
+	python3 checks/abc_read.py
+
 # a failed stage fails the target only at the end, so that CI still prints the open
 # items and the times. signoff is not started after a failed build, to avoid judging
-# views left from an earlier one.
+# views left from an earlier one. Budgets are in seconds on 2 cores.
 test:
 	@status=0; built=yes; \
 	begin=$$(date +%s); \
@@ -60,10 +65,15 @@ test:
 	begin=$$(date +%s); \
 	$(MAKE) --no-print-directory cells || { status=1; built=no; }; \
 	cells=$$(( $$(date +%s) - begin )); \
-	begin=$$(date +%s); mag=0; benches=0; report=0; layers=0; block=0; feol=0; lib=0; sum=0; \
+	lib=0; abc=0; block=0; feol=0; sum=0; layers=0; benches=0; report=0; signoff=0; mag=0; \
 	if [ $$built = yes ]; then \
+		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory lib || status=1; \
 		lib=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
+		python3 -m unittest checks/test_abc_read.py || status=1; \
+		$(MAKE) --no-print-directory abc || status=1; \
+		abc=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory block || status=1; \
 		block=$$(( $$(date +%s) - begin )); \
@@ -79,31 +89,37 @@ test:
 		$(MAKE) --no-print-directory layers || status=1; \
 		layers=$$(( $$(date +%s) - begin )); \
 		begin=$$(date +%s); \
-		python3 -m unittest benches/test_carry.py benches/test_adder8.py benches/test_sum_block.py benches/test_cell_table.py block/test_pins.py || status=1; \
+		python3 -m unittest benches/test_carry.py benches/test_adder8.py benches/test_sum_block.py benches/test_cell_table.py block/test_pins.py block/test_stream.py || status=1; \
 		benches=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
 		signoff extract signoff/hv.toml || status=1; \
-		started=$$(date +%s); \
 		$(LIFTA) report hv --pending signoff/pending || status=1; \
-		report=$$(( $$(date +%s) - started )); \
+		report=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
 		signoff run signoff/hv.toml || status=1; \
-		started=$$(date +%s); \
+		signoff=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
 		signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef || status=1; \
-		mag=$$(( $$(date +%s) - started )); \
-		started=$$(date +%s); \
+		mag=$$(( $$(date +%s) - begin )); \
+		begin=$$(date +%s); \
 		python3 -m unittest benches/test_carry_split.py || status=1; \
-		benches=$$(( benches + $$(date +%s) - started )); \
+		benches=$$(( benches + $$(date +%s) - begin )); \
 		test -s build/signoff/hv-gds/report.json || { echo "make test: no build/signoff/hv-gds/report.json"; status=1; }; \
 	else \
 		echo "make test: signoff run signoff/hv.toml not started, because make cells failed"; \
 	fi; \
-	signoff=$$(( $$(date +%s) - begin - mag - benches - report )); \
 	echo; echo "open items in signoff/pending:"; cat signoff/pending; \
-	echo; echo "stage times:"; \
-	printf '  %-16s %5s s\n' "cargo test" $$tests "make cells" $$cells "make lib" $$lib "make block" $$block "feol check" $$feol "SUM bench" $$sum \
-		"layer check" $$layers "bench tests" $$benches "carry report" $$report "signoff run hv" $$signoff "signoff run mag" $$mag \
-		"total" $$(( tests + cells + lib + block + feol + sum + layers + benches + report + signoff + mag )); \
-	echo "  make lib has a budget of 600 s on 2 cores"; \
-	echo "  the budget of the whole CI run is 3000 s"; \
+	echo; echo "stage times against their budgets (s, 2 cores):"; \
+	total=0; \
+	for row in "cargo test:$$tests:240" "make cells:$$cells:180" "make lib:$$lib:600" "ABC read:$$abc:10" \
+		"make block:$$block:240" "feol check:$$feol:120" "SUM bench:$$sum:90" "layer check:$$layers:30" \
+		"bench tests:$$benches:60" "carry report:$$report:10" "signoff run hv:$$signoff:720" "signoff run mag:$$mag:60"; do \
+		name=$${row%%:*}; rest=$${row#*:}; spent=$${rest%%:*}; budget=$${rest#*:}; total=$$(( total + spent )); \
+		note=; [ $$spent -le $$budget ] || note="  over"; \
+		printf '  %-16s %5s %5s%s\n' "$$name" $$spent $$budget "$$note"; \
+	done; \
+	note=; [ $$total -le 3000 ] || note="  over"; \
+	printf '  %-16s %5s %5s%s\n' "total" $$total 3000 "$$note"; \
 	exit $$status
 
 # the carry penalty split into junctions and wiring, with each adder's carry-wiring budget. It is
