@@ -38,7 +38,7 @@ pub fn expand(path: &str) -> Result<PathBuf> {
 /// Reads CAPACITANCE CPERSQDIST, EDGECAPACITANCE and WIDTH of the named layers. Values in the LEF
 /// are pF per um^2 and pF per um.
 pub fn read(path: &Path, layers: &[&str]) -> Result<BTreeMap<String, LayerCap>> {
-    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    let text = crate::error::read_text(path)?;
     parse(path, &text, layers)
 }
 
@@ -186,7 +186,7 @@ pub struct Model {
 
 impl Model {
     pub fn read(path: &Path) -> Result<Model> {
-        let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+        let text = crate::error::read_text(path)?;
         Model::parse(path, &text)
     }
 
@@ -719,7 +719,7 @@ pub fn estimate(layout: &CellLayout, model: &Model) -> BTreeMap<String, f64> {
 /// Wiring capacitance of each net in an extracted SPICE netlist, aF: the sum of every C element
 /// that touches it.
 pub fn read_netlist(path: &Path) -> Result<BTreeMap<String, f64>> {
-    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    let text = crate::error::read_text(path)?;
     parse_netlist(path, &text)
 }
 

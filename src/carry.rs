@@ -56,7 +56,7 @@ pub fn pending_key(cell: &str) -> String {
 
 /// The keys of a pending list, whose rows are `KEY  reason` between blank lines and comments.
 pub fn read_pending(path: &Path) -> Result<BTreeSet<String>> {
-    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    let text = crate::error::read_text(path)?;
     parse_pending(path, &text)
 }
 

@@ -61,6 +61,18 @@ impl std::error::Error for Error {}
 
 pub type Result<T> = std::result::Result<T, Error>;
 
+/// A text file, refused with the line of its first byte that is not UTF-8, because a binary file
+/// given in its place would otherwise fail with no place named.
+pub fn read_text(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).map_err(|error| Error::io(path, error))?;
+    String::from_utf8(bytes).map_err(|error| {
+        let valid = error.utf8_error().valid_up_to();
+        let bytes = error.as_bytes();
+        let line = bytes[..valid].iter().filter(|byte| **byte == b'\n').count() + 1;
+        Error::input(path, line, None, format!("not a text file (byte 0x{:02x} is not UTF-8)", bytes[valid]))
+    })
+}
+
 /// 1-based line and column of a byte offset in a text.
 pub fn line_column(text: &str, offset: usize) -> (usize, usize) {
     let offset = offset.min(text.len());
@@ -91,6 +103,20 @@ mod tests {
 
     fn reason(text: &str) -> String {
         toml_reason(text, &toml::from_str::<toml::Table>(text).unwrap_err())
+    }
+
+    #[test]
+    fn a_binary_file_names_the_line_of_its_first_bad_byte() {
+        let folder = std::env::temp_dir().join(format!("lifta-text-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("binary.lib");
+        std::fs::write(&path, b"library (x) {\n  /* \xc3\xa9 */\n  \x89PNG\n").unwrap();
+        let error = read_text(&path).unwrap_err().to_string();
+        assert!(error.ends_with("binary.lib:3: not a text file (byte 0x89 is not UTF-8)"), "{error}");
+        std::fs::write(&path, "library (x) { /* \u{e9} */ }\n").unwrap();
+        assert!(read_text(&path).is_ok());
+        assert!(read_text(&folder.join("absent.lib")).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]

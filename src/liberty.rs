@@ -170,6 +170,8 @@ impl Scanner<'_> {
             let kind = if character == '"' {
                 self.bump();
                 let mut text = String::new();
+                // a string closes on its own line, so that a quote left out is named where it is
+                // missing and not at the next quote, which may be many lines on
                 loop {
                     match self.peek(0) {
                         None => return Err(self.error(line, column, "the string is not closed")),
@@ -177,7 +179,10 @@ impl Scanner<'_> {
                             self.bump();
                             break;
                         }
-                        Some(_) if self.continuation() => {}
+                        Some('\n') => return Err(self.error(line, column, "the string is not closed on its line")),
+                        Some('\\') if self.continuation() => {
+                            return Err(self.error(line, column, "the string is not closed on its line"))
+                        }
                         Some(inside) => {
                             text.push(inside);
                             self.bump();
@@ -414,7 +419,7 @@ impl Group {
 
 impl Library {
     pub fn load(path: &Path) -> Result<Library> {
-        let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+        let text = crate::error::read_text(path)?;
         Library::parse(path, &text)
     }
 
@@ -755,7 +760,10 @@ mod tests {
         for (text, expected) in [
             ("library (l) {\n  cell (c) {\n", "test.lib:3:1: the file ends inside the group `cell` opened on line 2"),
             ("library (l) {\n  /* open\n", "test.lib:2:3: the comment is not closed"),
-            ("library (l) {\n  a : \"open ;\n}\n", "test.lib:2:7: the string is not closed"),
+            ("library (l) {\n  a : \"open ;\n}\n", "test.lib:2:7: the string is not closed on its line"),
+            ("library (l) {\n  a : \"open", "test.lib:2:7: the string is not closed"),
+            ("library (l) {\n  v (\"1, 2, \\\n  \"3, 4\") ;\n}\n", "test.lib:2:6: the string is not closed on its line"),
+            ("library (l) {\n  v (\"1, 2\", \\\n  \"3, 4) ;\n  w : \"x\" ;\n}\n", "test.lib:3:3: the string is not closed on its line"),
             ("library (l) {\n  a b ;\n}\n", "test.lib:2:5: expected `:` or `(` after `a`, found `b`"),
             ("library (l) {\n  a : ;\n}\n", "test.lib:2:3: `a` has no value"),
             ("library (l) {\n  a : b ( ;\n}\n", "test.lib:2:9: unexpected `(` in the value of `a`"),

@@ -32,7 +32,7 @@ struct RawCorner {
 }
 
 pub fn corners(path: &Path) -> Result<Vec<Corner>> {
-    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    let text = crate::error::read_text(path)?;
     parse(path, &text)
 }
 
@@ -43,7 +43,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Vec<Corner>> {
 /// The kit that the limits file names, if it names one, and the corner of that name (or with no
 /// name the one corner of process tt), from one reading of the file.
 pub fn kit_and_corner(path: &Path, name: Option<&str>) -> Result<(Option<String>, Corner)> {
-    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    let text = crate::error::read_text(path)?;
     let (kit, corners) = read(path, &text)?;
     Ok((kit, choose(path, &corners, name)?))
 }

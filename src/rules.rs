@@ -126,9 +126,9 @@ impl RuleTable {
     }
 
     pub fn load(sources: &Sources, roles: &BTreeMap<String, RuleRef>, template: &Path) -> Result<RuleTable> {
-        let tech = std::fs::read_to_string(&sources.tech).map_err(|error| Error::io(&sources.tech, error))?;
+        let tech = crate::error::read_text(&sources.tech)?;
         let klayout = if roles.values().any(|reference| reference.deck == RuleDeck::Klayout) {
-            Some(std::fs::read_to_string(&sources.klayout).map_err(|error| Error::io(&sources.klayout, error))?)
+            Some(crate::error::read_text(&sources.klayout)?)
         } else {
             None
         };

@@ -101,7 +101,7 @@ const RESERVED_PORTS: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
 
 impl Stick {
     pub fn load(path: &Path) -> Result<Stick> {
-        let text = std::fs::read_to_string(path).map_err(|error| crate::error::Error::io(path, error))?;
+        let text = crate::error::read_text(path)?;
         Stick::parse(path, &text)
     }
 

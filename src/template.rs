@@ -203,7 +203,7 @@ pub fn nm(value: f64) -> Option<i64> {
 
 impl Template {
     pub fn load(path: &Path) -> Result<Template> {
-        let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+        let text = crate::error::read_text(path)?;
         Template::parse(path, &text)
     }
 

@@ -28,3 +28,20 @@ fn the_kit_s_typical_hd_library_is_read() {
     let count = library.root.children("cell").inspect(|group| { library.cell(group.name()).unwrap_or_else(|error| panic!("{error}")); }).count();
     assert!(count > 400, "{count} cells");
 }
+
+// a quote left out before a continued table row is named on its own line in the library's own Liberty
+#[test]
+fn a_quote_left_out_in_the_committed_liberty_is_named_on_its_line() {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let text = std::fs::read_to_string(root.join("lib/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib")).unwrap();
+    let (index, line) = text.lines().enumerate().find(|(_, line)| line.trim_end().ends_with("\", \\")).expect("a continued table row");
+    let cut = line.replacen("\", \\", ", \\", 1);
+    let changed: Vec<&str> = text.lines().enumerate().map(|(at, original)| if at == index { cut.as_str() } else { original }).collect();
+    let folder = root.join("target").join("liberty-tests");
+    std::fs::create_dir_all(&folder).unwrap();
+    let path = folder.join("unclosed.lib");
+    std::fs::write(&path, changed.join("\n")).unwrap();
+    let error = Library::load(&path).unwrap_err().to_string();
+    let column = line.find('"').unwrap() + 1;
+    assert!(error.ends_with(&format!("unclosed.lib:{}:{column}: the string is not closed on its line", index + 1)), "{error}");
+}

@@ -97,7 +97,7 @@ struct RawSettings {
 
 impl Settings {
     pub fn read(path: &Path) -> Result<Settings> {
-        let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+        let text = crate::error::read_text(path)?;
         Settings::parse(path, &text)
     }
 
@@ -227,7 +227,7 @@ pub fn subckt_ports(path: &Path, text: &str, name: &str) -> Result<Vec<String>> 
 
 /// The cell's area in um^2, from the SIZE of its LEF.
 pub fn lef_area(path: &Path) -> Result<f64> {
-    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    let text = crate::error::read_text(path)?;
     for (at, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
         if words.first() == Some(&"SIZE") {
@@ -243,7 +243,7 @@ pub fn lef_area(path: &Path) -> Result<f64> {
 pub fn cell_spec(stick: &Stick, template: &Template, extracted: &Path, lef: &Path) -> Result<CellSpec> {
     let name = template.cell_name(&stick.name);
     let netlist = extracted.join(format!("{name}.spice"));
-    let text = std::fs::read_to_string(&netlist).map_err(|error| Error::io(&netlist, error))?;
+    let text = crate::error::read_text(&netlist)?;
     let ports = subckt_ports(&netlist, &text, &name)?;
 
     // a cut netlist or a capacitor without its unit would still simulate

@@ -80,7 +80,7 @@ fn write_section(library: &Path, name: &str, text: &mut String, depth: usize) ->
     if depth > 8 {
         return Err(Error::Other(format!("{}: the section {name} calls sections more than 8 deep", library.display())));
     }
-    let source = std::fs::read_to_string(library).map_err(|error| Error::io(library, error))?;
+    let source = crate::error::read_text(library)?;
     let folder = library.parent().unwrap_or(Path::new("."));
     let mut inside = false;
     let mut found = false;

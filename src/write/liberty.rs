@@ -235,7 +235,7 @@ pub fn earlier(path: &Path, template: &Template, corner: &CornerSpec, settings: 
     if !path.exists() {
         return Ok(None);
     }
-    let text = std::fs::read_to_string(path).map_err(|error| Error::io(path, error))?;
+    let text = crate::error::read_text(path)?;
     let library = Library::parse(path, &text)?;
     let root = &library.root;
     let name = library_name(template, corner);
