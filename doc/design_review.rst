@@ -241,6 +241,106 @@ shown in the same way.
        check passed.
      - Now
 
+Faults of the third round
+-------------------------
+
+After release 1 landed, the kit's full KLayout deck ran on every cell, Yosys and OpenSTA read the
+views, bad inputs were tried as a new user would try them, and Lifta's code was mutated at random. A
+reviewer with no part in the plan's changes then read it with the request. The faults below are those
+that this project's repair covers, numbered as in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 9 24 24 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Coverage
+   * - 21
+     - The kit's full KLayout deck with its front-end section on flagged hvdifftap.18 and
+       hvdifftap.24 (0.43 um from MV n diffusion to the n-well) once each in inv_1 and buf_2, twice in
+       mux2_1, six or seven times in each adder and 55 and 25 times in adder8, while signoff's drc
+       passed. Magic's tech file holds only diff/tap.9's 0.34 um, and the deck that signoff runs has no
+       such rule.
+     - Blocks release 2
+     - The rule table reads hvdifftap.18 from the kit's full deck by its rule id, Lifta refuses a
+       template whose n row breaks it, and the n row keeps 0.43 um below the n-well. The decks' gap
+       stands on signoff/pending as ``lifta:deck:hvdifftap`` with checks/feol.py as its stand-in.
+     - ``make feol`` on every cell between two tap_1 and on adder8 in ``make test`` (no marker), its
+       tests in checks/test_feol.py (0.43 um passes, 0.425 um is flagged), the rule table's tests on a
+       deck line just past each form it reads, and the planted tests/faults/n-row-beside-nwell.patch,
+       which ``make feol`` must catch in signoff's faults check.
+     - Now
+   * - 22
+     - ``yosys-abc``'s ``read_lib`` stops on the third index of fa_even_1's and fa_odd_1's SUM tables
+       ("Template cannot be found"), so no Yosys flow could read the library. Flattened to two
+       dimensions at the carry output's max_capacitance, the tables fail signoff's arcs check, which
+       loads the carry output with the arc's own load when a table has no such index.
+     - Blocks synthesis
+     - The third index stays, and lib/hv/yosys/dont_use.txt lists the even and odd cells for ABC
+       (``abc -dont_use``, ``read_lib -X``), which never maps a two-output cell.
+     - checks/abc_read.py on both corners' Liberty in ``make test``, with its tests in
+       checks/test_abc_read.py, and signoff's arcs and liberty checks.
+     - Now
+   * - 23
+     - ``lifta report`` on fa_mirror_1's extracted netlist cut to 100 of its 158 lines reported
+       2.749 fF within the budget against a true 3.937 fF, and with one capacitor's value cut to a bare
+       number it printed a garbled sum and exit 0.
+     - Wrong result
+     - The netlist reader takes only what Magic's extraction writes and fails with the file and line on
+       a netlist without its ``.ends``, on any line it does not parse and on a capacitor value without a
+       unit. ``lifta char`` judges its netlists with the same reader before any run.
+     - Cargo tests on both cases in tests/carry_report.rs and src/cap.rs, and on a cut netlist and a
+       bare capacitor value in tests/char.rs.
+     - Now
+   * - 24
+     - ``lifta char hv tt_025C_3v30 inv_1`` replaced the nine-cell Liberty with a one-cell one, and a
+       run whose only cell failed wrote a library with no cells.
+     - Data lost
+     - A run of some cells updates those cells and keeps every other cell of the Liberty at that path
+       line for line. A failed cell keeps its earlier entry, a run that characterises no cell writes
+       nothing, and the run exits non-zero after listing the failed cells.
+     - tests/char.rs: a run of one cell keeps the others byte for byte in the file's order, a failed
+       only cell leaves the file as it was, a whole run keeps a failed cell's earlier entry, and an
+       earlier file that cannot be kept stops the run before anything is written.
+     - Now
+   * - 25
+     - A mutant of the containment test that the LEF writer uses (a pin shape no longer contains
+       itself) wrote every pin and both rails again as OBS on their own layer in all nine LEFs, and
+       drc, abutment, lvs, lef, the layer check and OpenROAD's pin access all passed.
+     - Wrong result
+     - None in the design. A test holds that no OBS of a cell's LEF overlaps the cell's own pin shapes
+       on the same layer.
+     - tests/lef.rs on every cell of cells/. Under that mutant it failed with 1,111 overlaps, and
+       three unit tests of the LEF writer failed as well.
+     - Now
+   * - 28
+     - Keeping 0.43 um below the n-well narrows the n row from 0.795 to 0.705 um, and the review
+       expected about 30 ps more carry delay at ss. A bound listed as a miss covers its item at any
+       figure, so a later change to 700 ps would still pass.
+     - Wrong result
+     - The carry-delay bounds are not loosened. A bound that the fix breaks stays and its item is
+       listed, and a second bound is set at the first figure on the legal layout. The shorter n row
+       made every adder's slowest carry case 1.5 to 4.3 ps faster, so no bound broke, and each bound
+       was tightened to its new figure instead.
+     - The six carry-delay rows of signoff/hv.toml at tt and ss, and the plan 8 rows of the study
+       *Carry path*.
+     - Now
+   * - 30
+     - An inverter's devices under ``function = { Y = "A" }`` built every view, and ``lifta verilog``
+       wrote ``assign Y = A;``.
+     - Wrong result
+     - Lifta evaluates each stick's devices as switches in every input state, internal nodes included,
+       and refuses a stick with the file and the first state where an output differs from its
+       function, or an output or a node that drives gates floats or is driven to both rails.
+     - tests/inputs.rs on that stick, a nand under a nor's function, fa_mirror_1 with one term of its
+       carry left out and with one device moved (each differs in one state), and floating and fighting
+       outputs; every cell of cells/ passes.
+     - Now
+
 Cases on characterisation
 -------------------------
 

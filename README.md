@@ -39,7 +39,21 @@ Every other cell of the plan is listed in signoff/pending until it is built.
 
 ## Building and testing
 
-These commands are used.
+Two commands cover the usual work.
+
+| command | effect |
+|---|---|
+| `make cells` | builds Lifta and writes every cell of the library (GDS, .mag, LEF and CDL in build/hv), in about a minute on 2 cores |
+| `make test` | runs everything that CI runs, from `cargo test` to both sign-off runs, and prints each stage's time beside its budget, in about 25 minutes on 2 cores |
+
+`cargo test` alone is the quick check of Lifta's own code and takes one to two minutes. CI runs
+`.ci/run`, which installs what is missing and then calls `make test`.
+
+The build needs the tools listed under Tools, Python 3.11 or later with KLayout's Python module
+(`klayout.db`), and $PDK_ROOT pointing to the folder that holds sky130A. .ci/run installs the module
+with pip where it is missing.
+
+The other targets run single stages.
 
 | command | effect |
 |---|---|
@@ -47,16 +61,41 @@ These commands are used.
 | `make pins` | builds the cells and routes each one's pins alone with OpenROAD, as described under Pin access |
 | `make block` | runs `make pins`, places and routes adder8 with OpenROAD, streams its GDS with KLayout and simulates its logic, as described under Block |
 | `make lib` | builds the cells, runs `signoff extract`, characterises both corners with `lifta char` and writes the Verilog models, as described under Characterisation |
-| `make views` | runs `make lib` and copies the LEF, Liberty, Verilog and CDL from build/hv into lib/hv, which signoff's rebuilt check holds equal to build/hv |
+| `make abc` | reads both corners' Liberty with ABC's reader, leaving out the cells of lib/hv/yosys/dont_use.txt, as described under Synthesis with Yosys |
+| `make views` | runs `make lib` and copies the LEF, Liberty, Verilog and CDL from build/hv into lib/hv, replacing those four folders and keeping lib/hv/yosys. signoff's rebuilt check holds them equal to build/hv |
 | `make table` | writes doc/cells_tt.md, each cell's area, input capacitance, leakage and mid-table delays from the typical Liberty |
+| `make feol` | runs the kit's full KLayout deck with its front-end section on every cell between two taps and on the routed block, as described under Front-end check |
+| `make layers` | compares every drawn layer of each cell's GDS with the GDS that Magic writes from its .mag, as described under Layer check |
 | `make sum` | extracts the routed block with Magic, compares bit 2's SUM delay with the typical Liberty and every carry net with its driver's max_capacitance, as described under Block |
-| `make test` | runs `cargo test`, `make cells`, `make lib`, `make block`, `make sum`, the layer check, the bench tests, `lifta report hv`, `signoff run signoff/hv.toml` and the .mag run `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef`, then prints signoff/pending, the time of each stage and the total |
+| `make split` | splits each adder's carry penalty into junctions and wiring and writes doc/carry_split.md, as described under Carry penalty |
 
-`make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta build hv`.
-`make test` fails when any stage fails, and it prints the pending list and the stage times in every
-case. CI runs `.ci/run`, which installs what is missing and then calls `make test`.
+`make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta
+build hv`. `make test` runs the stages below in this order. It goes on after a failed stage and fails
+at the end, and it prints the pending list and the stage times in every case. The budgets are set for
+a machine of 2 cores, and the whole run must stay within 50 minutes. A stage over its budget is
+marked `over` in the printed table but does not fail the run.
 
-$PDK_ROOT must point to the folder that holds sky130A.
+| stage | what runs | budget (s) |
+|---|---|---|
+| cargo test | `cargo test` | 240 |
+| make cells | `make cells` | 180 |
+| make lib | `make lib` | 600 |
+| ABC read | checks/test_abc_read.py and `make abc` | 10 |
+| make block | `make block` | 240 |
+| feol check | checks/test_feol.py and `make feol` | 120 |
+| SUM bench | `make sum` | 90 |
+| layer check | checks/test_layers.py and `make layers` | 30 |
+| bench tests | the tests of benches/ and block/ | 60 |
+| carry report | `signoff extract signoff/hv.toml` and `lifta report hv --pending signoff/pending` | 10 |
+| signoff run hv | `signoff run signoff/hv.toml`, with the six planted bugs | 720 |
+| signoff run mag | `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef` | 60 |
+| total | | 3000 |
+
+The Python scripts of benches/, block/ and checks/ read every input file as UTF-8 text through
+benches/textfile.py. A file that cannot be read, or that holds a byte that is not UTF-8 or a NUL byte,
+stops the script with one line that names the file and the line of that byte
+(`build/block/extracted/adder8.spice:3: not a text file (byte 0x89 is not UTF-8)`) and exit status 1.
+Lifta's own inputs are refused in the same way.
 
 ## Tools
 
@@ -65,7 +104,9 @@ $PDK_ROOT must point to the folder that holds sky130A.
 | Rust (cargo) | builds and tests Lifta |
 | Magic | extraction and DRC inside `signoff` |
 | netgen | LVS inside `signoff` |
-| KLayout | the kit's DRC deck inside `signoff`, and the block's GDS in `make block` |
+| KLayout | the kit's DRC deck inside `signoff`, the block's GDS in `make block`, and the kit's full deck in `make feol` |
+| Yosys (yosys-abc) | ABC's Liberty reader in `make abc` |
+| Python 3.11 | the benches and checks, with KLayout's Python module |
 | ngspice 45 | simulation inside `signoff`, characterisation (`lifta char`) and the project's own benches |
 | OpenROAD | `make pins` and `make block`, with OpenROAD-flow-scripts' def2stream.py and sky130hd platform in $FLOW_HOME |
 | `signoff` | the sign-off command, configured in signoff/hv.toml |
@@ -86,14 +127,16 @@ that now exists.
 | command | effect |
 |---|---|
 | `lifta build T [CELL...]` | builds the cells (all of cells/ when none is named) for template T and writes build/T/gds, build/T/lef and build/T/cdl |
-| `lifta rules T` | prints the rule table that template T takes from the tech file |
+| `lifta rules T` | prints the rule table that template T takes from the kit's Magic tech file and full KLayout deck, with the file and line of each value |
 | `lifta report T [CELL...]` | lists each cell as routed, routed with aid, not routed or pin blocked, with its open nets and the access points of each signal pin, and checks the carry path of each adder |
-| `lifta char T CORNER [CELL...] [-j N]` | characterises the cells at a corner of signoff/T.limits.toml and writes build/T/lib/CORNER/LIBRARY__CORNER.lib, as described under Characterisation |
+| `lifta char T CORNER [CELL...] [-j N]` | characterises the cells at a corner of signoff/T.limits.toml and writes build/T/lib/CORNER/LIBRARY__CORNER.lib, keeping the cells it does not characterise from the file already there, as described under Characterisation |
 | `lifta verilog T [CELL...]` | writes each cell's Verilog model to build/T/verilog, with delays from the typical Liberty, as described under Verilog models |
 
 A CELL is a short name, a library name or the path of a .stick file. The options `--cells`,
 `--templates` and `--out` change the source, template and output folders (defaults cells, templates
-and build). `lifta report` reads extracted netlists from build/extracted, which `signoff extract
+and build). Each can be given before the command or after it, but not in both places, and a command
+takes only those it uses, so `lifta rules` takes `--templates` alone. `lifta --version` prints the
+version. `lifta report` reads extracted netlists from build/extracted, which `signoff extract
 signoff/hv.toml` writes, or from the folder given by `--extracted`, and a pending list from the file
 given by `--pending`.
 
@@ -133,16 +176,46 @@ at each table corner.
 |---|---|
 | `-j N` | runs at most N ngspice processes at once (default 1) |
 | `--limits FILE` | takes the corners from FILE instead of signoff/T.limits.toml |
-| `--extracted DIR` | reads the netlists from DIR instead of build/extracted |
+| `--extracted DIR` | reads the netlists from DIR instead of build/extracted, and the Liberty's header names DIR |
 
 The template's [char] table gives the slews, max_transition, the least load, the probe loads and the
 carry outputs' max_capacitance. Before any run, lifta reads every stick, netlist and LEF (for the
-area) and stops on a missing or malformed one, naming the file. A corner that the limits file does not
-name, a limits file for a kit other than sky130 or a corner with no process, vdd or temp stops it too.
+area) and stops on a missing or malformed one, naming the file. A netlist is read as `lifta report`
+reads it (see Carry wiring), so a cut netlist or a capacitor value without its unit stops the run with
+the file and line. A corner that the limits file does not name, a limits file for a kit other than
+sky130 or a corner with no process, vdd or temp stops it too.
+
 An ngspice error, a failed measure, an output that has not settled before the next edge or a table
-whose transition passes max_transition by more than 5 % stops that cell with a message that names
-its deck; the other cells go on and are written, and lifta lists the
-failed cell and exits non-zero.
+whose transition passes max_transition by more than 5 % stops that cell with a message that names its
+deck. A message about ngspice also names the cell's netlist (build/extracted/LIBRARY__CELL.spice, or
+the one in the folder given by `--extracted`) and the first error line that ngspice printed. The
+other cells go on and are written, and lifta lists the failed cell and exits non-zero.
+
+A run never drops a cell from the Liberty it replaces. Before any run starts, lifta reads the Liberty
+already at the output path with its own Liberty reader. Each cell group and the table templates named
+after that cell (SHORT__PIN...) are kept line for line as the file holds them. A run that names cells
+writes those cells afresh in the places of their earlier entries and keeps every other cell in the
+file's order. A cell new to the file is placed after the nearest cell before it in the cell folder's
+order. A run that names no cell writes every cell of the cell folder in that order, and a cell of the
+earlier file that has no .stick file is left out and listed. A cell that fails keeps its earlier
+entry where the file has one. When no cell is characterised, the file is left as it was, or none is
+written, so a Liberty never holds no cell. The header comment gives the command, the netlist folder
+that was read and the cells kept from the earlier file.
+
+| line on stderr | meaning |
+|---|---|
+| `CELL: not characterised (its entry in FILE is kept): REASON` | the cell failed, and the Liberty keeps the entry of the earlier file |
+| `CELL: not characterised (no earlier entry to keep): REASON` | the cell failed, and the Liberty has no entry for it |
+| `FILE: left as it was, since no cell was characterised` | no cell was characterised, and the earlier file is unchanged |
+| `FILE: not written, since no cell was characterised` | no cell was characterised, and there was no earlier file |
+
+An earlier Liberty that does not parse, holds another library, differs from the corner in
+nom_voltage, nom_temperature or default_operating_conditions, or from Lifta's delay model and units,
+gives a cell or a template twice, shares a line between a cell group or template and other
+statements, or has a table whose template is missing or not named after its cell, stops the run
+before anything is written, with one line that names its file and line. Such a file must be removed
+before lifta char writes that corner again. Note that a subset run after a change to the template's
+[char] table keeps the other cells at the old slews and loads, each with its own templates.
 
 ## Verilog models
 
@@ -284,8 +357,10 @@ leaves a port unrouted or leaves a violation after detailed routing, and when it
 Each failure is printed on standard error as one line that names the cell and the pin or net, and
 `make pins` then exits with 1. tap_1 has no signal pin and is only placed. Each run is kept in
 build/pins/lifta_hv__CELL, with the netlist, OpenROAD's log, the route guides and the DRC report.
-block/test_pins.py tests the driver's reading of OpenROAD's log and DRC report, and `make test` runs
-it.
+block/pins.py takes the template's name as its only argument (hv by default), and any other argument
+stops it with its usage line and exit status 2. block/test_pins.py tests the driver's reading of
+OpenROAD's log and DRC report, and `make test` runs it. tests/lef.rs builds every cell and holds that
+no OBS rectangle of a cell's LEF overlaps one of its own pin shapes on the same layer.
 
 ## Block
 
@@ -315,7 +390,9 @@ merges the DEF with the cells' GDS by the flow's def2stream.py under $FLOW_HOME,
 platform's KLayout technology and this block's LEF files, into build/block/adder8.gds.
 benches/adder8.py simulates the block's netlist on the cells' CDL with ngspice, one thread, on ten
 vectors (a carry through all eight bits, both carry-in values, the skip taken and not) and fails on
-any wrong sum or carry out. signoff's routed check runs DRC and LVS on build/block/adder8.gds
+any wrong sum or carry out. It reads block/adder8.v as a structural module of library cells and fails,
+with the file and line, on a statement other than a declaration or an instance, an instance of another
+cell, a repeated instance or port, and a connection it cannot read. signoff's routed check runs DRC and LVS on build/block/adder8.gds
 against build/block/adder8.odb, and `make sum` simulates the block's own extraction, as described
 below.
 
@@ -357,7 +434,9 @@ max_capacitance.
 The bench fails when the Liberty is more than 5 % faster or more than 30 % slower than the block, or
 a carry net is over its limit. It also fails, naming the file and line, on a missing or unreadable
 Liberty, cell, pin or table, a timing group that holds only under a `when`, thresholds other than 20,
-80 and 50 %, a measure that ngspice could not make, and a slew or load outside the table.
+80 and 50 %, a measure that ngspice could not make, a slew or load outside the table, and a string
+that does not close on the line where it opens, so that a quote left out is reported on its own line.
+Lifta's own Liberty reader holds strings to the same rule.
 benches/test_sum_block.py tests the Liberty reading (a table held at the carry load included), the
 interpolation, the bars, the side states' directions, a carry load worked by hand and these failures
 on the files in tests/cases/sum_block.
@@ -419,12 +498,20 @@ The next cell is taken from the cells of the run, or else from NEXT.stick in the
 cell must have the name of its file. The extracted netlist of a cell is LIBRARY__CELL.spice in the
 extraction folder.
 
+The netlist is read as Magic's extraction writes it, directly or as signoff passes it on. It holds
+comment lines, one `.subckt` closed by `.ends` and an optional `.end`, device lines (X, M and D),
+resistors and capacitors, `+` continuations and `$` comments at the end of a line. A capacitor's value
+must carry a scale suffix (0.79f) or an exponent (7.9e-16), or be zero, because a bare 0.3158 would be
+read as farads. Any other line, such a value and a netlist without its `.ends` stop the report with
+the file and line, whatever the pending list holds (`build/extracted/lifta_hv__fa_mirror_1.spice:100:
+the netlist ends without the .ends of .subckt lifta_hv__fa_mirror_1 (line 2)`).
+
 The sum by Magic's extraction is held to the cell's budget in the template's `[carry]` table, which
 gives a positive number of fF for each adder by its short name. A sum equal to the budget meets it.
 
 ```toml
 [carry]
-fa_mirror_1 = 2.81
+fa_mirror_1 = 2.67
 ```
 
 ### Exit status
@@ -434,12 +521,12 @@ fa_mirror_1 = 2.81
 | failure | example of the line |
 |---|---|
 | an adder fails the speed rule | `lifta_hv__X: fails the speed rule: ...` |
-| Magic's sum is over the budget | `lifta_hv__X: carry wiring 3.937 fF by Magic's extraction, over the budget of 2.81 fF` |
+| Magic's sum is over the budget | `lifta_hv__X: carry wiring 4.015 fF by Magic's extraction, over the budget of 2.67 fF` |
 | the template has no budget for the adder | `lifta_hv__X: templates/hv.toml has no carry budget for X` |
 | `next` names no cell source | `cells/X.stick:19: next = "Y" names no cell source (cells/Y.stick does not exist)` |
 | the next cell has no `[carry]` table | `cells/Y.stick: Y has no [carry] table, so the carry input that X drives is unknown` |
 | a cell of the sum is not routed, or its extracted netlist or a counted net in it is missing | `lifta_hv__X: build/extracted/lifta_hv__X.spice is missing, so the carry budget cannot be checked` |
-| a pending row stands for a budget that is met | `lifta_hv__X: carry wiring ... is within the budget of 2.81 fF, so the row lifta:figure:carry-wiring-X must be removed from signoff/pending` |
+| a pending row stands for a budget that is met | `lifta_hv__X: carry wiring ... is within the budget of 2.67 fF, so the row lifta:figure:carry-wiring-X must be removed from signoff/pending` |
 
 A budget that is missed is allowed while the file given by `--pending` holds the row
 `lifta:figure:carry-wiring-CELL`, where CELL is the short name. The sum is then printed as open and
@@ -506,9 +593,137 @@ A template that cannot be read also fails, with the file and line. Cells can be 
 library names, and `--template`, `--sources`, `--drawn` and `--magic` change the template, the
 folder of .stick files and the two GDS folders. `-v` prints the layers that are equal as well.
 
+## Front-end check
+
+SkyWater's periphery rules for thick-oxide diffusion, hvdifftap.14 to hvdifftap.25, are not judged by
+signoff. Magic's tech file holds only the 0.34 um of diff/tap.9 between N+ diffusion and the n-well, and
+the manufacturing deck that signoff runs has no such rule. The kit's full KLayout deck, sky130A.lydrc
+under $PDK_ROOT/sky130A/libs.tech/klayout/drc, has them in its front-end section, which the deck leaves
+switched off (`FEOL = false`). hvdifftap.18 asks for 0.43 um between the HV n-well and N+ diffusion,
+and hvdifftap.24 is the same spacing measured from the diffusion. The template keeps the n row 0.43 um
+below the n-well, reading the value from that deck by its rule id (`deck = "klayout"` in the template's
+`[rules]`), and Lifta refuses a template whose rows break it. The row `lifta:deck:hvdifftap` of
+signoff/pending stands for the decks' gap, and checks/feol.py closes it.
+
+checks/feol.py writes a copy of that deck to build/feol with `FEOL = true` and runs it with `klayout -b`
+on each cell of the cells folder and on the routed block. The copy differs from the kit's deck in that
+line alone, and the check fails, naming the deck, when the assignment is not found exactly once.
+
+A cell is judged as signoff's drc places a row cell, in one row between two tap_1 (tap_1 | CELL |
+tap_1) abutted on their prBoundary (235/4), and tap_1 is judged between two tap_1 as well. The row is
+written as build/feol/CELL/CELL_between_taps.gds. The placement matters for fill_1. A fill only exists
+between cells in a row, where its rail implant bands merge with the neighbours' bands. Alone, fill_1's
+0.48 um wide nsdm and psdm bands are under the 0.265 um2 of n/psdm.10a and n/psdm.10b, and the deck
+flags both, while between taps they pass. The routed block, build/block/adder8.gds, is judged as it
+is, and its top cell must be adder8 alone.
+
+Each run has a folder of its own under build/feol, which is emptied first and then holds KLayout's log
+(klayout.log) and report database (report.lyrdb). The check counts the items of each rule in the
+report. In the block, a marker that the deck finds inside a placed cell is reported once for that
+cell, however often the cell is placed, so the block's counts are counts of report items and not of
+placements.
+
+| line | meaning |
+|---|---|
+| `lifta_hv__inv_1: hvdifftap.18, 1 marker` | the deck flags the rule in that cell's row or in the block |
+| `lifta_hv__inv_1: build/hv/gds/lifta_hv__inv_1.gds is missing` | the layout cannot be judged, for one of the reasons below |
+| `FEOL PASS: 9 cells and adder8, no marker` | the verdict, exit status 0 |
+| `FEOL FAIL: 126 markers in 7 of 10 layouts, 0 not judged` | the verdict, exit status 1 |
+
+A layout is not judged, and the check fails, when its GDS or that of tap_1 is missing or cannot be
+read, when the GDS lacks the expected top cell or a cell lacks its prBoundary, when KLayout cannot be
+started or exits with a status other than 0, and when the report is missing, is not well-formed XML,
+lacks its top-cell, categories or items element, belongs to another top cell or holds an item whose
+category it does not define. Each case prints one line that names the file, and the line where there
+is one. A missing deck, a deck copy whose FEOL line cannot be set and a template that cannot be read
+stop the check before any run.
+
+`make feol` runs the check with -j 2 on every cell of the cells folder and on adder8. It needs
+`make cells` and `make block` first, and `make test` runs it after `make block`, together with its
+tests in checks/test_feol.py. The tests draw small cells in hvi with klayout.db and run the kit's deck
+on them once. A cell whose n diffusion lies 0.43 um from the n-well passes, and one at 0.425 um is
+flagged under both rules.
+
+| option | effect |
+|---|---|
+| `CELL...` | judges only the named cells (short or library names), and the block when its name (adder8) is among them |
+| `-j N` | runs at most N KLayout processes at once (default 2) |
+| `--template FILE` | takes the library name and the prBoundary layer from FILE (default templates/hv.toml) |
+| `--sources DIR` | takes the cells from the .stick files in DIR (default cells) |
+| `--gds DIR` | reads the cells' GDS from DIR (default build/hv/gds) |
+| `--block FILE` | judges FILE as the routed block, whose top cell is named after the file (default build/block/adder8.gds) |
+| `--out DIR` | writes the deck copy and the runs to DIR (default build/feol) |
+| `--deck FILE` | copies FILE instead of the kit's deck |
+
+On 433b652, before the template kept 0.43 um, `make feol` found these markers and failed, while
+tap_1, fill_1 and fill_2 had none. With the n row 0.43 um below the n-well it found no marker in any
+cell or in adder8.
+
+| layout | hvdifftap.18 | hvdifftap.24 |
+|---|---|---|
+| inv_1 | 1 | 1 |
+| buf_2 | 1 | 1 |
+| mux2_1 | 2 | 2 |
+| fa_mirror_1 | 6 | 6 |
+| fa_even_1 | 6 | 6 |
+| fa_odd_1 | 7 | 7 |
+| adder8 | 55 | 25 |
+
+A KLayout run takes 7 to 11 s for a cell and 15 s for the block. The deck asks for four threads, but
+a run's CPU time equals its wall time, so -j sets the number of cores used.
+
+## Synthesis with Yosys
+
+OpenSTA, OpenROAD and Yosys's `read_liberty -lib` read the Liberty of both corners without a warning.
+ABC's Liberty reader, which Yosys's `abc -liberty` uses, does not know the first index of the SUM
+tables of fa_even_1 and fa_odd_1 (related_out_total_output_net_capacitance). It prints "Template
+cannot be found in the template library", and the whole library is then lost to ABC. The third index
+is kept, because signoff's arcs check fails those arcs when the tables are flattened at the carry
+output's max_capacitance, and ABC never maps a two-output cell in any case.
+
+lib/hv/yosys/dont_use.txt therefore lists the cells that ABC must not read, one name to a line, as a
+flow's dont-use list does. Yosys passes each name to ABC with `abc -dont_use`, and ABC takes it with
+`read_lib -X`. A Yosys script in Tcl (`yosys -c`) reads the list as it stands. FULL.lib stands for the
+Liberty of a full library at the same corner.
+
+    yosys -import
+    set dont_use {}
+    set list [open lib/hv/yosys/dont_use.txt]
+    foreach cell [read $list] { lappend dont_use -dont_use $cell }
+    close $list
+    read_liberty -lib lib/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib
+    read_liberty -lib FULL.lib
+    ...
+    abc -liberty lib/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib -liberty FULL.lib {*}$dont_use
+
+ABC maps with this library only beside a full library. The hv library has no two-input AND, NAND, OR
+or NOR gate, and with it alone ABC's mapper stops on an assertion (`Nf_ManCutMatch`), so Yosys
+reports `ABC failed with status 6`.
+
+`make abc` runs checks/abc_read.py, which reads each corner's Liberty (build/hv/lib/CORNER/
+lifta_hv__CORNER.lib for every corner of signoff/hv.limits.toml) with
+`yosys-abc -c "read_lib -X CELL ... -w LIBERTY"`, taking every cell of the list. A read passes only
+when ABC says that the parsing finished, counts one cell or more in the library at the file's own
+path, and names every cell of the list as skipped. ABC's command line, its memory line and its
+warnings about a library without two-input gates or with a multi-output cell are allowed, and any
+other line fails the read. A non-zero exit, a missing Liberty, list, template or limits file, a
+garbled list and a read that does not finish in 120 s fail too. ABC's output for each Liberty is kept
+in build/hv/abc. `make test` runs the check and its tests in checks/test_abc_read.py after `make lib`.
+
+| line | meaning |
+|---|---|
+| `build/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib: read, 4 cells, 2 of the dont-use list left out` | ABC read the library |
+| `build/hv/lib/tt_025C_3v30/lifta_hv__tt_025C_3v30.lib: not read, ABC prints 'Template cannot be found in the template library' and 3 more, see build/hv/abc/lifta_hv__tt_025C_3v30.log` | the first problem, with the count of the others |
+| `ABC READ PASS: 2 Liberty files read by yosys-abc without lifta_hv__fa_even_1, lifta_hv__fa_odd_1` | the verdict, exit status 0 |
+| `ABC READ FAIL: 1 of 2 Liberty files not read` | the verdict, exit status 1 |
+
+Liberty files named on the command line replace the corners' files, and `--template`, `--limits`,
+`--dont-use`, `--build` and `--logs` change the template, the limits file, the list, the build folder
+and the folder of ABC's output.
+
 ## Planted bugs
 
-Five bugs are kept as patches in tests/faults. signoff's faults check applies each to a copy of the
+Six bugs are kept as patches in tests/faults. signoff's faults check applies each to a copy of the
 project and runs `make cells`, and then expects the named check to fail, or the named command to fail
 and print the given line.
 
@@ -519,6 +734,7 @@ and print the given line.
 | mux-pins-swapped.patch | the pins S and A0 of mux2_1 trade names in the written views | lvs on mux2_1 |
 | mirror-carry-cut.patch | a wire of fa_mirror_1's carry node is left out | lvs on fa_mirror_1 |
 | hvntm-band-short.patch | the hvntm band stops at the top of the n row, 0.185 um short of its enclosure | `make layers`, which prints `lifta_hv__inv_1: hvntm differs` |
+| n-row-beside-nwell.patch | the template takes diff/tap.9 for the n row's spacing to the n-well and puts the n row back at 0.34 um from it | `make feol`, which prints `lifta_hv__inv_1: hvdifftap.18` |
 
 ## Stick format
 
@@ -569,7 +785,19 @@ rows of unequal length, a gate on an unknown net, a poly line whose rows disagre
 nets side by side with no gate between them, a net with one terminal, an input that gates nothing, an output that touches no diffusion, a function that names an
 unknown port, a size that is not a positive number, and a device narrower than the least transistor
 width of the rule table (diff/tap.2). A device wider than its row is folded into fingers that share
-their source and drain diffusion.
+their source and drain diffusion. A TOML error names its line and column with the parser's reason,
+and a file cut after `=` says so.
+
+Lifta then evaluates the devices of the rows as switches in every input state, counting with the
+first input as the most significant bit. An nmos conducts with its gate high and a pmos with its gate
+low, a supply holds its rail and an input its value, and nodes that drive gates are resolved until
+they settle. Every output and every other node that drives a gate must be driven to exactly one rail
+in every state, and each output must equal its function. Otherwise the stick is refused with the
+first state that fails, for example `cells/x.stick:5: the devices drive Y to 1 where the function
+gives 0, at A=0`. The message names the line of the output's function, or the `[rows]` line for an
+internal node. Nodes that drive no gate, such as those inside a series stack, may float. A cell with
+more than 16 inputs is refused. Every command reads sticks this way, so a refused stick gets no view
+and no model.
 
 An adder describes its carry path in a `[carry]` table, which `lifta report` uses.
 
@@ -631,9 +859,9 @@ n = "."
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
 | block/ | the adder8 netlist, the OpenROAD scripts of `make block` and `make pins`, the driver of `make pins`, the GDS stream of the block and its Magic extraction |
 | doc/ | the design review table, the characterisation rules, the tables of the carry cases and the carry split, and the cells' figures at tt (cells_tt.md) |
-| lib/hv/ | the views a library user takes (LEF, Liberty at both corners, Verilog, CDL), copied from build/hv by `make views` |
+| lib/hv/ | the views a library user takes (LEF, Liberty at both corners, Verilog, CDL), copied from build/hv by `make views`, and the dont-use list for Yosys in lib/hv/yosys |
 | benches/ | the carry, adder8, SUM and cell-table benches and their tests |
-| checks/ | the project's own checks (layers.py, the layer check) and their tests |
+| checks/ | the project's own checks (layers.py, the layer check, feol.py, the front-end check, and abc_read.py, the ABC read) and their tests |
 | tests/ | cargo tests, with inputs written here in tests/cases, files taken from elsewhere in tests/fixtures and planted bugs in tests/faults |
 | .ci/run | the CI entry point |
 | build/ | everything that is built (not committed) |
