@@ -22,7 +22,7 @@ module lifta_hv__buf_2 (X, A);
     assign X = A;
 
     specify
-        (A => X) = (0.261, 0.300);
+        (A => X) = (0.272, 0.302);
     endspecify
 endmodule
 `endcelldefine

@@ -26,12 +26,12 @@ module lifta_hv__fa_even_1 (SUM, COUT_N, A, B, CIN);
     assign COUT_N = ~((A & B) | (A & CIN) | (B & CIN));
 
     specify
-        (A => SUM) = (1.054, 0.971);
-        (B => SUM) = (1.034, 0.924);
-        (CIN => SUM) = (0.964, 0.870);
-        (A => COUT_N) = (0.330, 0.280);
-        (B => COUT_N) = (0.308, 0.232);
-        (CIN => COUT_N) = (0.285, 0.232);
+        (A => SUM) = (1.074, 1.030);
+        (B => SUM) = (1.056, 0.980);
+        (CIN => SUM) = (0.986, 0.928);
+        (A => COUT_N) = (0.322, 0.301);
+        (B => COUT_N) = (0.302, 0.253);
+        (CIN => COUT_N) = (0.278, 0.250);
     endspecify
 endmodule
 `endcelldefine

@@ -26,12 +26,12 @@ module lifta_hv__fa_mirror_1 (SUM, COUT, A, B, CIN);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
 
     specify
-        (A => SUM) = (0.845, 0.770);
-        (B => SUM) = (0.832, 0.722);
-        (CIN => SUM) = (0.768, 0.685);
-        (A => COUT) = (0.465, 0.531);
-        (B => COUT) = (0.418, 0.508);
-        (CIN => COUT) = (0.413, 0.475);
+        (A => SUM) = (0.852, 0.804);
+        (B => SUM) = (0.842, 0.755);
+        (CIN => SUM) = (0.781, 0.718);
+        (A => COUT) = (0.491, 0.529);
+        (B => COUT) = (0.443, 0.508);
+        (CIN => COUT) = (0.433, 0.475);
     endspecify
 endmodule
 `endcelldefine

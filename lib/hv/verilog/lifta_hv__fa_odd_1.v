@@ -26,12 +26,12 @@ module lifta_hv__fa_odd_1 (SUM, COUT, A, B, CIN_N);
     assign COUT = (A & B) | (A & ~CIN_N) | (B & ~CIN_N);
 
     specify
-        (A => SUM) = (1.113, 1.117);
-        (B => SUM) = (1.073, 1.102);
-        (CIN_N => SUM) = (0.738, 0.829);
-        (A => COUT) = (0.519, 0.536);
-        (B => COUT) = (0.507, 0.499);
-        (CIN_N => COUT) = (0.283, 0.229);
+        (A => SUM) = (1.157, 1.158);
+        (B => SUM) = (1.114, 1.143);
+        (CIN_N => SUM) = (0.777, 0.854);
+        (A => COUT) = (0.529, 0.552);
+        (B => COUT) = (0.516, 0.514);
+        (CIN_N => COUT) = (0.276, 0.247);
     endspecify
 endmodule
 `endcelldefine

@@ -22,7 +22,7 @@ module lifta_hv__inv_1 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.192, 0.150);
+        (A => Y) = (0.190, 0.163);
     endspecify
 endmodule
 `endcelldefine

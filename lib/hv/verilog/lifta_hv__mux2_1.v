@@ -24,9 +24,9 @@ module lifta_hv__mux2_1 (X, A0, A1, S);
     assign X = (S & A1) | (~S & A0);
 
     specify
-        (A0 => X) = (0.396, 0.399);
-        (A1 => X) = (0.323, 0.388);
-        (S => X) = (0.466, 0.441);
+        (A0 => X) = (0.418, 0.403);
+        (A1 => X) = (0.335, 0.390);
+        (S => X) = (0.480, 0.455);
     endspecify
 endmodule
 `endcelldefine
