@@ -1,15 +1,11 @@
-import contextlib
-import io
-import os
 import sys
-import tempfile
 import unittest
 from pathlib import Path
-from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import adder8  # noqa: E402
+from main_case import MainCase  # noqa: E402
 
 
 class Expected(unittest.TestCase):
@@ -111,23 +107,8 @@ class Measures(unittest.TestCase):
         self.assertEqual(adder8.bits(levels), (0x04, 1))
 
 
-class BinaryInputs(unittest.TestCase):
-    def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.folder = Path(folder.name)
-        models = self.folder / "sky130A" / adder8.MODELS
-        models.parent.mkdir(parents=True)
-        models.write_text("* models\n")
-
-    def run_main(self, **paths):
-        error = io.StringIO()
-        with mock.patch.dict(os.environ, {"PDK_ROOT": str(self.folder)}), contextlib.redirect_stderr(error):
-            with contextlib.ExitStack() as stack:
-                for name, path in paths.items():
-                    stack.enter_context(mock.patch.object(adder8, name, path))
-                status = adder8.main()
-        return status, error.getvalue().splitlines()
+class BinaryInputs(MainCase):
+    bench = adder8
 
     def test_a_binary_netlist_gives_one_line(self):
         netlist = self.folder / "adder8.v"

@@ -1,17 +1,14 @@
-import contextlib
-import io
-import os
 import re
 import sys
 import tempfile
 import unittest
 from pathlib import Path
-from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import adder8  # noqa: E402
 import sum_block  # noqa: E402
+from main_case import MainCase  # noqa: E402
 
 CASES = Path(__file__).resolve().parent.parent / "tests" / "cases" / "sum_block"
 SMALL = CASES / "small.lib"
@@ -361,23 +358,8 @@ def binary(folder, name, line=1):
     return path
 
 
-class BinaryInputs(unittest.TestCase):
-    def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.folder = Path(folder.name)
-        models = self.folder / "sky130A" / sum_block.MODELS
-        models.parent.mkdir(parents=True)
-        models.write_text("* models\n")
-
-    def run_main(self, **paths):
-        error = io.StringIO()
-        with mock.patch.dict(os.environ, {"PDK_ROOT": str(self.folder)}), contextlib.redirect_stderr(error):
-            with contextlib.ExitStack() as stack:
-                for name, path in paths.items():
-                    stack.enter_context(mock.patch.object(sum_block, name, path))
-                status = sum_block.main()
-        return status, error.getvalue().splitlines()
+class BinaryInputs(MainCase):
+    bench = sum_block
 
     def test_a_binary_block_extraction_gives_one_line(self):
         block = binary(self.folder, "adder8.spice", line=3)
