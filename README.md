@@ -43,8 +43,8 @@ Two commands cover the usual work.
 
 | command | effect |
 |---|---|
-| `make cells` | builds Lifta and writes every cell of the library (GDS, .mag, LEF and CDL in build/hv), in about a minute on 2 cores |
-| `make test` | runs everything that CI runs, from `cargo test` to both sign-off runs, and prints each stage's time beside its budget, in about 25 minutes on 2 cores |
+| `make cells` | builds Lifta and writes every cell of the library (GDS, .mag, LEF and CDL in build/hv), in about three minutes on 2 cores, most of them spent compiling |
+| `make test` | runs everything that CI runs, from `cargo test` to both sign-off runs, and prints each stage's time beside its budget, in about 29 minutes on 2 cores |
 
 `cargo test` alone is the quick check of Lifta's own code and takes one to two minutes. CI runs
 `.ci/run`, which installs what is missing and then calls `make test`.
@@ -73,23 +73,24 @@ The other targets run single stages.
 build hv`. `make test` runs the stages below in this order. It goes on after a failed stage and fails
 at the end, and it prints the pending list and the stage times in every case. The budgets are set for
 a machine of 2 cores, and the whole run must stay within 50 minutes. A stage over its budget is
-marked `over` in the printed table but does not fail the run.
+marked `over` in the printed table but does not fail the run. The measured times are those of
+`.ci/run` on a clean clone of f9132e2 with an empty HOME, held to 2 cores by `taskset -c 0,1`.
 
-| stage | what runs | budget (s) |
-|---|---|---|
-| cargo test | `cargo test` | 240 |
-| make cells | `make cells` | 180 |
-| make lib | `make lib` | 600 |
-| ABC read | checks/test_abc_read.py and `make abc` | 10 |
-| make block | `make block` | 240 |
-| feol check | checks/test_feol.py and `make feol` | 120 |
-| SUM bench | `make sum` | 90 |
-| layer check | checks/test_layers.py and `make layers` | 30 |
-| bench tests | the tests of benches/ and block/ | 60 |
-| carry report | `signoff extract signoff/hv.toml` and `lifta report hv --pending signoff/pending` | 10 |
-| signoff run hv | `signoff run signoff/hv.toml`, with the six planted bugs | 720 |
-| signoff run mag | `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef` | 60 |
-| total | | 3000 |
+| stage | what runs | budget (s) | measured (s) |
+|---|---|---|---|
+| cargo test | `cargo test` | 240 | 184 |
+| make cells | `make cells` | 180 | 168 |
+| make lib | `make lib` | 600 | 365 |
+| ABC read | checks/test_abc_read.py and `make abc` | 10 | 1 |
+| make block | `make block` | 240 | 143 |
+| feol check | checks/test_feol.py and `make feol` | 120 | 85 |
+| SUM bench | `make sum` | 90 | 84 |
+| layer check | checks/test_layers.py and `make layers` | 30 | 11 |
+| bench tests | the tests of benches/ and block/ | 60 | 30 |
+| carry report | `signoff extract signoff/hv.toml` and `lifta report hv --pending signoff/pending` | 10 | 6 |
+| signoff run hv | `signoff run signoff/hv.toml`, with the six planted bugs | 720 | 630 |
+| signoff run mag | `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef` | 60 | 15 |
+| total | | 3000 | 1722 |
 
 The Python scripts of benches/, block/ and checks/ read every input file as UTF-8 text through
 benches/textfile.py. A file that cannot be read, or that holds a byte that is not UTF-8 or a NUL byte,
