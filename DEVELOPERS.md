@@ -68,6 +68,7 @@ the row is still there.
 
 .ci/run works with an empty or unwritable HOME. It takes the Rust toolchain from RUSTUP_HOME=/root/.rustup
 and keeps crates in target/cargo-home, so a clean clone fetches them again. It installs make, gcc,
-patch and python3 with apt-get where they are missing, stops with a message when cargo, signoff, Magic,
-netgen, KLayout or ngspice 45 is not on PATH or PDK_ROOT does not hold sky130A, and then calls
-`make test`.
+patch and python3 with apt-get where they are missing, and KLayout's Python module with pip where
+python3 cannot import it. It stops with a message when python3 is older than 3.11, when cargo,
+signoff, Magic, netgen, KLayout, ngspice 45, OpenROAD or yosys-abc is not on PATH, or when PDK_ROOT
+does not hold sky130A with its Magic tech file and full KLayout deck, and then calls `make test`.
