@@ -1,5 +1,6 @@
 """Text input of the benches, blocks and checks."""
 
+import tomllib
 from pathlib import Path
 
 
@@ -21,3 +22,21 @@ def read_text(path, error):
         line = text.count("\n", 0, text.index("\0")) + 1
         raise error(f"{path}:{line}: not a text file (a NUL byte)")
     return text.replace("\r\n", "\n").replace("\r", "\n")
+
+
+def read_toml(path, error):
+    """(text, table) of a TOML file, or `error` with the file and the parser's reason."""
+    text = read_text(path, error)
+    try:
+        return text, tomllib.loads(text)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: {failure}") from None
+
+
+def read_template(path, error):
+    """(text, table) of a row template, which must name itself and its library."""
+    text, template = read_toml(path, error)
+    for key in ("name", "library"):
+        if not isinstance(template.get(key), str) or not template[key]:
+            raise error(f"{path}: the template has no {key}")
+    return text, template

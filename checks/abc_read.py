@@ -6,11 +6,11 @@ import argparse
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import textfile  # noqa: E402
 from textfile import read_text  # noqa: E402
 
 TIMEOUT = 120
@@ -54,25 +54,15 @@ def read_list(path):
     return cells
 
 
-def read_toml(path):
-    try:
-        return tomllib.loads(read_text(path, CheckError))
-    except tomllib.TOMLDecodeError as error:
-        raise CheckError(f"{path}: {error}") from None
-
-
 def read_template(path):
     """(name, library) of a row template."""
-    template = read_toml(path)
-    for key in ("name", "library"):
-        if not isinstance(template.get(key), str) or not template[key]:
-            raise CheckError(f"{path}: the template has no {key}")
+    _, template = textfile.read_template(path, CheckError)
     return template["name"], template["library"]
 
 
 def corner_libraries(name, library, limits_path, build):
     """BUILD/NAME/lib/CORNER/LIBRARY__CORNER.lib for each corner of the limits file."""
-    corners = read_toml(limits_path).get("corner")
+    corners = textfile.read_toml(limits_path, CheckError)[1].get("corner")
     if not isinstance(corners, list) or not corners:
         raise CheckError(f"{limits_path}: no [[corner]]")
     paths = []

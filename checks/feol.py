@@ -7,12 +7,15 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from xml.parsers import expat
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import textfile  # noqa: E402
 
 KLAYOUT = "klayout"
 DECK = "sky130A/libs.tech/klayout/drc/sky130A.lydrc"
@@ -61,18 +64,7 @@ def switch_on(deck, folder):
 
 def read_template(path):
     """(name, library, prBoundary (layer, datatype)) of a row template."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise FeolError(f"{path}: {error.strerror}") from None
-    try:
-        template = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise FeolError(f"{path}: {error}") from None
-
-    for key in ("name", "library"):
-        if not isinstance(template.get(key), str) or not template[key]:
-            raise FeolError(f"{path}: the template has no {key}")
+    text, template = textfile.read_template(path, FeolError)
     layers = template.get("layers")
     boundary = layers.get("prBoundary") if isinstance(layers, dict) else None
     pair = isinstance(boundary, list) and len(boundary) == 2

@@ -4,14 +4,13 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from textfile import read_text  # noqa: E402
+from textfile import read_template as read_template_table  # noqa: E402
 
 
 class LayerError(Exception):
@@ -35,15 +34,7 @@ def where(path, text, key=None):
 
 def read_template(path):
     """(name, library, drawn layers by name, skipped (layer, datatype) pairs and purposes)."""
-    text = read_text(path, LayerError)
-    try:
-        template = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise LayerError(f"{path}: {error}") from None
-
-    for key in ("name", "library"):
-        if not isinstance(template.get(key), str) or not template[key]:
-            raise LayerError(f"{path}: the template has no {key}")
+    text, template = read_template_table(path, LayerError)
     layers = template.get("layers")
     if not isinstance(layers, dict) or not layers:
         raise LayerError(f"{where(path, text)}: the template has no [layers] table")

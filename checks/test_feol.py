@@ -336,6 +336,14 @@ class Inputs(unittest.TestCase):
             self.assertIn(message, lines[0])
             self.assertEqual(lines[-1], "FEOL FAIL: the template cannot be read")
 
+    def test_a_binary_template_fails_with_one_line(self):
+        project = Project(self.addCleanup)
+        project.template.write_bytes(TEMPLATE.encode() + b"\x89PNG\n")
+        status, lines = project.run()
+        self.assertEqual(status, 1)
+        self.assertIn("tv.toml:8: not a text file (byte 0x89 is not UTF-8)", lines[0])
+        self.assertEqual(lines[-1], "FEOL FAIL: the template cannot be read")
+
     def test_unknown_arguments_fail_with_a_usage_line(self):
         for argv in (["--colour"], ["-j", "0"], ["-j", "two"]):
             errors = io.StringIO()
