@@ -737,6 +737,12 @@ and print the given line.
 | hvntm-band-short.patch | the hvntm band stops at the top of the n row, 0.185 um short of its enclosure | `make layers`, which prints `lifta_hv__inv_1: hvntm differs` |
 | n-row-beside-nwell.patch | the template takes diff/tap.9 for the n row's spacing to the n-well and puts the n row back at 0.34 um from it | `make feol`, which prints `lifta_hv__inv_1: hvdifftap.18` |
 
+The copy carries target/ with it, so the dependencies are never compiled again there, but rustc's
+incremental cache is tied to the folder it was made in and is of no use in the copy. Every patch that
+touches src/ therefore recompiles Lifta's own crate, which the release profile leaves unoptimised and
+without LTO. On 2 cores that build takes about 14 s instead of 53 s at opt-level 3, and the whole
+library is built in about 1.5 s instead of 0.2 s.
+
 ## Stick format
 
 A stick file is TOML.
