@@ -224,6 +224,7 @@ pub fn routing_problem(stick: &Stick, placement: &Placement, template: &Template
         passes: template.router.passes,
         keepout: template.router.keepout,
         keepout_cost: template.router.keepout_cost,
+        cover_cost: template.router.cover_cost,
         critical_order: stick.critical.clone(),
     }
 }
@@ -404,7 +405,7 @@ pub fn realize(
 ) -> Result<CellLayout> {
     let values = &placement.values;
     let columns = routed_columns(placement, routed);
-    let mut items: Vec<Vec<Item>> = columns.iter().map(|parts| parts.iter().filter_map(Part::item).collect()).collect();
+    let mut items: Vec<Vec<Item>> = columns.iter().map(|parts| parts.iter().filter_map(|part| part.item(&stick.critical)).collect()).collect();
 
     // an undrawn via stack over each kept access point, so that the columns beside it keep their
     // met1 spacing to the vias that a block's router may put there
@@ -414,7 +415,7 @@ pub fn realize(
         let pad = rule.pad(access::Run::Horizontal, 0, y);
         items[node.column].push(Item::new(Kind::Met1, pad.x0, pad.x1, pad.y0, pad.y1));
     }
-    let spacings = place::spacings(rules);
+    let spacings = place::spacings(rules, template);
     // the columns of kept points go onto met2 tracks, where a block's router drops its via1
     let on: BTreeSet<usize> = kept.iter().map(|node| node.column).collect();
     let compacted = compact_on(&items, &spacings, template.site.width, 5, &on, template.track("met2"));

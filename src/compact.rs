@@ -11,6 +11,9 @@ pub struct Item {
     pub y1: i64,
     /// Diffusion strips that this shape belongs to (diffusion) or gates (poly).
     pub strips: BTreeSet<usize>,
+    pub net: Option<String>,
+    /// The shape belongs to a critical net.
+    pub critical: bool,
 }
 
 /// What the compactor tells apart. Contacts to poly and to diffusion keep different spacings.
@@ -34,6 +37,10 @@ pub enum Kind {
 pub struct Spacings {
     pub between: BTreeMap<(Kind, Kind), i64>,
     pub side: BTreeMap<Kind, i64>,
+    /// A critical gate's poly to a diffusion contact of a net that is not critical.
+    pub critical_contact: i64,
+    /// A critical gate's poly to the poly of any other net.
+    pub critical_poly: i64,
 }
 
 impl Spacings {
@@ -47,6 +54,22 @@ impl Spacings {
         let key = if a <= b { (a, b) } else { (b, a) };
         self.between.get(&key).copied()
     }
+
+    /// The spacing between two shapes, with the extra room that a critical gate keeps.
+    pub fn between_items(&self, a: &Item, b: &Item) -> Option<i64> {
+        let space = self.get(a.kind, b.kind)?;
+        let gate = |x: &Item, y: &Item| x.kind == Kind::Poly && x.critical && x.net != y.net;
+        let mut room = 0;
+        for (x, y) in [(a, b), (b, a)] {
+            if gate(x, y) && y.kind == Kind::DiffContact && !y.critical {
+                room = room.max(self.critical_contact);
+            }
+            if gate(x, y) && y.kind == Kind::Poly {
+                room = room.max(self.critical_poly);
+            }
+        }
+        Some(space.max(room))
+    }
 }
 
 impl Item {
@@ -58,6 +81,8 @@ impl Item {
             y0,
             y1,
             strips: BTreeSet::new(),
+            net: None,
+            critical: false,
         }
     }
 
@@ -82,7 +107,7 @@ pub fn separation(left: &[Item], right: &[Item], spacings: &Spacings) -> i64 {
     let mut least = 0;
     for a in left {
         for b in right {
-            let Some(space) = spacings.get(a.kind, b.kind) else { continue };
+            let Some(space) = spacings.between_items(a, b) else { continue };
             if exempt(a, b) {
                 continue;
             }
@@ -271,6 +296,55 @@ mod tests {
         assert_eq!(separation(&gate(0), &series(1), &rules), 250 + 300 + 125);
         assert_eq!(separation(&series(1), &gate(0), &rules), 125 + 300 + 250);
         assert_eq!(separation(&gate(0), &series(0), &rules), 250 + 125);
+    }
+
+    fn of(item: Item, net: &str, critical: bool) -> Item {
+        Item { net: Some(net.to_string()), critical, ..item }
+    }
+
+    fn room() -> Spacings {
+        let mut rules = spacings();
+        rules.critical_contact = 205;
+        rules.critical_poly = 360;
+        rules
+    }
+
+    // a carry gate keeps its room from another net's diffusion contact on either side, 250 + 205
+    // + 85, and a contact of its own net or of another critical net keeps licon.11 alone
+    #[test]
+    fn a_critical_gate_keeps_its_room_from_other_nets_contacts() {
+        let gate = || vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), "CIN", true)];
+        let contact = |net: &str, critical: bool| vec![of(Item::new(Kind::DiffContact, -85, 85, 690, 1200), net, critical)];
+        assert_eq!(separation(&gate(), &contact("A", false), &room()), 540);
+        assert_eq!(separation(&contact("A", false), &gate(), &room()), 540);
+        assert_eq!(separation(&gate(), &contact("con", true), &room()), 390);
+        assert_eq!(separation(&contact("CIN", true), &gate(), &room()), 390);
+        let plain = || vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), "A", false)];
+        assert_eq!(separation(&plain(), &contact("B", false), &room()), 390);
+    }
+
+    // the room counts only where it is more than the rule, and in either order of the two
+    #[test]
+    fn the_larger_of_the_rule_and_the_room_is_kept() {
+        let gate = |net: &str, critical: bool| vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), net, critical)];
+        let mut small = room();
+        small.critical_poly = 200;
+        assert_eq!(separation(&gate("CIN", true), &gate("A", false), &small), 710);
+        assert_eq!(separation(&gate("A", false), &gate("CIN", true), &small), 710);
+        assert_eq!(separation(&gate("CIN", true), &gate("A", false), &room()), 860);
+        assert_eq!(separation(&gate("A", false), &gate("CIN", true), &room()), 860);
+        assert_eq!(separation(&gate("CIN", true), &gate("con", true), &room()), 860);
+        assert_eq!(separation(&gate("CIN", true), &gate("CIN", true), &room()), 710);
+        assert_eq!(separation(&gate("A", false), &gate("B", false), &room()), 710);
+    }
+
+    // the room holds while the shapes overlap in y by less than it, and stops at exactly its value
+    #[test]
+    fn the_room_reaches_as_far_in_y_as_its_value() {
+        let gate = vec![of(Item::new(Kind::Poly, -250, 250, 1000, 2000), "CIN", true)];
+        let contact = |y0: i64| vec![of(Item::new(Kind::DiffContact, -85, 85, y0, y0 + 170), "A", false)];
+        assert_eq!(separation(&gate, &contact(2205), &room()), 0);
+        assert_eq!(separation(&gate, &contact(2200), &room()), 540);
     }
 
     // the first column sits at 85 + 85 = 170 and the second at 170 + 170 + 85 + 85 = 510; on the

@@ -137,9 +137,14 @@ impl Values {
     }
 }
 
-/// Spacings that the compactor keeps, from the rule table.
-pub fn spacings(rules: &RuleTable) -> Spacings {
-    let mut spacings = Spacings::default();
+/// Spacings that the compactor keeps, from the rule table and the template's room around critical
+/// gates.
+pub fn spacings(rules: &RuleTable, template: &Template) -> Spacings {
+    let mut spacings = Spacings {
+        critical_contact: rules.value("licon_gate_spacing") + template.critical.contact_room,
+        critical_poly: rules.value("poly_spacing") + template.critical.poly_room,
+        ..Spacings::default()
+    };
     let diff = rules.value("diff_spacing");
     spacings.set(Kind::Diff, Kind::Diff, diff);
     spacings.set(Kind::Diff, Kind::Tap, rules.value("diff_tap_spacing"));
@@ -190,6 +195,10 @@ fn is_supply(net: &str) -> bool {
 pub fn place(stick: &Stick, sized: &SizedCell, template: &Template, rules: &RuleTable) -> Result<Placement> {
     let values = Values::read(template, rules);
     let count = sized.p.len();
+    // a critical gate's poly between its endcaps keeps only licon.8 around the gate contact, and
+    // the notch this leaves must be at least poly.2 long
+    let neck_width = rules.value("poly_width").max(values.licon + 2 * rules.value("poly_pc_enclosure"));
+    let poly_spacing = rules.value("poly_spacing");
 
     // nets that need a contact: every diffusion net but one lying alone between two gates
     let mut diffusion_uses: BTreeMap<String, usize> = BTreeMap::new();
@@ -374,13 +383,29 @@ pub fn place(stick: &Stick, sized: &SizedCell, template: &Template, rules: &Rule
                     gated.insert(*strip);
                 }
             }
-            parts.push(Part {
-                layer: Layer::Poly,
-                kind: Some(Kind::Poly),
-                rect: Rect::new(-half, bottom, half, top),
-                net: Some(net.clone()),
-                strips: gated,
-            });
+            let neck = (
+                if n_gate.is_some() { diffusion_span(Row::N, height_at(1, index), &values).1 + values.poly_endcap } else { bottom },
+                if p_gate.is_some() { diffusion_span(Row::P, height_at(0, index), &values).0 - values.poly_endcap } else { top },
+            );
+            let necked = template.critical.neck && stick.critical.contains(&net) && neck_width < values.length && neck.1 - neck.0 >= poly_spacing;
+            let rects = if necked {
+                vec![
+                    Rect::new(-half, bottom, half, neck.0),
+                    Rect::new(-neck_width / 2, neck.0, neck_width / 2, neck.1),
+                    Rect::new(-half, neck.1, half, top),
+                ]
+            } else {
+                vec![Rect::new(-half, bottom, half, top)]
+            };
+            for rect in rects.into_iter().filter(|rect| rect.y1 > rect.y0) {
+                parts.push(Part {
+                    layer: Layer::Poly,
+                    kind: Some(Kind::Poly),
+                    rect,
+                    net: Some(net.clone()),
+                    strips: gated.clone(),
+                });
+            }
             parts.push(part(Layer::Licon, Some(Kind::PolyContact), contact, Some(&net)));
             parts.push(part(Layer::Npc, Some(Kind::Npc), contact.grow(values.npc_enclosure), None));
             let pad = Rect::centred(0, values.gate_contact, values.li_width, values.licon + 2 * values.li_licon_end);
@@ -426,7 +451,8 @@ impl Part {
         self
     }
 
-    pub fn item(&self) -> Option<Item> {
+    /// The compactor's view of the part, marked critical where its net is in `critical`.
+    pub fn item(&self, critical: &[String]) -> Option<Item> {
         self.kind.map(|kind| Item {
             kind,
             x0: self.rect.x0,
@@ -434,6 +460,8 @@ impl Part {
             y0: self.rect.y0,
             y1: self.rect.y1,
             strips: self.strips.clone(),
+            net: self.net.clone(),
+            critical: self.net.as_ref().is_some_and(|net| critical.contains(net)),
         })
     }
 }

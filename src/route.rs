@@ -73,6 +73,8 @@ pub struct Problem {
     /// another net pays for each such node it takes.
     pub keepout: usize,
     pub keepout_cost: u32,
+    /// Price a critical net pays for a met1 node over the li1 of another net's drawn shapes.
+    pub cover_cost: u32,
     /// Critical nets by name, in the order they are routed.
     pub critical_order: Vec<String>,
 }
@@ -99,6 +101,8 @@ struct Search<'a> {
     pressure: u32,
     /// Nodes near the keep-out nets' routes in this pass, barred to the net being routed.
     zone: Vec<bool>,
+    /// li1 nodes of the other nets' drawn shapes, which a critical net's met1 pays to cover.
+    pads: Vec<bool>,
 }
 
 impl Problem {
@@ -114,6 +118,16 @@ impl Problem {
 
     fn size(&self) -> usize {
         2 * self.tracks * self.columns
+    }
+
+    fn pads(&self) -> Vec<bool> {
+        let mut pads = vec![false; self.size()];
+        for request in self.nets.iter().filter(|request| !request.critical) {
+            for node in request.terminals.iter().flatten().filter(|node| node.layer == LI1) {
+                pads[self.index(*node)] = true;
+            }
+        }
+        pads
     }
 
     fn usable(&self, node: Node, net: &str) -> bool {
@@ -164,13 +178,16 @@ impl<'a> Search<'a> {
             self.history[index]
         };
         let mut cost = history.saturating_add(others.saturating_mul(self.pressure));
+        let node = problem.node(index);
+        if request.critical && node.layer == MET1 && self.pads[problem.index(Node::new(node.column, node.track, LI1))] {
+            cost = cost.saturating_add(problem.cover_cost);
+        }
         let halo = if request.critical { problem.critical_costs.halo } else { problem.costs.halo };
         if halo == 0 {
             return cost;
         }
 
         // above or below a node of another critical net, and for other nets beside one too
-        let node = problem.node(index);
         let same_layer = !request.critical;
         let beside = [
             node.track.checked_sub(1).filter(|_| same_layer).map(|track| Node::new(node.column, track, node.layer)),
@@ -338,6 +355,7 @@ pub fn route(problem: &Problem) -> Routed {
         usage: vec![BTreeSet::new(); problem.size()],
         pressure: 4,
         zone: vec![false; problem.size()],
+        pads: problem.pads(),
     };
     let mut routes: BTreeMap<usize, NetRoute> = BTreeMap::new();
     let mut unreachable: BTreeSet<usize> = BTreeSet::new();
@@ -410,6 +428,7 @@ mod tests {
             passes: 8,
             keepout: 0,
             keepout_cost: 0,
+            cover_cost: 0,
             critical_order: Vec::new(),
         }
     }
@@ -591,7 +610,7 @@ mod tests {
             let routed = route(&p);
             assert_eq!(routed.passes, 1);
             assert_eq!(routed.open, vec!["a".to_string(), "b".to_string()]);
-            let search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+            let search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()], pads: p.pads() };
             let first = p.nets.iter().position(|request| request.name == order[0]).unwrap();
             assert!(search.route_net(first).is_some());
         }
@@ -606,11 +625,54 @@ mod tests {
         carry.critical = true;
         p.nets.push(carry);
         p.nets.push(net("other", vec![vec![Node::new(1, 0, LI1)]]));
-        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()], pads: p.pads() };
         let index = p.index(Node::new(0, 0, MET1));
         search.history[index] = 10;
         assert_eq!(search.node_cost(index, 1), 10);
         assert_eq!(search.node_cost(index, 0), 80);
+    }
+
+    // a carry net on met1 from column 0 to 2 along track 1, over another net's li1 pad at column 1;
+    // the way round over track 0 or 2 costs two more vertical steps, 6 in all
+    fn cover_problem(cost: u32) -> Problem {
+        let mut p = problem(3, 3);
+        p.passes = 1;
+        p.costs.halo = 0;
+        p.critical_costs = Costs { li1_vertical: 50, li1_horizontal: 50, met1_vertical: 3, met1_horizontal: 2, via: 50, halo: 0 };
+        p.cover_cost = cost;
+        let mut carry = net("carry", vec![vec![Node::new(0, 1, MET1)], vec![Node::new(2, 1, MET1)]]);
+        carry.critical = true;
+        p.critical_order = vec!["carry".to_string()];
+        p.nets.push(carry);
+        p.nets.push(net("a", vec![vec![Node::new(1, 1, LI1)]]));
+        p
+    }
+
+    #[test]
+    fn a_carry_net_leaves_another_nets_pad_where_the_way_round_is_cheaper() {
+        let over = Node::new(1, 1, MET1);
+        let routed = route(&cover_problem(5));
+        assert!(routed.nets["carry"].nodes.contains(&over), "{:?}", routed.nets["carry"]);
+        let routed = route(&cover_problem(7));
+        assert!(routed.open.is_empty(), "open: {:?}", routed.open);
+        assert!(!routed.nets["carry"].nodes.contains(&over), "{:?}", routed.nets["carry"]);
+        assert!(routed.nets["carry"].nodes.iter().all(|node| node.layer == MET1));
+    }
+
+    // the price is for critical nets over other nets' li1 only: not for a plain net, nor over the
+    // li1 of another critical net, nor for li1 itself
+    #[test]
+    fn the_cover_price_falls_on_critical_met1_over_plain_li1_only() {
+        let mut p = cover_problem(7);
+        let mut other = net("other", vec![vec![Node::new(1, 0, LI1)]]);
+        other.critical = true;
+        p.nets.push(other);
+        let search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()], pads: p.pads() };
+        assert_eq!(search.node_cost(p.index(Node::new(1, 1, MET1)), 0), 7);
+        assert_eq!(search.node_cost(p.index(Node::new(1, 1, MET1)), 1), 0);
+        assert_eq!(search.node_cost(p.index(Node::new(1, 1, LI1)), 0), 0);
+        assert_eq!(search.node_cost(p.index(Node::new(1, 0, MET1)), 0), 0);
+        assert_eq!(search.node_cost(p.index(Node::new(0, 1, MET1)), 0), 0);
     }
 
     // a keep-out of one step bars the nodes one step from the route on its layer, and no further
@@ -623,7 +685,7 @@ mod tests {
         carry.keepout = true;
         p.nets.push(carry);
         p.nets.push(net("other", vec![vec![Node::new(0, 0, LI1)]]));
-        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()], pads: p.pads() };
         search.usage[p.index(Node::new(3, 2, LI1))].insert(0);
         search.mark_zone(1);
         let barred = |column, track, layer| search.zone[p.index(Node::new(column, track, layer))];
@@ -634,7 +696,7 @@ mod tests {
         // the net's own terminals make no keep-out, and a net is never barred by itself
         search.usage[p.index(Node::new(3, 2, LI1))].clear();
         p.owner.insert(Node::new(0, 2, LI1), "carry".to_string());
-        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()] };
+        let mut search = Search { problem: &p, history: vec![0; p.size()], usage: vec![BTreeSet::new(); p.size()], pressure: 4, zone: vec![false; p.size()], pads: p.pads() };
         search.usage[p.index(Node::new(0, 2, LI1))].insert(0);
         search.mark_zone(1);
         assert!(!search.zone[p.index(Node::new(0, 1, LI1))]);

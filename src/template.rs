@@ -20,6 +20,7 @@ pub struct Template {
     pub tracks: BTreeMap<String, Track>,
     pub wells: Wells,
     pub router: Router,
+    pub critical: Critical,
     /// Wiring budget of each adder's carry path in fF, by short cell name.
     pub carry: BTreeMap<String, f64>,
     pub layers: Layers,
@@ -85,8 +86,22 @@ pub struct Router {
     /// Grid steps around a keep-out net's wires, and what another net pays for each node there.
     pub keepout: usize,
     pub keepout_cost: u32,
+    /// What a critical net pays for each met1 node over another signal net's li1, in the critical
+    /// nets' units (aF).
+    pub cover_cost: u32,
     /// Technology LEF whose capacitance values price the critical nets' routes.
     pub capacitance: String,
+}
+
+/// Room around the gates of critical nets, on top of the rule table's least values.
+#[derive(Clone, Debug)]
+pub struct Critical {
+    /// Added to licon.11 between a critical gate and another net's diffusion contact.
+    pub contact_room: i64,
+    /// Added to poly.2 between a critical gate's poly and another net's poly.
+    pub poly_room: i64,
+    /// Narrow a critical gate's poly between its endcaps to what its contact needs.
+    pub neck: bool,
 }
 
 #[derive(Clone, Debug)]
@@ -119,6 +134,7 @@ struct RawTemplate {
     tracks: BTreeMap<String, RawTrack>,
     wells: RawWells,
     router: RawRouter,
+    critical: RawCritical,
     #[serde(default)]
     carry: BTreeMap<String, f64>,
     layers: toml::Table,
@@ -169,7 +185,16 @@ struct RawRouter {
     passes: usize,
     keepout: usize,
     keepout_cost: u32,
+    cover_cost: u32,
     capacitance: String,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawCritical {
+    contact_room: f64,
+    poly_room: f64,
+    neck: bool,
 }
 
 /// The deck a rule id is read from: the kit's Magic tech file, or its full KLayout deck for the
@@ -338,7 +363,13 @@ impl Template {
             passes: raw.router.passes,
             keepout: raw.router.keepout,
             keepout_cost: raw.router.keepout_cost,
+            cover_cost: raw.router.cover_cost,
             capacitance: raw.router.capacitance,
+        };
+        let critical = Critical {
+            contact_room: length("critical", "contact_room", raw.critical.contact_room)?,
+            poly_room: length("critical", "poly_room", raw.critical.poly_room)?,
+            neck: raw.critical.neck,
         };
         if router.passes == 0 {
             return Err(Error::input(path, line_of("router", "passes"), None, "router.passes must be at least 1"));
@@ -423,6 +454,7 @@ impl Template {
             tracks,
             wells,
             router,
+            critical,
             carry: raw.carry,
             layers,
             rules,
@@ -502,6 +534,32 @@ mod tests {
         let text = hv().replace("supply = 3.3", "supply = = 3.3");
         let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
         assert!(error.starts_with("t.toml:4:"), "{error}");
+    }
+
+    #[test]
+    fn reads_the_critical_room_and_refuses_it_missing_or_garbled() {
+        let template = Template::parse(Path::new("templates/hv.toml"), &hv()).unwrap();
+        assert_eq!(template.router.cover_cost, 100);
+        assert_eq!((template.critical.contact_room, template.critical.poly_room, template.critical.neck), (150, 150, true));
+        let line = |key: &str| hv().lines().position(|line| line.starts_with(&format!("{key} ="))).unwrap() + 1;
+        for (from, to, words) in [
+            ("contact_room = 0.15", "contact_room = 0.152", "critical.contact_room = 0.152 is not a length"),
+            ("contact_room = 0.15", "contact_room = -0.15", "critical.contact_room = -0.15 is not a length"),
+            ("poly_room = 0.15", "poly_room = \"wide\"", "invalid type"),
+            ("neck = true", "neck = 1", "invalid type"),
+            ("cover_cost = 100", "cover_cost = -1", "invalid value"),
+        ] {
+            let key = from.split(' ').next().unwrap();
+            let error = Template::parse(Path::new("t.toml"), &hv().replace(from, to)).unwrap_err().to_string();
+            assert!(error.starts_with(&format!("t.toml:{}:", line(key))), "{to}: {error}");
+            assert!(error.contains(words), "{to}: {error}");
+        }
+        for gone in ["contact_room = 0.15\n", "poly_room = 0.15\n", "neck = true\n", "cover_cost = 100\n", "[critical]\n"] {
+            let error = Template::parse(Path::new("t.toml"), &hv().replace(gone, "")).unwrap_err().to_string();
+            assert!(error.starts_with("t.toml:"), "{gone}: {error}");
+        }
+        let error = Template::parse(Path::new("t.toml"), &hv().replace("neck = true\n", "")).unwrap_err().to_string();
+        assert!(error.contains("neck"), "{error}");
     }
 
     #[test]

@@ -54,3 +54,91 @@ fn contacts_beside_a_critical_gate_are_single_and_supplies_sit_at_their_rail() {
     assert_eq!(full_n.len(), fits(Row::N, template.devices.unit_n));
     assert!(full_p.len() > 1 && full_n.len() > 1);
 }
+
+fn poly(placement: &place::Placement, column: usize) -> Vec<lifta::geom::Rect> {
+    placement.columns[column].parts.iter().filter(|part| part.layer == Layer::Poly).map(|part| part.rect).collect()
+}
+
+// nor_beside with its rows raised by `raise` nm, so that the gap between CIN's endcaps shrinks
+fn nor_beside(raise: i64) -> (place::Placement, Template, RuleTable) {
+    assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
+    let mut template = Template::load(&root().join("templates/hv.toml")).unwrap();
+    template.rows.n_bottom += raise;
+    template.rows.n_top += raise;
+    let rules = RuleTable::for_template(&template).unwrap();
+    let stick = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
+    let sized = size::size(&stick, &template, &rules).unwrap();
+    let placement = place::place(&stick, &sized, &template, &rules).unwrap();
+    (placement, template, rules)
+}
+
+#[test]
+fn a_critical_gate_is_necked_between_its_endcaps() {
+    let (placement, template, rules) = nor_beside(0);
+    let values = &placement.values;
+    let endcap = rules.value("poly_endcap");
+    let neck = values.licon + 2 * rules.value("poly_pc_enclosure");
+    let cin = poly(&placement, 1);
+    assert_eq!(cin.len(), 3, "{cin:?}");
+    assert_eq!(cin[1].x1 - cin[1].x0, neck);
+    assert_eq!(cin[1].y0, template.rows.n_bottom + template.devices.unit_n + endcap);
+    assert_eq!(cin[1].y1, template.rows.p_top - template.devices.unit_p - endcap);
+    assert!(cin[0].x1 - cin[0].x0 == values.length && cin[2].x1 - cin[2].x0 == values.length);
+    assert!(cin[1].y0 < values.gate_contact - values.licon / 2 && cin[1].y1 > values.gate_contact + values.licon / 2);
+
+    // A is not critical and keeps its full poly
+    let a = poly(&placement, 3);
+    assert_eq!(a.len(), 1, "{a:?}");
+    assert_eq!(a[0].x1 - a[0].x0, values.length);
+}
+
+// the notch between the endcaps must be at least poly.2 long: 5 nm short of it the poly stays whole
+#[test]
+fn a_neck_shorter_than_the_poly_spacing_is_not_drawn() {
+    let (placement, _, rules) = nor_beside(0);
+    let cin = poly(&placement, 1);
+    let room = cin[1].y1 - cin[1].y0 - rules.value("poly_spacing");
+    assert!(room > 0);
+    let (placement, _, _) = nor_beside(room);
+    let cin = poly(&placement, 1);
+    assert_eq!(cin.len(), 3, "{cin:?}");
+    assert_eq!(cin[1].y1 - cin[1].y0, rules.value("poly_spacing"));
+    let (placement, _, _) = nor_beside(room + 5);
+    assert_eq!(poly(&placement, 1).len(), 1);
+}
+
+#[test]
+fn the_template_can_leave_the_neck_out() {
+    assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
+    let mut template = Template::load(&root().join("templates/hv.toml")).unwrap();
+    template.critical.neck = false;
+    let rules = RuleTable::for_template(&template).unwrap();
+    let stick = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
+    let sized = size::size(&stick, &template, &rules).unwrap();
+    let placement = place::place(&stick, &sized, &template, &rules).unwrap();
+    assert_eq!(poly(&placement, 1).len(), 1);
+}
+
+// the built cell keeps licon.11 and the template's room between CIN's poly and VGND's contact
+// beside it, and licon.11 alone on the side of A, which is not critical
+#[test]
+fn a_built_cell_keeps_the_room_beside_its_critical_gate_only() {
+    assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
+    let template = Template::load(&root().join("templates/hv.toml")).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
+    let critical = lifta::build::critical_costs(&template, &rules, &lifta::build::load_caps(&template).unwrap());
+    let stick = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
+    let layout = lifta::build::build_cell(&stick, &template, &rules, &critical).unwrap().layout.unwrap();
+    let shapes = |layer: Layer, net: &str| -> Vec<lifta::geom::Rect> {
+        layout.shapes.iter().filter(|shape| shape.layer == layer && shape.net.as_deref() == Some(net)).map(|shape| shape.rect).collect()
+    };
+    let middle = template.rows.gate_contact;
+    let vgnd: Vec<_> = shapes(Layer::Licon, "VGND").into_iter().filter(|rect| rect.y1 < middle && rect.y0 > 0).collect();
+    assert_eq!(vgnd.len(), 1, "{vgnd:?}");
+    let cin = shapes(Layer::Poly, "CIN").iter().map(|rect| rect.x1).max().unwrap();
+    let a = shapes(Layer::Poly, "A").iter().map(|rect| rect.x0).min().unwrap();
+    let rule = rules.value("licon_gate_spacing");
+    assert!(vgnd[0].x0 - cin >= rule + template.critical.contact_room, "{} from CIN", vgnd[0].x0 - cin);
+    assert!(a - vgnd[0].x1 < rule + template.critical.contact_room, "{} from A", a - vgnd[0].x1);
+    assert!(a - vgnd[0].x1 >= rule);
+}
