@@ -39,8 +39,9 @@ pub struct Spacings {
     pub side: BTreeMap<Kind, i64>,
     /// A critical gate's poly to a diffusion contact of a net that is not critical.
     pub critical_contact: i64,
-    /// A critical gate's poly to the poly of any other net.
-    pub critical_poly: i64,
+    /// A critical gate's poly to the diffusion that it shares with a series gate of another net,
+    /// where that diffusion is not of a critical net.
+    pub critical_shared: i64,
 }
 
 impl Spacings {
@@ -64,8 +65,8 @@ impl Spacings {
             if gate(x, y) && y.kind == Kind::DiffContact && !y.critical {
                 room = room.max(self.critical_contact);
             }
-            if gate(x, y) && y.kind == Kind::Poly {
-                room = room.max(self.critical_poly);
+            if gate(x, y) && y.kind == Kind::Shared && !y.critical {
+                room = room.max(self.critical_shared);
             }
         }
         Some(space.max(room))
@@ -304,8 +305,9 @@ mod tests {
 
     fn room() -> Spacings {
         let mut rules = spacings();
+        rules.set(Kind::Poly, Kind::Shared, 0);
         rules.critical_contact = 205;
-        rules.critical_poly = 360;
+        rules.critical_shared = 150;
         rules
     }
 
@@ -323,19 +325,34 @@ mod tests {
         assert_eq!(separation(&plain(), &contact("B", false), &room()), 390);
     }
 
-    // the room counts only where it is more than the rule, and in either order of the two
+    // series diffusion of a plain net beside a carry gate is widened by the room on that side only,
+    // in either order; beside a plain gate, or of a critical net, it keeps poly.7's width
+    #[test]
+    fn series_diffusion_beside_a_critical_gate_is_widened() {
+        let gate = |net: &str, critical: bool| vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), net, critical)];
+        let shared = |net: &str, critical: bool| vec![of(Item::new(Kind::Shared, -125, 125, 580, 1330).in_strip(0), net, critical)];
+        assert_eq!(separation(&gate("CIN", true), &shared("t2", false), &room()), 525);
+        assert_eq!(separation(&shared("t2", false), &gate("CIN", true), &room()), 525);
+        assert_eq!(separation(&gate("B", false), &shared("t2", false), &room()), 375);
+        assert_eq!(separation(&shared("t2", false), &gate("B", false), &room()), 375);
+        assert_eq!(separation(&gate("CIN", true), &shared("con", true), &room()), 375);
+        let columns = vec![gate("B", false), shared("t2", false), gate("CIN", true)];
+        let result = compact(&columns, &room(), 480, 5);
+        assert_eq!(result.x[2] - result.x[0], 375 + 525);
+    }
+
+    // the room counts only where it is more than the rule
     #[test]
     fn the_larger_of_the_rule_and_the_room_is_kept() {
-        let gate = |net: &str, critical: bool| vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), net, critical)];
+        let gate = vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), "CIN", true)];
+        let contact = vec![of(Item::new(Kind::DiffContact, -85, 85, 690, 1200), "A", false)];
         let mut small = room();
-        small.critical_poly = 200;
-        assert_eq!(separation(&gate("CIN", true), &gate("A", false), &small), 710);
-        assert_eq!(separation(&gate("A", false), &gate("CIN", true), &small), 710);
-        assert_eq!(separation(&gate("CIN", true), &gate("A", false), &room()), 860);
-        assert_eq!(separation(&gate("A", false), &gate("CIN", true), &room()), 860);
-        assert_eq!(separation(&gate("CIN", true), &gate("con", true), &room()), 860);
-        assert_eq!(separation(&gate("CIN", true), &gate("CIN", true), &room()), 710);
-        assert_eq!(separation(&gate("A", false), &gate("B", false), &room()), 710);
+        small.critical_contact = 50;
+        assert_eq!(separation(&gate, &contact, &small), 390);
+        assert_eq!(separation(&contact, &gate, &small), 390);
+        small.critical_contact = 60;
+        assert_eq!(separation(&gate, &contact, &small), 395);
+        assert_eq!(separation(&contact, &gate, &small), 395);
     }
 
     // the room holds while the shapes overlap in y by less than it, and stops at exactly its value

@@ -142,7 +142,7 @@ impl Values {
 pub fn spacings(rules: &RuleTable, template: &Template) -> Spacings {
     let mut spacings = Spacings {
         critical_contact: rules.value("licon_gate_spacing") + template.critical.contact_room,
-        critical_poly: rules.value("poly_spacing") + template.critical.poly_room,
+        critical_shared: template.critical.series_room,
         ..Spacings::default()
     };
     let diff = rules.value("diff_spacing");

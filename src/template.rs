@@ -98,8 +98,8 @@ pub struct Router {
 pub struct Critical {
     /// Added to licon.11 between a critical gate and another net's diffusion contact.
     pub contact_room: i64,
-    /// Added to poly.2 between a critical gate's poly and another net's poly.
-    pub poly_room: i64,
+    /// Added to poly.7's diffusion between a critical gate and a series gate of another net.
+    pub series_room: i64,
     /// Narrow a critical gate's poly between its endcaps to what its contact needs.
     pub neck: bool,
 }
@@ -193,7 +193,7 @@ struct RawRouter {
 #[serde(deny_unknown_fields)]
 struct RawCritical {
     contact_room: f64,
-    poly_room: f64,
+    series_room: f64,
     neck: bool,
 }
 
@@ -368,7 +368,7 @@ impl Template {
         };
         let critical = Critical {
             contact_room: length("critical", "contact_room", raw.critical.contact_room)?,
-            poly_room: length("critical", "poly_room", raw.critical.poly_room)?,
+            series_room: length("critical", "series_room", raw.critical.series_room)?,
             neck: raw.critical.neck,
         };
         if router.passes == 0 {
@@ -540,12 +540,12 @@ mod tests {
     fn reads_the_critical_room_and_refuses_it_missing_or_garbled() {
         let template = Template::parse(Path::new("templates/hv.toml"), &hv()).unwrap();
         assert_eq!(template.router.cover_cost, 100);
-        assert_eq!((template.critical.contact_room, template.critical.poly_room, template.critical.neck), (150, 150, true));
+        assert_eq!((template.critical.contact_room, template.critical.series_room, template.critical.neck), (150, 150, true));
         let line = |key: &str| hv().lines().position(|line| line.starts_with(&format!("{key} ="))).unwrap() + 1;
         for (from, to, words) in [
             ("contact_room = 0.15", "contact_room = 0.152", "critical.contact_room = 0.152 is not a length"),
             ("contact_room = 0.15", "contact_room = -0.15", "critical.contact_room = -0.15 is not a length"),
-            ("poly_room = 0.15", "poly_room = \"wide\"", "invalid type"),
+            ("series_room = 0.15", "series_room = \"wide\"", "invalid type"),
             ("neck = true", "neck = 1", "invalid type"),
             ("cover_cost = 100", "cover_cost = -1", "invalid value"),
         ] {
@@ -554,7 +554,7 @@ mod tests {
             assert!(error.starts_with(&format!("t.toml:{}:", line(key))), "{to}: {error}");
             assert!(error.contains(words), "{to}: {error}");
         }
-        for gone in ["contact_room = 0.15\n", "poly_room = 0.15\n", "neck = true\n", "cover_cost = 100\n", "[critical]\n"] {
+        for gone in ["contact_room = 0.15\n", "series_room = 0.15\n", "neck = true\n", "cover_cost = 100\n", "[critical]\n"] {
             let error = Template::parse(Path::new("t.toml"), &hv().replace(gone, "")).unwrap_err().to_string();
             assert!(error.starts_with("t.toml:"), "{gone}: {error}");
         }
