@@ -539,22 +539,25 @@ mod tests {
     #[test]
     fn reads_the_critical_room_and_refuses_it_missing_or_garbled() {
         let template = Template::parse(Path::new("templates/hv.toml"), &hv()).unwrap();
-        assert_eq!(template.router.cover_cost, 100);
-        assert_eq!((template.critical.contact_room, template.critical.series_room, template.critical.neck), (150, 150, true));
+        assert_eq!(template.router.cover_cost, 0);
+        assert_eq!((template.critical.contact_room, template.critical.series_room, template.critical.neck), (0, 150, true));
         let line = |key: &str| hv().lines().position(|line| line.starts_with(&format!("{key} ="))).unwrap() + 1;
         for (from, to, words) in [
-            ("contact_room = 0.15", "contact_room = 0.152", "critical.contact_room = 0.152 is not a length"),
-            ("contact_room = 0.15", "contact_room = -0.15", "critical.contact_room = -0.15 is not a length"),
-            ("series_room = 0.15", "series_room = \"wide\"", "invalid type"),
+            ("series_room = 0.15", "series_room = 0.152", "critical.series_room = 0.152 is not a length"),
+            ("series_room = 0.15", "series_room = -0.15", "critical.series_room = -0.15 is not a length"),
+            ("contact_room = 0\n", "contact_room = 0.003\n", "critical.contact_room = 0.003 is not a length"),
+            ("contact_room = 0\n", "contact_room = \"wide\"\n", "invalid type"),
             ("neck = true", "neck = 1", "invalid type"),
-            ("cover_cost = 100", "cover_cost = -1", "invalid value"),
+            ("cover_cost = 0", "cover_cost = -1", "invalid value"),
         ] {
             let key = from.split(' ').next().unwrap();
             let error = Template::parse(Path::new("t.toml"), &hv().replace(from, to)).unwrap_err().to_string();
             assert!(error.starts_with(&format!("t.toml:{}:", line(key))), "{to}: {error}");
             assert!(error.contains(words), "{to}: {error}");
         }
-        for gone in ["contact_room = 0.15\n", "series_room = 0.15\n", "neck = true\n", "cover_cost = 100\n", "[critical]\n"] {
+        let text = hv().replace("contact_room = 0\n", "contact_room = 0.005\n");
+        assert_eq!(Template::parse(Path::new("t.toml"), &text).unwrap().critical.contact_room, 5);
+        for gone in ["contact_room = 0\n", "series_room = 0.15\n", "neck = true\n", "cover_cost = 0\n", "[critical]\n"] {
             let error = Template::parse(Path::new("t.toml"), &hv().replace(gone, "")).unwrap_err().to_string();
             assert!(error.starts_with("t.toml:"), "{gone}: {error}");
         }

@@ -59,15 +59,16 @@ fn poly(placement: &place::Placement, column: usize) -> Vec<lifta::geom::Rect> {
     placement.columns[column].parts.iter().filter(|part| part.layer == Layer::Poly).map(|part| part.rect).collect()
 }
 
-// nor_beside with its rows raised by `raise` nm, so that the gap between CIN's endcaps shrinks
+// nor_beside placed with its n row raised by `raise` nm, so that the gap between CIN's endcaps
+// shrinks. Sizing, which holds the n row to hvdifftap.18, sees the template's own rows.
 fn nor_beside(raise: i64) -> (place::Placement, Template, RuleTable) {
     assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
     let mut template = Template::load(&root().join("templates/hv.toml")).unwrap();
-    template.rows.n_bottom += raise;
-    template.rows.n_top += raise;
     let rules = RuleTable::for_template(&template).unwrap();
     let stick = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
     let sized = size::size(&stick, &template, &rules).unwrap();
+    template.rows.n_bottom += raise;
+    template.rows.n_top += raise;
     let placement = place::place(&stick, &sized, &template, &rules).unwrap();
     (placement, template, rules)
 }
@@ -119,12 +120,13 @@ fn the_template_can_leave_the_neck_out() {
     assert_eq!(poly(&placement, 1).len(), 1);
 }
 
-// the built cell keeps licon.11 and the template's room between CIN's poly and VGND's contact
-// beside it, and licon.11 alone on the side of A, which is not critical
+// with a contact room of 0.15 um, the built cell keeps licon.11 and the room between CIN's poly and
+// VGND's contact beside it, and licon.11 alone on the side of A, which is not critical
 #[test]
 fn a_built_cell_keeps_the_room_beside_its_critical_gate_only() {
     assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
-    let template = Template::load(&root().join("templates/hv.toml")).unwrap();
+    let mut template = Template::load(&root().join("templates/hv.toml")).unwrap();
+    template.critical.contact_room = 150;
     let rules = RuleTable::for_template(&template).unwrap();
     let critical = lifta::build::critical_costs(&template, &rules, &lifta::build::load_caps(&template).unwrap());
     let stick = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
