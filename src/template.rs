@@ -499,12 +499,12 @@ mod tests {
     #[test]
     fn reads_carry_budgets() {
         let template = Template::parse(Path::new("templates/hv.toml"), &hv()).unwrap();
-        for (cell, budget) in [("fa_mirror_1", 2.67), ("fa_even_1", 1.80), ("fa_odd_1", 1.65)] {
+        for (cell, budget) in [("fa_mirror_1", 2.67), ("fa_even_1", 1.81), ("fa_odd_1", 1.66)] {
             assert_eq!(template.carry[cell], budget, "{cell}");
         }
-        let text = hv().replace("fa_odd_1 = 1.65", "fa_odd_1 = 0.001");
+        let text = hv().replace("fa_odd_1 = 1.66", "fa_odd_1 = 0.001");
         assert_eq!(Template::parse(Path::new("t.toml"), &text).unwrap().carry["fa_odd_1"], 0.001);
-        let text = hv().replace("fa_odd_1 = 1.65", "fa_odd_1 = 3");
+        let text = hv().replace("fa_odd_1 = 1.66", "fa_odd_1 = 3");
         assert_eq!(Template::parse(Path::new("t.toml"), &text).unwrap().carry["fa_odd_1"], 3.0);
     }
 
@@ -518,12 +518,12 @@ mod tests {
             ("inf", "not a positive number"),
             ("\"2 fF\"", "invalid type"),
         ] {
-            let text = hv().replace("fa_odd_1 = 1.65", &format!("fa_odd_1 = {value}"));
+            let text = hv().replace("fa_odd_1 = 1.66", &format!("fa_odd_1 = {value}"));
             let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
             assert!(error.starts_with(&format!("t.toml:{line}:")), "{value}: {error}");
             assert!(error.contains(words), "{value}: {error}");
         }
-        let text = hv().replace("fa_odd_1 = 1.65", "\"fa-odd\" = 1.65");
+        let text = hv().replace("fa_odd_1 = 1.66", "\"fa-odd\" = 1.66");
         let error = Template::parse(Path::new("t.toml"), &text).unwrap_err().to_string();
         assert!(error.starts_with(&format!("t.toml:{line}:")), "{error}");
         assert!(error.contains("`fa-odd` is not a cell name"), "{error}");

@@ -28,19 +28,24 @@ than half of the counted carry wiring is gate poly outside the diffusion, togeth
 li1 beside the gates that couples to it. Each gate column on a carry net adds about 0.37 fF in this
 way, and a carry input has three columns.
 
-| adder | counted carry wiring (fF) | of it gate poly (fF) | junctions and gate poly alone at ss (%) | li1 and met1 that 15 % would leave (fF) |
-|---|---|---|---|---|
-| fa_mirror_1 | 4.02 | 2.34 | 13.7 | 0.33 |
-| fa_even_1 | 2.78 | 1.62 | 13.9 | 0.19 |
-| fa_odd_1 | 2.70 | 1.56 | 14.4 | 0.09 |
+| plan | adder | counted carry wiring (fF) | of it gate poly (fF) | junctions and gate poly alone at ss (%) | li1 and met1 that 15 % would leave (fF) |
+|---|---|---|---|---|---|
+| 8 | fa_mirror_1 | 4.02 | 2.34 | 13.7 | 0.33 |
+| 8 | fa_even_1 | 2.78 | 1.62 | 13.9 | 0.19 |
+| 8 | fa_odd_1 | 2.70 | 1.56 | 14.4 | 0.09 |
+| 16 | fa_mirror_1 | 3.97 | 2.29 | 13.5 | 0.38 |
+| 16 | fa_even_1 | 2.78 | 1.60 | 13.7 | 0.21 |
+| 16 | fa_odd_1 | 2.69 | 1.55 | 14.3 | 0.11 |
 
-The figures are those of plan 8, from `lifta report hv` and the split on 7f4e23f. The carry input
-alone needs 0.33 to 0.37 fF of li1 for its gate pads and the strap between them, which is more than
-any adder's allowance. None of the adders can therefore meet 15 % at ss with this template's rows
-and thick-oxide devices and a one-row cell. The gate poly outside the diffusion is set by the gate
-length, the poly end cap (poly.8) and the gap between the rows, which the n-well's enclosure of the
-p row (diff/tap.17) and its spacing to the n row (hvdifftap.18) hold at 0.76 um around the gate
-contacts. The rows themselves were made as tall as the rules allow in plan 7, and plan 8 gave
+The figures are from `lifta report hv` and the split, on 7f4e23f for plan 8 and on b6be9e1 for plan
+16. The carry input alone needs 0.34 to 0.37 fF of li1 for its gate pads and the strap between them,
+which is more than the allowance of fa_even_1 and fa_odd_1 and nearly all of fa_mirror_1's, whose
+carry node and carry output need li1 over their contacts as well. None of the adders can therefore
+meet 15 % at ss with this template's rows and thick-oxide devices and a one-row cell. The gate poly
+outside the diffusion is set by the gate length, the poly end cap (poly.8), the neck between the end
+caps (licon.8 around the gate contact, from plan 16) and the gap between the rows, which the n-well's
+enclosure of the p row (diff/tap.17) and its spacing to the n row (hvdifftap.18) hold at 0.76 um
+around the gate contacts. The rows themselves were made as tall as the rules allow in plan 7, and plan 8 gave
 0.09 um of the n row back to hvdifftap.18.
 
 ## Plans
@@ -56,10 +61,24 @@ contacts. The rows themselves were made as tall as the rules allow in plan 7, an
 | 6 | a6a1961 | plan 5 with a searched placement of its own for fa_odd_1 |
 | 7 | 988344d | plan 6 on taller diffusion rows (n from 0.535 um, p to 3.655 um, unit widths 0.795 and 1.655 um) |
 | 8 | 7f4e23f | plan 7 with the n row 0.43 um below the n-well (hvdifftap.18), so n from 0.535 to 1.24 um and a unit n width of 0.705 um |
+| 9 | f1018c6 | plan 8 with cover_cost at 100 and the other levers off, so a carry net pays 100 aF for each met1 node over another net's li1 |
+| 10 | f1018c6 | plan 8 with contact_room at 0.15 um and the other levers off, so another net's diffusion contact keeps licon.11 and 0.15 um from a carry gate |
+| 11 | f1018c6 | plan 8 with poly_room at 0.15 um and the other levers off, so a carry gate keeps poly.2 and 0.15 um from any other net's poly |
+| 12 | f1018c6 | plan 8 with the neck and the other levers off, so each carry gate's poly is 0.27 um wide between its endcaps |
+| 13 | f1018c6 | plans 9 to 12 together, as committed |
+| 14 | 81a8a6f | plan 8 with series_room at 0.15 um and the other levers off, so series diffusion of another net beside a carry gate is 0.15 um wider than poly.7 |
+| 15 | 81a8a6f | plans 9 and 12 together. cover_cost at 300 gave the same GDS |
+| 16 | b6be9e1 | plans 12 and 14 together, as committed |
+| 17 | 81a8a6f | plan 16 with series_room at 0.3 um |
 
-Plan 8 is kept, because plan 7 breaks hvdifftap.18. Each row of the next table names its run. Run M is `make test`. Run S is
+Plan 8 is kept, because plan 7 breaks hvdifftap.18, and plan 16 is kept from the open levers (see
+The open levers). Each row of the next table names its run. Run M is `make test`. Run S is
 `make cells`, `signoff extract signoff/hv.toml`, `signoff run signoff/hv.toml --only spec,lvs,pex`
-and `lifta report hv --pending signoff/pending`. The delays are those of the worst-penalty case, plain
+and `lifta report hv --pending signoff/pending`. Run L is run S with drc and abutment added to
+`--only`, on a copy of the named commit whose template's `[critical]` table and `cover_cost` hold the
+plan's values. Plan 8 was run again in this way on 3bd14f7. From plan 8, L on the penalty is given to
+0.01 point, the slowest delay to 0.1 ps and the carry wiring to 1 aF, because the levers move them by
+less than the earlier rounding. The delays are those of the worst-penalty case, plain
 and extracted, with the slowest extracted delay after them. The carry wiring is the carry node, the
 carry output and the next cell's carry input, by Lifta's estimate and by Magic's extraction. The
 area is signoff's area_um2.
@@ -90,6 +109,36 @@ area is signoff's area_um2.
 | 8, S | fa_mirror_1 | 415 / 500 ps, 20.4 %, slowest 560 ps | 292 / 349 ps, 19.6 %, slowest 400 ps | 4.01 / 4.02 | 64.5 |
 | 8, S | fa_even_1 | 424 / 513 ps, 21.0 %, slowest 591 ps | 290 / 349 ps, 20.3 %, slowest 425 ps | 2.78 / 2.78 | 58.6 |
 | 8, S | fa_odd_1 | 417 / 507 ps, 21.8 %, slowest 582 ps | 285 / 345 ps, 21.0 %, slowest 419 ps | 2.70 / 2.70 | 68.4 |
+| 8, L | fa_mirror_1 | 415 / 499 ps, 20.42 %, slowest 559.5 ps | 292 / 349 ps, 19.57 %, slowest 399.8 ps | 4.005 / 4.015 | 64.5 |
+| 8, L | fa_even_1 | 424 / 513 ps, 20.98 %, slowest 590.7 ps | 290 / 349 ps, 20.27 %, slowest 425.3 ps | 2.782 / 2.782 | 58.6 |
+| 8, L | fa_odd_1 | 417 / 507 ps, 21.76 %, slowest 582.1 ps | 285 / 345 ps, 20.99 %, slowest 419.3 ps | 2.695 / 2.697 | 68.4 |
+| 9, L | fa_mirror_1 | 415 / 499 ps, 20.36 %, slowest 559.8 ps | 292 / 349 ps, 19.51 %, slowest 400.0 ps | 4.025 / 4.036 | 64.5 |
+| 9, L | fa_even_1 | 424 / 513 ps, 21.14 %, slowest 592.1 ps | 290 / 349 ps, 20.43 %, slowest 426.4 ps | 2.832 / 2.832 | 58.6 |
+| 9, L | fa_odd_1 | 417 / 507 ps, 21.80 %, slowest 582.2 ps | 285 / 345 ps, 21.02 %, slowest 419.4 ps | 2.703 / 2.704 | 66.4 |
+| 10, L | fa_mirror_1 | 415 / 499 ps, 20.42 %, slowest 559.1 ps | 292 / 349 ps, 19.59 %, slowest 399.6 ps | 4.059 / 4.070 | 68.4 |
+| 10, L | fa_even_1 | 424 / 515 ps, 21.52 %, slowest 591.6 ps | 290 / 350 ps, 20.81 %, slowest 426.0 ps | 2.894 / 2.894 | 62.5 |
+| 10, L | fa_odd_1 | 417 / 508 ps, 21.91 %, slowest 582.1 ps | 285 / 345 ps, 21.15 %, slowest 419.4 ps | 2.713 / 2.714 | 72.3 |
+| 11, L | fa_mirror_1 | 415 / 502 ps, 21.12 %, slowest 562.3 ps | 292 / 351 ps, 20.16 %, slowest 401.5 ps | 3.972 / 3.983 | 66.4 |
+| 11, L | fa_even_1 | 424 / 516 ps, 21.68 %, slowest 593.5 ps | 290 / 350 ps, 20.84 %, slowest 427.0 ps | 2.764 / 2.764 | 58.6 |
+| 11, L | fa_odd_1 | 417 / 511 ps, 22.56 %, slowest 585.4 ps | 285 / 346 ps, 21.67 %, slowest 421.3 ps | 2.678 / 2.679 | 68.4 |
+| 12, L | fa_mirror_1 | 415 / 499 ps, 20.28 %, slowest 558.9 ps | 292 / 349 ps, 19.43 %, slowest 399.4 ps | 3.985 / 3.994 | 64.5 |
+| 12, L | fa_even_1 | 424 / 512 ps, 20.90 %, slowest 590.3 ps | 290 / 348 ps, 20.19 %, slowest 425.0 ps | 2.777 / 2.776 | 58.6 |
+| 12, L | fa_odd_1 | 417 / 507 ps, 21.68 %, slowest 581.7 ps | 285 / 344 ps, 20.91 %, slowest 419.1 ps | 2.691 / 2.692 | 68.4 |
+| 13, L | fa_mirror_1 | 415 / 502 ps, 20.96 %, slowest 561.8 ps | 292 / 350 ps, 20.03 %, slowest 401.1 ps | 4.039 / 4.050 | 70.3 |
+| 13, L | fa_even_1 | 424 / 516 ps, 21.86 %, slowest 594.6 ps | 290 / 351 ps, 21.03 %, slowest 427.8 ps | 2.851 / 2.851 | 62.5 |
+| 13, L | fa_odd_1 | 417 / 511 ps, 22.70 %, slowest 585.3 ps | 285 / 347 ps, 21.81 %, slowest 421.3 ps | 2.716 / 2.718 | 70.3 |
+| 14, L | fa_mirror_1 | 415 / 499 ps, 20.35 %, slowest 559.2 ps | 292 / 349 ps, 19.49 %, slowest 399.6 ps | 3.977 / 3.987 | 64.5 |
+| 14, L | fa_even_1 | 424 / 513 ps, 20.98 %, slowest 590.7 ps | 290 / 349 ps, 20.27 %, slowest 425.3 ps | 2.782 / 2.782 | 58.6 |
+| 14, L | fa_odd_1 | 417 / 507 ps, 21.76 %, slowest 582.1 ps | 285 / 345 ps, 20.99 %, slowest 419.3 ps | 2.695 / 2.697 | 68.4 |
+| 15, L | fa_mirror_1 | 415 / 499 ps, 20.24 %, slowest 559.2 ps | 292 / 349 ps, 19.40 %, slowest 399.6 ps | 4.006 / 4.017 | 64.5 |
+| 15, L | fa_even_1 | 424 / 513 ps, 21.04 %, slowest 591.6 ps | 290 / 349 ps, 20.34 %, slowest 426.0 ps | 2.824 / 2.823 | 58.6 |
+| 15, L | fa_odd_1 | 417 / 507 ps, 21.72 %, slowest 581.8 ps | 285 / 344 ps, 20.94 %, slowest 419.1 ps | 2.699 / 2.700 | 66.4 |
+| 16, L | fa_mirror_1 | 415 / 499 ps, 20.22 %, slowest 558.6 ps | 292 / 348 ps, 19.37 %, slowest 399.2 ps | 3.961 / 3.971 | 64.5 |
+| 16, L | fa_even_1 | 424 / 512 ps, 20.90 %, slowest 590.3 ps | 290 / 348 ps, 20.19 %, slowest 425.0 ps | 2.777 / 2.776 | 58.6 |
+| 16, L | fa_odd_1 | 417 / 507 ps, 21.68 %, slowest 581.7 ps | 285 / 344 ps, 20.91 %, slowest 419.1 ps | 2.691 / 2.692 | 68.4 |
+| 17, L | fa_mirror_1 | 415 / 498 ps, 20.18 %, slowest 558.5 ps | 292 / 348 ps, 19.33 %, slowest 399.1 ps | 3.949 / 3.959 | 66.4 |
+| 17, L | fa_even_1 | 424 / 512 ps, 20.90 %, slowest 590.3 ps | 290 / 348 ps, 20.19 %, slowest 425.0 ps | 2.777 / 2.776 | 58.6 |
+| 17, L | fa_odd_1 | 417 / 507 ps, 21.68 %, slowest 581.7 ps | 285 / 344 ps, 20.91 %, slowest 419.1 ps | 2.691 / 2.692 | 68.4 |
 
 Plan 0's carry wiring counts the cell's own carry input, carry node and carry output, as the report
 did then. For fa_mirror_1 this is the same sum as the later one, and for fa_odd_1 it is not
@@ -136,29 +185,90 @@ the edges, so its carry passes one rising and one falling case in each pair of c
 way the shorter p row is faster, by 22 ps in 1,126 ps for the slower pair at ss, and the shorter n
 row is faster for a chain of fa_mirror_1 by 10 ps in each cell.
 
+## The open levers
+
+After plan 8 the design review left four levers open on the one-row adders. Its estimates were made
+on fa_mirror_1's capacitances scaled by hand, not on a layout, and came to about 2 points at ss
+together. Each lever was built into Lifta and is set in the template, so that every adder with a
+`critical` list in its stick takes it.
+
+| lever | what Lifta does | template key |
+|---|---|---|
+| carry met1 off the other nets' pads and contacts | a critical net pays the price for each met1 node over the li1 of another net's drawn shapes | `cover_cost` in `[router]` |
+| other nets' contacts farther from the carry gates | the compactor keeps licon.11 and the room between a critical gate and a diffusion contact of a net that is not critical | `contact_room` |
+| wider poly spacing beside the carry gates | plan 11 kept poly.2 and the room between a critical gate and any other net's poly. From plan 14 the series diffusion of a plain net beside a critical gate is made wider than poly.7 by the room | `series_room` |
+| a poly neck between the endcaps | a critical gate's poly is 0.27 um wide between its endcaps (licon.1 with licon.8 on each side), where the endcaps are at least poly.2 apart | `neck` |
+
+Each lever was measured on its own against plan 8 on 3bd14f7. The changes in the next table are those
+of the penalty and the slowest delay at ss_100C_3v00, and of the width in sites of 1.95 um2.
+
+| lever (plan) | review's estimate for fa_mirror_1 (points) | fa_mirror_1 | fa_even_1 | fa_odd_1 |
+|---|---|---|---|---|
+| carry met1 off the pads (9) | -1.2 | -0.06 points, +0.3 ps | +0.16 points, +1.4 ps | +0.04 points, +0.1 ps, one site less |
+| contacts 0.15 um farther (10) | -0.2 to -0.5 | 0.00 points, -0.4 ps, one site more | +0.54 points, +1.0 ps, two sites more | +0.15 points, +0.1 ps, two sites more |
+| poly.2 and 0.15 um (11) | -0.3 | +0.70 points, +2.8 ps, one site more | +0.70 points, +2.8 ps | +0.80 points, +3.3 ps |
+| series diffusion 0.15 um wider (14) | -0.3 | -0.07 points, -0.3 ps | no change | no change |
+| neck (12) | -0.1 | -0.14 points, -0.6 ps | -0.08 points, -0.4 ps | -0.08 points, -0.4 ps |
+| all four as committed (13) | -2 | +0.54 points, +2.3 ps, three sites more | +0.88 points, +4.0 ps, two sites more | +0.94 points, +3.2 ps, one site more |
+| neck and series diffusion (16) | | -0.20 points, -0.9 ps | -0.08 points, -0.4 ps | -0.08 points, -0.4 ps |
+
+The price on met1 over other nets' li1 took con's met1 in fa_mirror_1 off A's and B's gate pads, and
+con's met1 coupling by `lifta report`'s split fell from 0.38 to 0.11 fF. The route went down to li1
+beside the other nets' contacts instead, where con's li1 coupling rose from 0.55 to 0.84 fF, so con
+ended 0.01 fF heavier. At a price of 300 the router found no other way from con's contact to its
+gates, and the GDS was the same as at 100. fa_even_1's counted carry wiring gained 0.05 fF and its
+slowest carry 1.4 ps, which breaks its bound, so `cover_cost` is 0.
+With the price, fa_odd_1 was routed one site narrower (66.4 um2).
+
+The room between the carry gates and other nets' contacts moved those contacts out, the VPWR contact
+between CIN's two gates in fa_mirror_1's sum stage among them. The carry gates then stand farther
+apart, CIN's li1 strap and the carry nets' other wires grow with the cell, and the counted carry
+wiring rose by 0.02 to 0.11 fF in every adder. Because the lever costs one or two sites and made no
+adder's carry faster by more than 0.4 ps, `contact_room` is 0.
+
+Poly.2 and 0.15 um between a carry gate and any other net's poly also holds apart CIN and A on both
+sides of con's contact in fa_mirror_1's carry stage, which stand 0.28 um apart at the least, so the
+carry node's diffusion and its junction grew. The counted carry wiring fell by 0.02 to 0.03 fF, while the
+slowest carry of every adder rose by about 3 ps. The lever was then changed to widen only series
+diffusion of a plain net beside a carry gate (plan 14). In these adders that is t2 and s2 beside the
+sum stage's CIN gates in fa_mirror_1, and it took 0.03 fF off CIN at no cost in width. fa_even_1 and
+fa_odd_1 have no such diffusion and are unchanged. At 0.3 um (plan 17) fa_mirror_1 gained 0.1 ps
+more for one site, so `series_room` is 0.15 um.
+
+The neck takes 0.115 um off each side of the poly over the 0.5 um between the endcaps of each carry
+gate column. It took 0.005 to 0.021 fF off the counted carry wiring and 0.08 to 0.14 points off the
+penalty, as estimated, at no cost in width.
+
+The estimate for all four levers did not hold on layouts. The two levers that make room widen the
+cells and lengthen every carry wire, and the price on met1 trades met1 coupling for li1 coupling,
+so all four together (plan 13) made every adder slower. Plan 16 keeps the two levers that cost no
+width and takes 0.20 points and 0.9 ps off fa_mirror_1 at ss and 0.08 points and 0.4 ps off the
+inverting adders, which stay at 20.2 to 21.7 % at ss.
+
 ## Budgets
 
 Each adder's carry-wiring budget is the wiring at which its junction share and its cost per fF at
-ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit 7f4e23f (`make
-split`). The budgets are held against Magic's extraction by `lifta report hv`, and every adder
-misses its budget.
+ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit b6be9e1 (`make
+split`, plan 16). The budgets are held against Magic's extraction by `lifta report hv`, and every
+adder misses its budget. Against plan 8 (7f4e23f) the budgets of fa_even_1 and fa_odd_1 rose by
+0.01 fF and fa_mirror_1's stayed at 2.67 fF.
 
 | adder | junctions at ss (%) | slope at ss (% per fF) | budget (fF) | Magic's extraction (fF) |
 |---|---|---|---|---|
-| fa_mirror_1 | 4.28 | 4.02 | 2.67 | 4.02 |
-| fa_even_1 | 4.00 | 6.10 | 1.80 | 2.78 |
-| fa_odd_1 | 4.28 | 6.48 | 1.65 | 2.70 |
+| fa_mirror_1 | 4.29 | 4.01 | 2.67 | 3.97 |
+| fa_even_1 | 4.00 | 6.09 | 1.81 | 2.78 |
+| fa_odd_1 | 4.28 | 6.46 | 1.66 | 2.69 |
 
 ## Area and delay
 
 Release 1 (a1e0969) is the state before this study, and plan 1 (ffdd68d) the first run of all three
 adders on the chains they are used in.
 
-| adder | area (um2), release 1 / plan 1 / plan 7 / plan 8 | slowest extracted delay at ss (ps), release 1 / plan 1 / plan 7 / plan 8 | at tt (ps), release 1 / plan 1 / plan 7 / plan 8 |
+| adder | area (um2), release 1 / plan 1 / plan 7 / plan 8 / plan 16 | slowest extracted delay at ss (ps), release 1 / plan 1 / plan 7 / plan 8 / plan 16 | at tt (ps), release 1 / plan 1 / plan 7 / plan 8 / plan 16 |
 |---|---|---|---|
-| fa_mirror_1 | 60.6 / 52.7 / 64.5 / 64.5 | 619 / 606 / 561 / 560 | 440 / 431 / 401 / 400 |
-| fa_even_1 | - / 46.9 / 58.6 / 58.6 | - / 644 / 595 / 591 | - / 463 / 429 / 425 |
-| fa_odd_1 | 60.6 / 52.7 / 64.5 / 68.4 | 534 / 635 / 586 / 582 | 389 / 458 / 423 / 419 |
+| fa_mirror_1 | 60.6 / 52.7 / 64.5 / 64.5 / 64.5 | 619 / 606 / 561 / 560 / 558.6 | 440 / 431 / 401 / 400 / 399.2 |
+| fa_even_1 | - / 46.9 / 58.6 / 58.6 / 58.6 | - / 644 / 595 / 591 / 590.3 | - / 463 / 429 / 425 / 425.0 |
+| fa_odd_1 | 60.6 / 52.7 / 64.5 / 68.4 / 68.4 | 534 / 635 / 586 / 582 / 581.7 | 389 / 458 / 423 / 419 / 419.1 |
 
 fa_odd_1's release-1 delay was measured beside a stand-in for the even cell, whose carry edge was
 faster than the real neighbour's, so only its plan 1 figure compares with plan 7. Against release 1,
