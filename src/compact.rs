@@ -355,7 +355,7 @@ mod tests {
         assert_eq!(separation(&contact, &gate, &small), 395);
     }
 
-    // the room holds while the shapes overlap in y by less than it, and stops at exactly its value
+    // the room holds while the shapes are closer in y than its value, and not at exactly its value
     #[test]
     fn the_room_reaches_as_far_in_y_as_its_value() {
         let gate = vec![of(Item::new(Kind::Poly, -250, 250, 1000, 2000), "CIN", true)];

@@ -26,9 +26,9 @@ module lifta_hv__fa_even_1 (SUM, COUT_N, A, B, CIN);
     assign COUT_N = ~((A & B) | (A & CIN) | (B & CIN));
 
     specify
-        (A => SUM) = (1.074, 1.030);
+        (A => SUM) = (1.073, 1.030);
         (B => SUM) = (1.056, 0.980);
-        (CIN => SUM) = (0.986, 0.928);
+        (CIN => SUM) = (0.985, 0.927);
         (A => COUT_N) = (0.322, 0.301);
         (B => COUT_N) = (0.302, 0.253);
         (CIN => COUT_N) = (0.278, 0.250);

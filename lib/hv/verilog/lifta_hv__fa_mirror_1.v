@@ -26,10 +26,10 @@ module lifta_hv__fa_mirror_1 (SUM, COUT, A, B, CIN);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
 
     specify
-        (A => SUM) = (0.852, 0.804);
-        (B => SUM) = (0.842, 0.755);
+        (A => SUM) = (0.852, 0.806);
+        (B => SUM) = (0.843, 0.756);
         (CIN => SUM) = (0.781, 0.718);
-        (A => COUT) = (0.491, 0.529);
+        (A => COUT) = (0.491, 0.530);
         (B => COUT) = (0.443, 0.508);
         (CIN => COUT) = (0.433, 0.475);
     endspecify

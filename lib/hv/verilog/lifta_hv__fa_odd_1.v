@@ -31,7 +31,7 @@ module lifta_hv__fa_odd_1 (SUM, COUT, A, B, CIN_N);
         (CIN_N => SUM) = (0.777, 0.854);
         (A => COUT) = (0.529, 0.552);
         (B => COUT) = (0.516, 0.514);
-        (CIN_N => COUT) = (0.276, 0.247);
+        (CIN_N => COUT) = (0.276, 0.246);
     endspecify
 endmodule
 `endcelldefine
