@@ -144,3 +144,20 @@ fn a_built_cell_keeps_the_room_beside_its_critical_gate_only() {
     assert!(a - vgnd[0].x1 < rule + template.critical.contact_room, "{} from A", a - vgnd[0].x1);
     assert!(a - vgnd[0].x1 >= rule);
 }
+
+// a neck only where it is narrower than the gate: a gate of exactly the neck's width stays whole
+#[test]
+fn a_gate_no_wider_than_the_neck_is_not_necked() {
+    assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
+    let mut template = Template::load(&root().join("templates/hv.toml")).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
+    let stick = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
+    let sized = size::size(&stick, &template, &rules).unwrap();
+    let neck = rules.value("licon_width") + 2 * rules.value("poly_pc_enclosure");
+    template.devices.length = neck;
+    assert_eq!(poly(&place::place(&stick, &sized, &template, &rules).unwrap(), 1).len(), 1);
+    template.devices.length = neck + 10;
+    let cin = poly(&place::place(&stick, &sized, &template, &rules).unwrap(), 1);
+    assert_eq!(cin.len(), 3, "{cin:?}");
+    assert_eq!(cin[1].x1 - cin[1].x0, neck);
+}
