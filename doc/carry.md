@@ -70,6 +70,7 @@ around the gate contacts. The rows themselves were made as tall as the rules all
 | 15 | 81a8a6f | plans 9 and 12 together. cover_cost at 300 gave the same GDS |
 | 16 | b6be9e1 | plans 12 and 14 together, as committed |
 | 17 | 81a8a6f | plan 16 with series_room at 0.3 um |
+| 18 | de1d73e | plan 16 with contact_room at 0.1 um |
 
 Plan 8 is kept, because plan 7 breaks hvdifftap.18, and plan 16 is kept from the open levers (see
 The open levers). Each row of the next table names its run. Run M is `make test`. Run S is
@@ -139,6 +140,9 @@ area is signoff's area_um2.
 | 17, L | fa_mirror_1 | 415 / 498 ps, 20.18 %, slowest 558.5 ps | 292 / 348 ps, 19.33 %, slowest 399.1 ps | 3.949 / 3.959 | 66.4 |
 | 17, L | fa_even_1 | 424 / 512 ps, 20.90 %, slowest 590.3 ps | 290 / 348 ps, 20.19 %, slowest 425.0 ps | 2.777 / 2.776 | 58.6 |
 | 17, L | fa_odd_1 | 417 / 507 ps, 21.68 %, slowest 581.7 ps | 285 / 344 ps, 20.91 %, slowest 419.1 ps | 2.691 / 2.692 | 68.4 |
+| 18, L | fa_mirror_1 | 415 / 499 ps, 20.21 %, slowest 558.3 ps | 292 / 348 ps, 19.38 %, slowest 399.0 ps | 3.994 / 4.005 | 68.4 |
+| 18, L | fa_even_1 | 424 / 513 ps, 21.01 %, slowest 590.5 ps | 290 / 349 ps, 20.30 %, slowest 425.2 ps | 2.815 / 2.815 | 60.6 |
+| 18, L | fa_odd_1 | 417 / 507 ps, 21.79 %, slowest 581.8 ps | 285 / 345 ps, 21.02 %, slowest 419.1 ps | 2.710 / 2.711 | 70.3 |
 
 Plan 0's carry wiring counts the cell's own carry input, carry node and carry output, as the report
 did then. For fa_mirror_1 this is the same sum as the later one, and for fa_odd_1 it is not
@@ -223,8 +227,10 @@ With the price, fa_odd_1 was routed one site narrower (66.4 um2).
 The room between the carry gates and other nets' contacts moved those contacts out, the VPWR contact
 between CIN's two gates in fa_mirror_1's sum stage among them. The carry gates then stand farther
 apart, CIN's li1 strap and the carry nets' other wires grow with the cell, and the counted carry
-wiring rose by 0.02 to 0.11 fF in every adder. Because the lever costs one or two sites and made no
-adder's carry faster by more than 0.4 ps, `contact_room` is 0.
+wiring rose by 0.02 to 0.11 fF in every adder. At 0.1 um on plan 16 (plan 18) the cells still grew
+by one or two sites, fa_mirror_1's slowest carry fell by 0.3 ps and the other two became slower.
+Because the lever costs one or two sites and made no adder's carry faster by more than 0.4 ps,
+`contact_room` is 0.
 
 Poly.2 and 0.15 um between a carry gate and any other net's poly also holds apart CIN and A on both
 sides of con's contact in fa_mirror_1's carry stage, which stand 0.28 um apart at the least, so the
