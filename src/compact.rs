@@ -11,6 +11,9 @@ pub struct Item {
     pub y1: i64,
     /// Diffusion strips that this shape belongs to (diffusion) or gates (poly).
     pub strips: BTreeSet<usize>,
+    pub net: Option<String>,
+    /// The shape belongs to a critical net.
+    pub critical: bool,
 }
 
 /// What the compactor tells apart. Contacts to poly and to diffusion keep different spacings.
@@ -34,6 +37,11 @@ pub enum Kind {
 pub struct Spacings {
     pub between: BTreeMap<(Kind, Kind), i64>,
     pub side: BTreeMap<Kind, i64>,
+    /// A critical gate's poly to a diffusion contact of a net that is not critical.
+    pub critical_contact: i64,
+    /// A critical gate's poly to the diffusion that it shares with a series gate of another net,
+    /// where that diffusion is not of a critical net.
+    pub critical_shared: i64,
 }
 
 impl Spacings {
@@ -47,6 +55,22 @@ impl Spacings {
         let key = if a <= b { (a, b) } else { (b, a) };
         self.between.get(&key).copied()
     }
+
+    /// The spacing between two shapes, with the extra room that a critical gate keeps.
+    pub fn between_items(&self, a: &Item, b: &Item) -> Option<i64> {
+        let space = self.get(a.kind, b.kind)?;
+        let gate = |x: &Item, y: &Item| x.kind == Kind::Poly && x.critical && x.net != y.net;
+        let mut room = 0;
+        for (x, y) in [(a, b), (b, a)] {
+            if gate(x, y) && y.kind == Kind::DiffContact && !y.critical {
+                room = room.max(self.critical_contact);
+            }
+            if gate(x, y) && y.kind == Kind::Shared && !y.critical {
+                room = room.max(self.critical_shared);
+            }
+        }
+        Some(space.max(room))
+    }
 }
 
 impl Item {
@@ -58,6 +82,8 @@ impl Item {
             y0,
             y1,
             strips: BTreeSet::new(),
+            net: None,
+            critical: false,
         }
     }
 
@@ -82,7 +108,7 @@ pub fn separation(left: &[Item], right: &[Item], spacings: &Spacings) -> i64 {
     let mut least = 0;
     for a in left {
         for b in right {
-            let Some(space) = spacings.get(a.kind, b.kind) else { continue };
+            let Some(space) = spacings.between_items(a, b) else { continue };
             if exempt(a, b) {
                 continue;
             }
@@ -271,6 +297,71 @@ mod tests {
         assert_eq!(separation(&gate(0), &series(1), &rules), 250 + 300 + 125);
         assert_eq!(separation(&series(1), &gate(0), &rules), 125 + 300 + 250);
         assert_eq!(separation(&gate(0), &series(0), &rules), 250 + 125);
+    }
+
+    fn of(item: Item, net: &str, critical: bool) -> Item {
+        Item { net: Some(net.to_string()), critical, ..item }
+    }
+
+    fn room() -> Spacings {
+        let mut rules = spacings();
+        rules.set(Kind::Poly, Kind::Shared, 0);
+        rules.critical_contact = 205;
+        rules.critical_shared = 150;
+        rules
+    }
+
+    // a carry gate keeps its room from another net's diffusion contact on either side, 250 + 205
+    // + 85, and a contact of its own net or of another critical net keeps licon.11 alone
+    #[test]
+    fn a_critical_gate_keeps_its_room_from_other_nets_contacts() {
+        let gate = || vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), "CIN", true)];
+        let contact = |net: &str, critical: bool| vec![of(Item::new(Kind::DiffContact, -85, 85, 690, 1200), net, critical)];
+        assert_eq!(separation(&gate(), &contact("A", false), &room()), 540);
+        assert_eq!(separation(&contact("A", false), &gate(), &room()), 540);
+        assert_eq!(separation(&gate(), &contact("con", true), &room()), 390);
+        assert_eq!(separation(&contact("CIN", true), &gate(), &room()), 390);
+        let plain = || vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), "A", false)];
+        assert_eq!(separation(&plain(), &contact("B", false), &room()), 390);
+    }
+
+    // series diffusion of a plain net beside a carry gate is widened by the room on that side only,
+    // in either order; beside a plain gate, or of a critical net, it keeps poly.7's width
+    #[test]
+    fn series_diffusion_beside_a_critical_gate_is_widened() {
+        let gate = |net: &str, critical: bool| vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), net, critical)];
+        let shared = |net: &str, critical: bool| vec![of(Item::new(Kind::Shared, -125, 125, 580, 1330).in_strip(0), net, critical)];
+        assert_eq!(separation(&gate("CIN", true), &shared("t2", false), &room()), 525);
+        assert_eq!(separation(&shared("t2", false), &gate("CIN", true), &room()), 525);
+        assert_eq!(separation(&gate("B", false), &shared("t2", false), &room()), 375);
+        assert_eq!(separation(&shared("t2", false), &gate("B", false), &room()), 375);
+        assert_eq!(separation(&gate("CIN", true), &shared("con", true), &room()), 375);
+        let columns = vec![gate("B", false), shared("t2", false), gate("CIN", true)];
+        let result = compact(&columns, &room(), 480, 5);
+        assert_eq!(result.x[2] - result.x[0], 375 + 525);
+    }
+
+    // the room counts only where it is more than the rule
+    #[test]
+    fn the_larger_of_the_rule_and_the_room_is_kept() {
+        let gate = vec![of(Item::new(Kind::Poly, -250, 250, 450, 3630), "CIN", true)];
+        let contact = vec![of(Item::new(Kind::DiffContact, -85, 85, 690, 1200), "A", false)];
+        let mut small = room();
+        small.critical_contact = 50;
+        assert_eq!(separation(&gate, &contact, &small), 390);
+        assert_eq!(separation(&contact, &gate, &small), 390);
+        small.critical_contact = 60;
+        assert_eq!(separation(&gate, &contact, &small), 395);
+        assert_eq!(separation(&contact, &gate, &small), 395);
+    }
+
+    // the room holds while the shapes are closer in y than its value, and not at exactly its value
+    #[test]
+    fn the_room_reaches_as_far_in_y_as_its_value() {
+        let gate = vec![of(Item::new(Kind::Poly, -250, 250, 1000, 2000), "CIN", true)];
+        let contact = |y0: i64| vec![of(Item::new(Kind::DiffContact, -85, 85, y0, y0 + 170), "A", false)];
+        assert_eq!(separation(&gate, &contact(2205), &room()), 0);
+        assert_eq!(separation(&gate, &contact(2200), &room()), 540);
     }
 
     // the first column sits at 85 + 85 = 170 and the second at 170 + 170 + 85 + 85 = 510; on the
