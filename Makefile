@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block lib views table layers feol abc test split sum
+.PHONY: all cells pins block lib charref views table layers feol abc test split sum
 
 all: cells block
 
@@ -25,6 +25,11 @@ lib: cells
 	$(LIFTA) char hv tt_025C_3v30 -j 2
 	$(LIFTA) char hv ss_100C_3v00 -j 2
 	$(LIFTA) verilog hv
+
+# three carry arcs at tt characterised again and held within 1 % of tests/cases/char/reference_tt.txt.
+# It needs make lib first, and fails where a netlist is not the one the reference was made from.
+charref:
+	cargo test --release --test char_reference -- --ignored
 
 # the views a library user takes, as built; signoff's rebuilt check holds them equal to build/hv
 views: lib

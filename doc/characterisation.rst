@@ -109,6 +109,56 @@ above signoff's runs, whose steps are finer.
 The budget for ``make lib`` is 10 minutes on 2 cores for one template at both corners, and CI prints
 the stage's time.
 
+Where the time goes
+-------------------
+
+``make lib`` on 3bd14f7, held to two cores with ``taskset -c 0,1``, took 382 s for the six logic cells
+(64 s a cell) on a machine shared with other work. Each of its 58 decks was then run again on the same
+two cores with ``rusage cputime`` after every transient, and each model section alone was loaded in a
+deck whose control block only quits. The CPU time of one corner splits as below, with each deck's
+time from the kernel and the sweep of an arc deck shared out by its transients' own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Part
+     - tt_025C_3v30 (s)
+     - ss_100C_3v00 (s)
+   * - probe runs (6 decks)
+     - 36
+     - 39
+   * - ngspice start and model loading of the 23 arc decks, 0.3 s to 0.5 s each
+     - 8
+     - 8
+   * - table sweep of each arc's first side state
+     - 97
+     - 106
+   * - table sweeps of the other side states
+     - 188
+     - 201
+   * - of these, the other states at the table's four corners
+     - 8
+     - 9
+   * - total
+     - 329
+     - 354
+
+The arc decks hold 3038 transients at each corner, and an adder transient takes about 0.1 s, an
+inverter's 0.02 s. Each column of loads and each row of slews takes between 13 % and 15 % of the sweep,
+because the accepted time points lie in the two edges of a run and the maximum step (a fortieth of the
+run) sets only the few points between them. In a sample of 20 transients of fa_mirror_1's A to SUM
+deck, a maximum step of a twentieth or a tenth of the run cut the accepted time points by 3 % and 4.5 %
+and moved an energy figure by 0.4 % and 0.5 %. trtol at 2 or reltol at 2e-3 cut them by 18 % and moved
+slews by 2 %. Saving only the vectors that the measures read left the CPU time as it was, and one
+process for several arcs could save only the 3 % that model loading takes.
+
+``make charref`` characterises the carry arc of fa_mirror_1, fa_even_1 and fa_odd_1 at tt again and
+holds each entry of their delay and transition tables, and their loads, within 1 % or 0.5 ps of
+tests/cases/char/reference_tt.txt. That file is written by benches/char_reference.py from a typical
+Liberty and carries a digest of each cell's netlist, so a changed cell stops the test until the
+reference is written again. It needs ``make lib`` first and takes about 45 s on two cores.
+
 signoff re-simulates delays, slews, pin capacitance, energy and leakage. Figures it does not simulate
 are compared once by the project. max_capacitance is compared with a second simulation, written apart
 from lifta's decks, in the cargo test tests/char.rs: on a test inverter, the slower transition at
