@@ -58,6 +58,7 @@ def main():
             "# netlist CELL FNV-1a-64 of build/extracted/CELL.spice",
             "# loads CELL INPUT OUTPUT, the table's 7 loads in fF; slews the same for its 7 input slews in ps",
             "# KIND CELL INPUT OUTPUT, then 49 entries in ps, row by row of input slew",
+            "# written again after make lib with: python3 benches/char_reference.py --run RUN --write tests/cases/char/reference_tt.txt",
         ]
         for short, input, output in ARCS:
             cell = f"lifta_hv__{short}"
