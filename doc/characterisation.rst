@@ -144,7 +144,9 @@ time from the kernel and the sweep of an arc deck shared out by its transients' 
      - 329
      - 354
 
-The arc decks hold 3038 transients at each corner, and an adder transient takes about 0.1 s, an
+Of the 382 s, ``signoff extract`` took 5 s and ``lifta verilog`` well under a second, and each
+corner's last deck ended within 2 s of the one before it, so a pool shared by both corners would gain
+little. The arc decks hold 3038 transients at each corner, and an adder transient takes about 0.1 s, an
 inverter's 0.02 s. Each column of loads and each row of slews takes between 13 % and 15 % of the sweep,
 because the accepted time points lie in the two edges of a run and the maximum step (a fortieth of the
 run) sets only the few points between them. In a sample of 20 transients of fa_mirror_1's A to SUM
