@@ -144,16 +144,19 @@ time from the kernel and the sweep of an arc deck shared out by its transients' 
      - 329
      - 354
 
-Of the 382 s, ``signoff extract`` took 5 s and ``lifta verilog`` well under a second, and each
-corner's last deck ended within 2 s of the one before it, so a pool shared by both corners would gain
-little. The arc decks hold 3038 transients at each corner, and an adder transient takes about 0.1 s, an
+Of the 382 s, ``signoff extract`` took 5 s and ``lifta verilog`` well under a second, and each corner's
+last deck ended within 2 s of the one before it, so a pool shared by both corners would gain little.
+The arc decks hold 3038 transients at each corner, and an adder transient takes about 0.1 s, an
 inverter's 0.02 s. Each column of loads and each row of slews takes between 13 % and 15 % of the sweep,
 because the accepted time points lie in the two edges of a run and the maximum step (a fortieth of the
 run) sets only the few points between them. In a sample of 20 transients of fa_mirror_1's A to SUM
 deck, a maximum step of a twentieth or a tenth of the run cut the accepted time points by 3 % and 4.5 %
 and moved an energy figure by 0.4 % and 0.5 %. trtol at 2 or reltol at 2e-3 cut them by 18 % and moved
 slews by 2 %. Saving only the vectors that the measures read left the CPU time as it was, and one
-process for several arcs could save only the 3 % that model loading takes.
+process for several arcs could save only the 3 % that model loading takes. In the same make lib run, a
+side state gave the greatest delay or transition of an output edge at 94 % of the points that it was
+swept at, over every arc with more than one side state, so hardly any state can be left out of a point
+without changing its entries.
 
 ``make charref`` characterises the carry arc of fa_mirror_1, fa_even_1 and fa_odd_1 at tt again and
 holds each entry of their delay and transition tables, and their loads, within 1 % or 0.5 ps of
