@@ -29,7 +29,7 @@ lib: cells
 # three carry arcs at tt characterised again and held within 1 % of tests/cases/char/reference_tt.txt.
 # It needs make lib first, and fails where a netlist is not the one the reference was made from.
 charref:
-	cargo test --release --test char_reference -- --ignored
+	cargo run --release --example char_reference
 
 # the views a library user takes, as built; signoff's rebuilt check holds them equal to build/hv
 views: lib

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The timing tables of a few adder arcs from a Liberty file, with a digest of each cell's netlist, as
-the reference that tests/char_reference.rs holds lifta char to."""
+the reference that examples/char_reference.rs holds lifta char to."""
 
 import argparse
 import sys

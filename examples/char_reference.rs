@@ -161,10 +161,11 @@ fn check_arc(reference: &Reference, arc: &Arc, folder: &Path) -> Result<(), Stri
     Ok(())
 }
 
-#[test]
-#[ignore = "needs the netlists and LEF of make lib; make charref runs it"]
-fn the_arcs_match_the_reference_within_one_percent() {
-    let reference = read_reference(&root().join(REFERENCE)).unwrap_or_else(|error| panic!("{error}"));
+fn main() {
+    let reference = read_reference(&root().join(REFERENCE)).unwrap_or_else(|error| {
+        eprintln!("{error}");
+        std::process::exit(1)
+    });
     let scratch = std::env::temp_dir().join(format!("lifta-char-reference-{}", std::process::id()));
     let arcs: Vec<Arc> = reference.loads.keys().cloned().collect();
     let outcomes: Vec<Result<(), String>> = std::thread::scope(|scope| {
@@ -179,94 +180,104 @@ fn the_arcs_match_the_reference_within_one_percent() {
     });
     let _ = std::fs::remove_dir_all(&scratch);
     let failed: Vec<String> = outcomes.into_iter().filter_map(Result::err).collect();
-    assert!(failed.is_empty(), "{}", failed.join("\n"));
-}
-
-// the reference and the comparison
-
-fn written(name: &str, text: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("lifta-char-reference-cases-{}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
-    let path = folder.join(name);
-    std::fs::write(&path, text).unwrap();
-    path
-}
-
-#[test]
-fn the_committed_reference_reads() {
-    let reference = read_reference(&root().join(REFERENCE)).unwrap();
-    assert_eq!(reference.netlists.len(), 3);
-    assert_eq!(reference.loads.len(), 3);
-    assert_eq!(reference.tables.len(), 12);
-    assert!(reference.tables.values().all(|values| values.len() == POINTS));
-}
-
-#[test]
-fn a_missing_or_garbled_reference_fails_naming_the_file_and_line() {
-    let missing = read_reference(&root().join("tests/cases/char/absent.txt")).unwrap_err();
-    assert!(missing.starts_with(&format!("{}: ", root().join("tests/cases/char/absent.txt").display())), "{missing}");
-
-    let text = std::fs::read_to_string(root().join(REFERENCE)).unwrap();
-    let lines: Vec<&str> = text.lines().collect();
-    let at = lines.iter().position(|line| line.starts_with("cell_rise ")).unwrap();
-    let mut cases = Vec::new();
-    let mut edited = lines.clone();
-    let garbled = lines[at].replacen(" 2", " 2.x", 1);
-    edited[at] = &garbled;
-    cases.push(("garbled", edited.join("\n"), format!(":{}: `", at + 1)));
-    let short = lines[at].rsplit_once(' ').unwrap().0.to_string();
-    let mut edited = lines.clone();
-    edited[at] = &short;
-    cases.push(("short", edited.join("\n"), format!(":{}: 48 values, and 49 are needed", at + 1)));
-    let mut edited = lines.clone();
-    edited.insert(at, lines[at]);
-    cases.push(("twice", edited.join("\n"), format!(":{}: the line is given twice", at + 2)));
-    let mut edited = lines.clone();
-    edited.remove(at);
-    cases.push(("gone", edited.join("\n"), "has no cell_rise table".to_string()));
-    let unknown = lines[at].replacen("cell_rise", "cell_rose", 1);
-    let mut edited = lines.clone();
-    edited[at] = &unknown;
-    cases.push(("unknown", edited.join("\n"), "`cell_rose` is no kind of line".to_string()));
-    let netlist = lines.iter().position(|line| line.starts_with("netlist ")).unwrap();
-    let mut edited = lines.clone();
-    edited[netlist] = "netlist lifta_hv__fa_mirror_1 12345";
-    cases.push(("digest", edited.join("\n"), format!(":{}: `netlist", netlist + 1)));
-    cases.push(("empty", "# nothing\n".to_string(), "holds no table".to_string()));
-    for (name, text, message) in cases {
-        let path = written(&format!("{name}.txt"), &text);
-        let error = read_reference(&path).unwrap_err();
-        assert!(error.starts_with(&path.display().to_string()) && error.contains(&message), "{name}: {error}");
+    if !failed.is_empty() {
+        eprintln!("{}", failed.join("\n"));
+        eprintln!("CHARREF FAIL: {} of {} arcs", failed.len(), arcs.len());
+        std::process::exit(1);
     }
+    println!("CHARREF PASS: {} arcs within 1 % or 0.5 ps of {REFERENCE}", arcs.len());
 }
 
-#[test]
-fn an_entry_at_one_percent_passes_and_one_just_past_it_fails() {
-    compare("a", &[1000.0, 200.0], &[1010.0, 200.0]).unwrap();
-    compare("a", &[1000.0, 200.0], &[990.0, 200.0]).unwrap();
-    let error = compare("a", &[1000.0, 200.0], &[1010.2, 200.0]).unwrap_err();
-    assert_eq!(error, "a: entry 0 (row 0, column 0) is 1010.200 against 1000.000 in the reference");
-    assert!(compare("a", &[1000.0, 200.0], &[989.8, 200.0]).is_err());
+#[cfg(test)]
+mod tests {
+    use super::*;
 
-    // below 50 ps the 0.5 ps floor is the wider allowance
-    compare("a", &[20.0], &[20.5]).unwrap();
-    assert!(compare("a", &[20.0], &[20.51]).is_err());
+    // the reference and the comparison
 
-    assert!(compare("a", &[1.0, 2.0], &[1.0]).is_err());
-    assert!(compare("a", &[], &[]).is_err());
-}
+    fn written(name: &str, text: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("lifta-char-reference-cases-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join(name);
+        std::fs::write(&path, text).unwrap();
+        path
+    }
 
-#[test]
-fn the_worst_entry_is_found_in_either_order() {
-    let reference = [100.0, 100.0, 100.0];
-    assert_eq!(worst(&reference, &[100.2, 100.7, 100.0]).unwrap().0, 1);
-    assert_eq!(worst(&reference, &[100.7, 100.2, 100.0]).unwrap().0, 0);
-    assert_eq!(worst(&reference, &[100.0, 99.6, 100.9]).unwrap().0, 2);
-    assert_eq!(worst(&reference, &[100.9, 99.6, 100.0]).unwrap().0, 0);
-}
+    #[test]
+    fn the_committed_reference_reads() {
+        let reference = read_reference(&root().join(REFERENCE)).unwrap();
+        assert_eq!(reference.netlists.len(), 3);
+        assert_eq!(reference.loads.len(), 3);
+        assert_eq!(reference.tables.len(), 12);
+        assert!(reference.tables.values().all(|values| values.len() == POINTS));
+    }
 
-#[test]
-fn the_digest_is_fnv_1a() {
-    assert_eq!(digest(b""), "cbf29ce484222325");
-    assert_eq!(digest(b"a"), "af63dc4c8601ec8c");
+    #[test]
+    fn a_missing_or_garbled_reference_fails_naming_the_file_and_line() {
+        let missing = read_reference(&root().join("tests/cases/char/absent.txt")).unwrap_err();
+        assert!(missing.starts_with(&format!("{}: ", root().join("tests/cases/char/absent.txt").display())), "{missing}");
+
+        let text = std::fs::read_to_string(root().join(REFERENCE)).unwrap();
+        let lines: Vec<&str> = text.lines().collect();
+        let at = lines.iter().position(|line| line.starts_with("cell_rise ")).unwrap();
+        let mut cases = Vec::new();
+        let mut edited = lines.clone();
+        let garbled = lines[at].replacen(" 2", " 2.x", 1);
+        edited[at] = &garbled;
+        cases.push(("garbled", edited.join("\n"), format!(":{}: `", at + 1)));
+        let short = lines[at].rsplit_once(' ').unwrap().0.to_string();
+        let mut edited = lines.clone();
+        edited[at] = &short;
+        cases.push(("short", edited.join("\n"), format!(":{}: 48 values, and 49 are needed", at + 1)));
+        let mut edited = lines.clone();
+        edited.insert(at, lines[at]);
+        cases.push(("twice", edited.join("\n"), format!(":{}: the line is given twice", at + 2)));
+        let mut edited = lines.clone();
+        edited.remove(at);
+        cases.push(("gone", edited.join("\n"), "has no cell_rise table".to_string()));
+        let unknown = lines[at].replacen("cell_rise", "cell_rose", 1);
+        let mut edited = lines.clone();
+        edited[at] = &unknown;
+        cases.push(("unknown", edited.join("\n"), "`cell_rose` is no kind of line".to_string()));
+        let netlist = lines.iter().position(|line| line.starts_with("netlist ")).unwrap();
+        let mut edited = lines.clone();
+        edited[netlist] = "netlist lifta_hv__fa_mirror_1 12345";
+        cases.push(("digest", edited.join("\n"), format!(":{}: `netlist", netlist + 1)));
+        cases.push(("empty", "# nothing\n".to_string(), "holds no table".to_string()));
+        for (name, text, message) in cases {
+            let path = written(&format!("{name}.txt"), &text);
+            let error = read_reference(&path).unwrap_err();
+            assert!(error.starts_with(&path.display().to_string()) && error.contains(&message), "{name}: {error}");
+        }
+    }
+
+    #[test]
+    fn an_entry_at_one_percent_passes_and_one_just_past_it_fails() {
+        compare("a", &[1000.0, 200.0], &[1010.0, 200.0]).unwrap();
+        compare("a", &[1000.0, 200.0], &[990.0, 200.0]).unwrap();
+        let error = compare("a", &[1000.0, 200.0], &[1010.2, 200.0]).unwrap_err();
+        assert_eq!(error, "a: entry 0 (row 0, column 0) is 1010.200 against 1000.000 in the reference");
+        assert!(compare("a", &[1000.0, 200.0], &[989.8, 200.0]).is_err());
+
+        // below 50 ps the 0.5 ps floor is the wider allowance
+        compare("a", &[20.0], &[20.5]).unwrap();
+        assert!(compare("a", &[20.0], &[20.51]).is_err());
+
+        assert!(compare("a", &[1.0, 2.0], &[1.0]).is_err());
+        assert!(compare("a", &[], &[]).is_err());
+    }
+
+    #[test]
+    fn the_worst_entry_is_found_in_either_order() {
+        let reference = [100.0, 100.0, 100.0];
+        assert_eq!(worst(&reference, &[100.2, 100.7, 100.0]).unwrap().0, 1);
+        assert_eq!(worst(&reference, &[100.7, 100.2, 100.0]).unwrap().0, 0);
+        assert_eq!(worst(&reference, &[100.0, 99.6, 100.9]).unwrap().0, 2);
+        assert_eq!(worst(&reference, &[100.9, 99.6, 100.0]).unwrap().0, 0);
+    }
+
+    #[test]
+    fn the_digest_is_fnv_1a() {
+        assert_eq!(digest(b""), "cbf29ce484222325");
+        assert_eq!(digest(b"a"), "af63dc4c8601ec8c");
+    }
 }
