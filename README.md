@@ -67,6 +67,7 @@ The other targets run single stages.
 | `make feol` | runs the kit's full KLayout deck with its front-end section on every cell between two taps and on the routed block, as described under Front-end check |
 | `make layers` | compares every drawn layer of each cell's GDS with the GDS that Magic writes from its .mag, as described under Layer check |
 | `make sum` | extracts the routed block with Magic, compares bit 2's SUM delay with the typical Liberty and every carry net with its driver's max_capacitance, as described under Block |
+| `make charref` | characterises the carry arcs of fa_mirror_1, fa_even_1 and fa_odd_1 at tt again and holds them within 1 % or 0.5 ps of tests/cases/char/reference_tt.txt, as described under Characterisation |
 | `make split` | splits each adder's carry penalty into junctions and wiring and writes doc/carry_split.md, as described under Carry penalty |
 
 `make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta
@@ -218,6 +219,15 @@ before anything is written, with one line that names its file and line. Such a f
 before lifta char writes that corner again. Note that a subset run after a change to the template's
 [char] table keeps the other cells at the old slews and loads, each with its own templates.
 
+`make charref` characterises the carry arc of fa_mirror_1, fa_even_1 and fa_odd_1 at tt again with
+examples/char_reference.rs and compares every slew, load, delay and transition entry with
+tests/cases/char/reference_tt.txt, allowing 1 % or 0.5 ps, as signoff's rebuilt check does. It needs
+`make lib` first and is run before and after a change to the method, not in `make test`. The
+reference is written from a typical Liberty by benches/char_reference.py, whose header line gives the
+command, and it holds a digest of each adder's netlist. A netlist that is missing or differs from that
+digest fails the comparison until the reference is written again, so the reference must be written
+again before a change to the method and not after it.
+
 ## Verilog models
 
 `lifta verilog` writes build/T/verilog/LIBRARY__CELL.v for each cell, for example
@@ -277,6 +287,19 @@ Diffusion contacts are stacked as high as the row allows, except on a critical n
 of a critical net. There a single contact is placed, in the middle of the row or, for VPWR and VGND,
 at the rail end, because li1 running along a gate couples to it. Diffusion shared by two series gates
 has no contact and is made as narrow as poly.7 allows.
+
+The compactor keeps extra room around the gates of critical nets and narrows their poly between the
+endcaps, by the template's `[critical]` table, and the router can price a critical net's met1 over
+other nets' li1 by `cover_cost` in `[router]`. A missing or garbled key stops Lifta with the template's
+file. The hv values are those of carry plan 16 in the carry study, whose section on the open levers
+gives what each one changed.
+
+| key | effect | hv |
+|---|---|---|
+| `cover_cost` in `[router]` | what a critical net pays, in its own aF, for each met1 node over the li1 of another net's gate pads and contacts | 0 |
+| `contact_room` | added to licon.11 between a critical gate and a diffusion contact of a net that is not critical | 0 |
+| `series_room` | added to poly.7's width of series diffusion of a plain net beside a critical gate | 0.15 um |
+| `neck` | a critical gate's poly is as wide as its contact with licon.8 on each side (0.27 um) between its endcaps, where the endcaps are at least poly.2 apart | true |
 
 `lifta report` estimates each net's wiring capacitance from the drawn shapes with the area, fringe,
 overlap and sidewall values of the tech file's extraction section, the same values Magic uses.
