@@ -18,11 +18,15 @@ ADDERS = {
     "fa_mirror_1": ("CIN", "COUT", False),
     "fa_even_1": ("CIN", "COUT_N", True),
     "fa_odd_1": ("CIN_N", "COUT", True),
+    "fa_mirror_2": ("CIN", "COUT", False),
+    "fa_static_1": ("CIN", "COUT", False),
 }
 PORTS = {
     "fa_mirror_1": ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT"],
     "fa_even_1": ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT_N"],
     "fa_odd_1": ["A", "B", "CIN_N", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT"],
+    "fa_mirror_2": ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT"],
+    "fa_static_1": ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "SUM", "COUT"],
 }
 # an inverting adder's neighbour in the chain: even and odd cells alternate
 PARTNERS = {"fa_even_1": "fa_odd_1", "fa_odd_1": "fa_even_1"}
