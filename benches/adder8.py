@@ -21,7 +21,8 @@ PERIOD = 20.0
 SLEW = 0.2
 
 # (a, b, cin): a carry through all eight bits, both carry-in values, the skip taken and not, and
-# others; p_hi, the upper nibble's group propagate, follows from a and b
+# others; p_hi, the upper nibble's group propagate, follows from a and b. The last three give the
+# check adder a carry out of bit 2 generated in bit 0, none at all, and one generated in bit 1.
 VECTORS = [
     (0xFF, 0x00, 1),
     (0xFF, 0x00, 0),
@@ -33,7 +34,11 @@ VECTORS = [
     (0xA7, 0x6D, 0),
     (0x00, 0x00, 0),
     (0xFF, 0xFF, 1),
+    (0x03, 0x05, 0),
+    (0x04, 0x02, 1),
+    (0x06, 0x03, 0),
 ]
+OUTPUTS = [f"sum_{bit}" for bit in range(8)] + ["cout"] + [f"check_sum_{bit}" for bit in range(3)] + ["check_carry_n"]
 
 
 class BenchError(Exception):
@@ -45,6 +50,12 @@ def expected(a, b, cin):
     total = a + b + cin
     p_hi = int(all(((a ^ b) >> bit) & 1 for bit in range(4, 8)))
     return total & 0xFF, total >> 8, p_hi
+
+
+def check_expected(a, b, cin):
+    """sum and inverted carry out of the check adder on bits 0 to 2"""
+    total = (a & 7) + (b & 7) + cin
+    return total & 7, 1 - (total >> 3)
 
 
 def net_name(text):
@@ -162,11 +173,10 @@ def deck(instances, ports, vectors, models):
                 raise BenchError(f"{place}: instance {name}: port {port} of {cell} is not connected")
         lines.append(f"X{name} {' '.join(nets)} {cell}")
 
-    outputs = [f"sum_{bit}" for bit in range(8)] + ["cout"]
     lines += [".options savecurrents=0", ".control", "set num_threads=1", f"tran 100p {len(vectors) * PERIOD}n"]
     for index in range(len(vectors)):
         at = (index + 1) * PERIOD - 1.0
-        for net in outputs:
+        for net in OUTPUTS:
             lines.append(f"meas tran {net}_v{index} find v({net}) at={at}n")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -180,17 +190,19 @@ def read_measures(text, count):
     found = {}
     for line in text.splitlines():
         stripped = line.strip()
-        if not re.match(r"^(sum_\d|cout)_v\d+\b", stripped):
+        if not re.match(r"^(sum_\d|cout|check_sum_\d|check_carry_n)_v\d+\b", stripped):
             continue
         match = MEASURE.match(stripped)
         if not match:
             raise BenchError(f"cannot read '{stripped}'")
         name, value = match.groups()
         net, index = name.rsplit("_v", 1)
-        found.setdefault(int(index), {})[net] = float(value)
-    outputs = [f"sum_{bit}" for bit in range(8)] + ["cout"]
+        try:
+            found.setdefault(int(index), {})[net] = float(value)
+        except ValueError:
+            raise BenchError(f"cannot read '{stripped}'") from None
     for index in range(count):
-        missing = [net for net in outputs if net not in found.get(index, {})]
+        missing = [net for net in OUTPUTS if net not in found.get(index, {})]
         if missing:
             raise BenchError(f"vector {index}: ngspice printed no value for {', '.join(missing)}")
     return found
@@ -202,6 +214,29 @@ def bits(levels):
     for bit in range(8):
         value |= logic(levels[f"sum_{bit}"], f"sum_{bit}") << bit
     return value, logic(levels["cout"], "cout")
+
+
+def check_bits(levels):
+    """the check adder's sum and inverted carry out, read as bits() reads the main adder"""
+    value = 0
+    for bit in range(3):
+        value |= logic(levels[f"check_sum_{bit}"], f"check_sum_{bit}") << bit
+    return value, logic(levels["check_carry_n"], "check_carry_n")
+
+
+def verdict(vector, got, check):
+    """What is wrong with one vector, or "ok". The main adder is held to the sum computed here, and
+    the check adder to the main adder's low three bits and to its own sum."""
+    total, carry, _ = expected(*vector)
+    faults = []
+    if got != (total, carry):
+        faults.append(f"sum {got[0]:02x} cout {got[1]}, expected {total:02x} {carry}")
+    if check[0] != got[0] & 7:
+        faults.append(f"check sum {check[0]} differs from the low bits {got[0] & 7} of sum")
+    if check != check_expected(*vector):
+        low, carry_n = check_expected(*vector)
+        faults.append(f"check sum {check[0]} carry_n {check[1]}, expected {low} {carry_n}")
+    return "; ".join(faults) or "ok"
 
 
 def logic(volts, net):
@@ -241,13 +276,17 @@ def main():
         total, carry, p_hi = expected(a, b, cin)
         try:
             got = bits(measured[index])
+            check = check_bits(measured[index])
         except BenchError as error:
             print(f"vector {index}: {error}")
             wrong += 1
             continue
-        verdict = "ok" if got == (total, carry) else "WRONG"
-        wrong += verdict != "ok"
-        print(f"a={a:02x} b={b:02x} cin={cin} p_hi={p_hi}: sum {got[0]:02x} cout {got[1]}, expected {total:02x} {carry}  {verdict}")
+        result = verdict((a, b, cin), got, check)
+        wrong += result != "ok"
+        print(
+            f"a={a:02x} b={b:02x} cin={cin} p_hi={p_hi}: sum {got[0]:02x} cout {got[1]}, check {check[0]} "
+            f"carry_n {check[1]}, expected {total:02x} {carry}  {'ok' if result == 'ok' else 'WRONG: ' + result}"
+        )
     print(f"{len(VECTORS) - wrong} of {len(VECTORS)} vectors right")
     return 1 if wrong else 0
 

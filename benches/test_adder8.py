@@ -18,11 +18,50 @@ class Expected(unittest.TestCase):
         self.assertEqual(adder8.expected(0x7F, 0x00, 1)[2], 0)
 
 
+class Check(unittest.TestCase):
+    # 3 + 5 = 8 leaves 0 in the low bits with a carry, and 4 + 2 + 1 = 7 none
+    def test_check_adder_by_hand(self):
+        self.assertEqual(adder8.check_expected(0x03, 0x05, 0), (0, 0))
+        self.assertEqual(adder8.check_expected(0x04, 0x02, 1), (7, 1))
+        self.assertEqual(adder8.check_expected(0xFF, 0x00, 1), (0, 0))
+
+    def test_the_vectors_give_the_check_carry_both_values(self):
+        carries = {adder8.check_expected(*vector)[1] for vector in adder8.VECTORS}
+        self.assertEqual(carries, {0, 1})
+
+    def test_the_check_adder_is_in_the_block(self):
+        instances = adder8.read_netlist(adder8.NETLIST.read_text())
+        chain = [(cell, connections) for cell, name, connections in instances if name.startswith("check")]
+        cells = [cell.removeprefix("lifta_hv__") for cell, _ in chain]
+        self.assertEqual(cells, ["fa_mirror_1", "fa_static_1", "fa_mirror_2", "inv_1"])
+        self.assertEqual(chain[0][1]["CIN"], "cin")
+        for (_, pins), (_, next_pins) in zip(chain[:2], chain[1:3]):
+            self.assertEqual(pins["COUT"], next_pins["CIN"])
+        self.assertEqual(chain[3][1], {"A": chain[2][1]["COUT"], "Y": "check_carry_n"})
+
+    def test_a_right_vector(self):
+        self.assertEqual(adder8.verdict((0x06, 0x03, 0), (0x09, 0), (1, 0)), "ok")
+
+    # sum is right and the check adder wrong, and the other way round
+    def test_the_check_sum_is_held_to_the_low_bits_of_sum(self):
+        self.assertEqual(
+            adder8.verdict((0x06, 0x03, 0), (0x09, 0), (3, 0)),
+            "check sum 3 differs from the low bits 1 of sum; check sum 3 carry_n 0, expected 1 0",
+        )
+        self.assertEqual(
+            adder8.verdict((0x06, 0x03, 0), (0x0B, 0), (1, 0)),
+            "sum 0b cout 0, expected 09 0; check sum 1 differs from the low bits 3 of sum",
+        )
+
+    def test_a_wrong_check_carry_fails(self):
+        self.assertEqual(adder8.verdict((0x04, 0x02, 1), (0x07, 0), (7, 0)), "check sum 7 carry_n 0, expected 7 1")
+
+
 class Netlist(unittest.TestCase):
     def test_the_block_reads(self):
         instances = adder8.read_netlist(adder8.NETLIST.read_text())
         cells = sorted({cell for cell, _, _ in instances})
-        self.assertEqual(len(instances), 11)
+        self.assertEqual(len(instances), 15)
         self.assertIn("lifta_hv__fa_even_1", cells)
         bit0 = next(connections for _, name, connections in instances if name == "bit0")
         self.assertEqual(bit0["A"], "a_0")
@@ -42,36 +81,36 @@ class Netlist(unittest.TestCase):
             adder8.read_netlist(text.replace(old, new, 1), "adder8.v")
         self.assertEqual(str(caught.exception), message)
 
-    # bit 5 is on line 21, and restore on line 28
+    # bit 5 is on line 24, and restore on line 31
     def test_errors_name_the_file_and_line(self):
-        self.fails(".CIN(c5),", "CIN(c5),", "adder8.v:21: instance bit5: cannot read 'CIN(c5)'")
-        self.fails(".SUM(sum[5])", ".SUM(sum[5)", "adder8.v:21: instance bit5: cannot read the net 'sum[5'")
-        self.fails(".SUM(sum[5])", ".CIN(sum[5])", "adder8.v:21: instance bit5: CIN is connected twice")
-        self.fails("lifta_hv__inv_1 restore", "lfta_hv__inv_1 restore", "adder8.v:28: instance restore is of lfta_hv__inv_1, not of a library cell")
-        self.fails("lifta_hv__inv_1 restore", "lifta_hv__inv_1 skip", "adder8.v:28: a second instance skip")
-        self.fails(".Y(carry));", ".Y(carry))", "adder8.v:28: instance restore: cannot read the net 'carry)) lifta_hv__buf_2 drive (.A(carry'")
-        self.fails("    wire carry_n, carry;", "    assign carry_n = carry;", "adder8.v:14: cannot read 'assign carry_n = carry'")
+        self.fails(".CIN(c5),", "CIN(c5),", "adder8.v:24: instance bit5: cannot read 'CIN(c5)'")
+        self.fails(".SUM(sum[5])", ".SUM(sum[5)", "adder8.v:24: instance bit5: cannot read the net 'sum[5'")
+        self.fails(".SUM(sum[5])", ".CIN(sum[5])", "adder8.v:24: instance bit5: CIN is connected twice")
+        self.fails("lifta_hv__inv_1 restore", "lfta_hv__inv_1 restore", "adder8.v:31: instance restore is of lfta_hv__inv_1, not of a library cell")
+        self.fails("lifta_hv__inv_1 restore", "lifta_hv__inv_1 skip", "adder8.v:31: a second instance skip")
+        self.fails(".Y(carry));", ".Y(carry))", "adder8.v:31: instance restore: cannot read the net 'carry)) lifta_hv__buf_2 drive (.A(carry'")
+        self.fails("    wire carry_n, carry;", "    assign carry_n = carry;", "adder8.v:17: cannot read 'assign carry_n = carry'")
 
     def test_a_port_on_a_line_of_its_own(self):
         text = adder8.NETLIST.read_text().replace(".S(p_hi),", "\n        .S(p_hi),\n        ")
         instances = adder8.read_netlist(text, "adder8.v")
         skip = next(instance for instance in instances if instance[1] == "skip")
-        self.assertEqual((skip.where, skip[2]["S"]), ("adder8.v:27", "p_hi"))
+        self.assertEqual((skip.where, skip[2]["S"]), ("adder8.v:30", "p_hi"))
         broken = text.replace(".S(p_hi)", ".S(p_hi.)")
-        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:28: instance skip: cannot read the net 'p_hi\.'$"):
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:31: instance skip: cannot read the net 'p_hi\.'$"):
             adder8.read_netlist(broken, "adder8.v")
 
-    # the comment adds one line, so bit 6 moves from line 22 to 23
+    # the comment adds one line, so bit 6 moves from line 25 to 26
     def test_a_block_comment_keeps_the_lines(self):
         text = adder8.NETLIST.read_text().replace("    // c1, c3", "    /* a\n   b */ // c1, c3")
-        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:23: instance bit6"):
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:26: instance bit6"):
             adder8.read_netlist(text.replace(".CIN_N(c6n)", ".CIN_N(c6n("), "adder8.v")
 
     def test_an_unconnected_port_names_the_instance_line(self):
         instances = adder8.read_netlist(adder8.NETLIST.read_text().replace(", .Y(carry)", ""), "adder8.v")
         ports = {cell: sorted(connections) for cell, _, connections in instances}
         ports["lifta_hv__inv_1"] = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
-        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:28: instance restore: port Y of lifta_hv__inv_1 is not connected$"):
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:31: instance restore: port Y of lifta_hv__inv_1 is not connected$"):
             adder8.deck(instances, ports, adder8.VECTORS[:1], "models.lib")
 
 
@@ -79,7 +118,7 @@ class Measures(unittest.TestCase):
     def output(self, count):
         lines = []
         for index in range(count):
-            for net in [f"sum_{bit}" for bit in range(8)] + ["cout"]:
+            for net in adder8.OUTPUTS:
                 lines.append(f"{net}_v{index}           =  3.299900e+00")
         return "\n".join(lines) + "\n"
 
@@ -91,6 +130,22 @@ class Measures(unittest.TestCase):
         text = self.output(2).replace("cout_v1", "other_v1")
         with self.assertRaises(adder8.BenchError):
             adder8.read_measures(text, 2)
+
+    def test_a_missing_check_value_fails(self):
+        text = self.output(2).replace("check_carry_n_v0", "other_v0")
+        with self.assertRaisesRegex(adder8.BenchError, r"^vector 0: ngspice printed no value for check_carry_n$"):
+            adder8.read_measures(text, 2)
+
+    def test_a_garbled_check_value_fails(self):
+        text = self.output(1).replace("check_sum_1_v0           =  3.299900e+00", "check_sum_1_v0 = 3.2.9e+00")
+        with self.assertRaisesRegex(adder8.BenchError, r"^cannot read 'check_sum_1_v0 = 3.2.9e\+00'$"):
+            adder8.read_measures(text, 1)
+
+    def test_a_check_level_between_the_rails_fails(self):
+        levels = {net: 0.0 for net in adder8.OUTPUTS}
+        levels["check_sum_2"] = 1.7
+        with self.assertRaisesRegex(adder8.BenchError, "check_sum_2 sits at 1.700 V"):
+            adder8.check_bits(levels)
 
     def test_a_garbled_value_fails(self):
         text = self.output(1).replace("3.299900e+00", "3.29x900e+00", 1)

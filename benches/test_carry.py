@@ -186,6 +186,102 @@ class Chain(unittest.TestCase):
         self.assertEqual(self.measured(text), {(f"v({instances[2][1]['CIN']})", f"v({instances[2][1]['COUT']})")})
 
 
+class SelfChains(unittest.TestCase):
+    """fa_mirror_2 and fa_static_1 are each chained with four of themselves."""
+
+    CELLS = ("fa_mirror_2", "fa_static_1")
+
+    def test_cells_of_each_chain(self):
+        for cell in self.CELLS:
+            with self.subTest(cell=cell):
+                self.assertEqual(carry.chain(cell), [cell] * 4)
+
+    def test_deck_links_each_carry_out_to_the_next_carry_in(self):
+        for cell in self.CELLS:
+            with self.subTest(cell=cell):
+                text = carry.deck(cell, "a1b0", ["plain.cdl"], "header.spice", 3.0)
+                instances = Chain.instances(self, text)
+                self.assertEqual([kind for kind, _ in instances], [cell] * 4)
+                for (_, pins), (_, next_pins) in zip(instances, instances[1:]):
+                    self.assertEqual(pins["COUT"], next_pins["CIN"])
+                third = instances[2][1]
+                self.assertEqual(Chain.measured(self, text), {(f"v({third['CIN']})", f"v({third['COUT']})")})
+
+    # the four cases of one run, with the rise slower in one set and the fall in the other
+    RISE = ({"cin_rise_a1b0": 400.0, "cin_fall_a1b0": 340.0, "cin_rise_a0b1": 395.0, "cin_fall_a0b1": 338.0},
+            {"cin_rise_a1b0": 492.0, "cin_fall_a1b0": 391.0, "cin_rise_a0b1": 470.0, "cin_fall_a0b1": 380.0})
+    FALL = ({"cin_rise_a1b0": 340.0, "cin_fall_a1b0": 400.0, "cin_rise_a0b1": 338.0, "cin_fall_a0b1": 395.0},
+            {"cin_rise_a1b0": 391.0, "cin_fall_a1b0": 492.0, "cin_rise_a0b1": 380.0, "cin_fall_a0b1": 470.0})
+
+    def test_worst_and_slowest_case_in_both_orders(self):
+        for (plain, extracted), case in ((self.RISE, "cin_rise_a1b0"), (self.FALL, "cin_fall_a1b0")):
+            for ordered_plain in orders(plain):
+                for ordered_extracted in orders(extracted):
+                    worst_case, penalty, plain_ps, extracted_ps = carry.worst(ordered_plain, ordered_extracted)
+                    self.assertEqual((worst_case, plain_ps, extracted_ps), (case, 400.0, 492.0))
+                    self.assertAlmostEqual(penalty, 23.0)
+                    self.assertEqual(carry.slowest(ordered_extracted), (case, 492.0))
+
+    # the slowest case and the worst-penalty case differ: the a0b1 rise is slower, the a1b0 fall
+    # has the larger penalty
+    def test_slowest_is_not_the_worst_penalty(self):
+        plain = {"cin_rise_a0b1": 430.0, "cin_fall_a1b0": 300.0}
+        extracted = {"cin_rise_a0b1": 480.0, "cin_fall_a1b0": 350.0}
+        for ordered_plain in orders(plain):
+            for ordered_extracted in orders(extracted):
+                self.assertEqual(carry.worst(ordered_plain, ordered_extracted)[0], "cin_fall_a1b0")
+                self.assertEqual(carry.slowest(ordered_extracted), ("cin_rise_a0b1", 480.0))
+
+    def project(self, cell, plain=True):
+        root = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, root)
+        if plain:
+            path = root / "build" / "hv" / "cdl" / f"{carry.LIBRARY}__{cell}.cdl"
+            path.parent.mkdir(parents=True)
+            path.write_text(f".SUBCKT {carry.LIBRARY}__{cell} A B CIN VGND VNB VPB VPWR SUM COUT\n.ENDS\n")
+        own = root / "own.spice"
+        own.write_text("")
+        return root, own
+
+    def test_needs_only_its_own_netlists(self):
+        for cell in self.CELLS:
+            with self.subTest(cell=cell):
+                root, own = self.project(cell)
+                with mock.patch.object(carry, "ROOT", root):
+                    plain, extracted = carry.netlists(cell, own)
+                self.assertEqual((len(plain), extracted), (1, [own]))
+
+    def test_a_missing_netlist_fails(self):
+        for cell in self.CELLS:
+            with self.subTest(cell=cell, missing="cdl"):
+                root, own = self.project(cell, plain=False)
+                with mock.patch.object(carry, "ROOT", root), self.assertRaisesRegex(carry.BenchError, rf"{carry.LIBRARY}__{cell}\.cdl is missing$"):
+                    carry.netlists(cell, own)
+            with self.subTest(cell=cell, missing="extraction"):
+                root, _ = self.project(cell)
+                with mock.patch.object(carry, "ROOT", root), self.assertRaisesRegex(carry.BenchError, r"absent\.spice is missing$"):
+                    carry.netlists(cell, root / "absent.spice")
+
+    def test_a_garbled_netlist_fails_with_its_line(self):
+        root, own = self.project("fa_static_1")
+        own.write_bytes(b"* extracted\n.subckt lifta_hv__fa_static_1\n\xff\n")
+        with mock.patch.object(carry, "ROOT", root):
+            with self.assertRaisesRegex(carry.BenchError, rf"^{own}:3: not a text file \(byte 0xff is not UTF-8\)$"):
+                carry.netlists("fa_static_1", own)
+
+    def test_a_garbled_delay_fails(self):
+        output = "d_rise = 4.1e-10 targ= 1.6e-09 trig= 1.2e-09\nd_fall = 3.9e-1O targ= 5.6e-09 trig= 5.2e-09\n"
+        with self.assertRaises(carry.BenchError):
+            carry.case_delays(output, "a0b1")
+
+    def test_an_unknown_adder_is_refused(self):
+        error = io.StringIO()
+        with contextlib.redirect_stderr(error):
+            self.assertEqual(carry.main(["carry.py", "fa_static_2"]), 2)
+        self.assertIn("fa_mirror_2", error.getvalue())
+        self.assertIn("fa_static_1", error.getvalue())
+
+
 class Netlists(unittest.TestCase):
     # scratch root with every CDL of the chain and the named cells' extractions
     def project(self, cell, extracted):

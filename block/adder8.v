@@ -1,12 +1,15 @@
 // 8-bit ripple adder of the hv library: a mirror cell takes the carry in, even and odd cells
-// alternate up the chain, and a carry-skip mux over the upper nibble picks the carry out
+// alternate up the chain, and a carry-skip mux over the upper nibble picks the carry out. A 3-bit
+// check adder of fa_mirror_1, fa_static_1 and fa_mirror_2 on bits 0 to 2 repeats the low bits of sum.
 module adder8 (
     input  [7:0] a,
     input  [7:0] b,
     input        cin,
     input        p_hi,
     output [7:0] sum,
-    output       cout
+    output       cout,
+    output [2:0] check_sum,
+    output       check_carry_n
 );
 
     // c1, c3, c5 and c7 are true carries, c2n, c4n, c6n and c8n inverted ones
@@ -27,5 +30,13 @@ module adder8 (
     lifta_hv__mux2_1 skip (.A0(c8n), .A1(c4n), .S(p_hi), .X(carry_n));
     lifta_hv__inv_1 restore (.A(carry_n), .Y(carry));
     lifta_hv__buf_2 drive (.A(carry), .X(cout));
+
+    // check adder
+    wire check_c1, check_c2, check_c3;
+
+    lifta_hv__fa_mirror_1 check0 (.A(a[0]), .B(b[0]), .CIN(cin), .SUM(check_sum[0]), .COUT(check_c1));
+    lifta_hv__fa_static_1 check1 (.A(a[1]), .B(b[1]), .CIN(check_c1), .SUM(check_sum[1]), .COUT(check_c2));
+    lifta_hv__fa_mirror_2 check2 (.A(a[2]), .B(b[2]), .CIN(check_c2), .SUM(check_sum[2]), .COUT(check_c3));
+    lifta_hv__inv_1 check_invert (.A(check_c3), .Y(check_carry_n));
 
 endmodule
