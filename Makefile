@@ -126,7 +126,7 @@ test:
 # not part of make test, and it extracts the cells again so that the table matches the commit.
 split: cells
 	signoff extract signoff/hv.toml
-	python3 benches/carry_split.py --write doc/carry_split.md fa_mirror_1 fa_even_1 fa_odd_1
+	python3 benches/carry_split.py --write doc/carry_split.md fa_mirror_1 fa_even_1 fa_odd_1 fa_mirror_2 fa_static_1
 
 # bit 2's SUM delay in the routed block against the typical Liberty. It needs make block and the
 # Liberty first and is not part of make test. fa_odd_1's own extraction gives the part of sum[2]'s
