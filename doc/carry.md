@@ -9,9 +9,9 @@ that a plan which lowers the penalty by slowing the plain netlist cannot pass.
 
 The figures below come from the carry bench, which places each adder third in a chain of four and
 measures its carry-in to carry-out delay on Magic's extraction and on the CDL, for a rising and a
-falling carry with A = 1, B = 0 and with A = 0, B = 1. fa_mirror_1 is chained with itself, and
-fa_even_1 and fa_odd_1 alternate. The four cases of the last plan are listed in the generated table
-*Carry-in to carry-out delay*.
+falling carry with A = 1, B = 0 and with A = 0, B = 1. fa_mirror_1, fa_mirror_2 and fa_static_1
+are each chained with themselves, and fa_even_1 and fa_odd_1 alternate. The four cases of the last
+plan are listed in the generated table *Carry-in to carry-out delay*.
 
 ## Where the penalty comes from
 
@@ -33,10 +33,13 @@ way, and a carry input has three columns.
 | fa_mirror_1 | 4.02 | 2.34 | 13.7 | 0.33 |
 | fa_even_1 | 2.78 | 1.62 | 13.9 | 0.19 |
 | fa_odd_1 | 2.70 | 1.56 | 14.4 | 0.09 |
+| fa_mirror_2 | 7.61 | 3.61 | 14.1 | 0.35 |
+| fa_static_1 | 4.60 | 2.28 | 14.7 | 0.08 |
 
-The figures are those of plan 8, from `lifta report hv` and the split on 7f4e23f. The carry input
-alone needs 0.33 to 0.37 fF of li1 for its gate pads and the strap between them, which is more than
-any adder's allowance. None of the adders can therefore meet 15 % at ss with this template's rows
+The figures are those of plan 8, from `lifta report hv` and the split on 7f4e23f, and for
+fa_mirror_2 and fa_static_1 those of plan 9, from the split on 3601ceb. The carry input alone
+needs 0.33 to 0.37 fF of li1 for its gate pads and the strap between them, which is about
+fa_mirror_2's allowance and more than any other adder's. None of the adders can therefore meet 15 % at ss with this template's rows
 and thick-oxide devices and a one-row cell. The gate poly outside the diffusion is set by the gate
 length, the poly end cap (poly.8) and the gap between the rows, which the n-well's enclosure of the
 p row (diff/tap.17) and its spacing to the n row (hvdifftap.18) hold at 0.76 um around the gate
@@ -56,6 +59,7 @@ contacts. The rows themselves were made as tall as the rules allow in plan 7, an
 | 6 | a6a1961 | plan 5 with a searched placement of its own for fa_odd_1 |
 | 7 | 988344d | plan 6 on taller diffusion rows (n from 0.535 um, p to 3.655 um, unit widths 0.795 and 1.655 um) |
 | 8 | 7f4e23f | plan 7 with the n row 0.43 um below the n-well (hvdifftap.18), so n from 0.535 to 1.24 um and a unit n width of 0.705 um |
+| 9 | f2f7482 | the first layouts of fa_mirror_2 and fa_static_1 on plan 8's rows, each measured on a chain of four of itself |
 
 Plan 8 is kept, because plan 7 breaks hvdifftap.18. Each row of the next table names its run. Run M is `make test`. Run S is
 `make cells`, `signoff extract signoff/hv.toml`, `signoff run signoff/hv.toml --only spec,lvs,pex`
@@ -90,6 +94,16 @@ area is signoff's area_um2.
 | 8, S | fa_mirror_1 | 415 / 500 ps, 20.4 %, slowest 560 ps | 292 / 349 ps, 19.6 %, slowest 400 ps | 4.01 / 4.02 | 64.5 |
 | 8, S | fa_even_1 | 424 / 513 ps, 21.0 %, slowest 591 ps | 290 / 349 ps, 20.3 %, slowest 425 ps | 2.78 / 2.78 | 58.6 |
 | 8, S | fa_odd_1 | 417 / 507 ps, 21.8 %, slowest 582 ps | 285 / 345 ps, 21.0 %, slowest 419 ps | 2.70 / 2.70 | 68.4 |
+| 9, S | fa_mirror_2 | 350 / 434 ps, 24.0 %, slowest 487 ps | 246 / 303 ps, 22.9 %, slowest 348 ps | 7.61 / 7.61 | 84.0 |
+| 9, S | fa_static_1 | 390 / 486 ps, 24.4 %, slowest 547 ps | 275 / 339 ps, 23.3 %, slowest 389 ps | 4.59 / 4.60 | 56.7 |
+
+fa_mirror_2's carry is the fastest of the library, 487 ps at ss against fa_mirror_1's 560 ps, but
+its penalty is 3.5 points higher. Its two carry-stage fingers and four carry-inverter fingers put
+3.61 fF of gate poly on the counted carry nets against fa_mirror_1's 2.34 fF, and its carry node has
+two contacted drains, so the wiring grows with the drive. fa_static_1's carry stage has the mirror's
+devices with a dual pull-up. Its slowest carry is 13 ps faster than fa_mirror_1's at ss, while its
+penalty is 4.0 points higher, because its plain netlist is faster and its counted carry wiring is
+0.58 fF larger.
 
 Plan 0's carry wiring counts the cell's own carry input, carry node and carry output, as the report
 did then. For fa_mirror_1 this is the same sum as the later one, and for fa_odd_1 it is not
@@ -140,14 +154,16 @@ row is faster for a chain of fa_mirror_1 by 10 ps in each cell.
 
 Each adder's carry-wiring budget is the wiring at which its junction share and its cost per fF at
 ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit 7f4e23f (`make
-split`). The budgets are held against Magic's extraction by `lifta report hv`, and every adder
-misses its budget.
+split`), and on 3601ceb for fa_mirror_2 and fa_static_1. The budgets are held against Magic's
+extraction by `lifta report hv`, and every adder misses its budget.
 
 | adder | junctions at ss (%) | slope at ss (% per fF) | budget (fF) | Magic's extraction (fF) |
 |---|---|---|---|---|
 | fa_mirror_1 | 4.28 | 4.02 | 2.67 | 4.02 |
 | fa_even_1 | 4.00 | 6.10 | 1.80 | 2.78 |
 | fa_odd_1 | 4.28 | 6.48 | 1.65 | 2.70 |
+| fa_mirror_2 | 5.24 | 2.46 | 3.97 | 7.61 |
+| fa_static_1 | 5.03 | 4.21 | 2.37 | 4.60 |
 
 ## Area and delay
 
