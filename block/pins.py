@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +22,8 @@ TEMPLATE_TRACKS = (("li1", "x", "li1_x"), ("met1", "x", "met1_x"), ("met1", "y",
 NO_ACCESS = re.compile(r"\[(?:ERROR|WARNING) DRT-0073\] No access point for [^/\s]+/(\S+) ")
 ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\].*$", re.MULTILINE)
 RESULT = re.compile(r"^pins: (ports|reached)(.*)$", re.MULTILINE)
+# the two cores of the CI machine
+WORKERS = 2
 USAGE = "usage: pins.py [TEMPLATE] (every cell of cells/ on templates/TEMPLATE.toml, default hv)"
 
 
@@ -156,20 +159,26 @@ def main(arguments):
     sticks = sorted((ROOT / "cells").glob("*.stick"))
     if not sticks:
         raise PinsError(f"{ROOT / 'cells'} holds no .stick file")
-    failures = []
+    cells = []
     for path in sticks:
         stick = load_toml(path)
         name = stick.get("name")
         if not isinstance(name, str):
             raise PinsError(f"{path}: no cell name")
-        cell = f"{library}__{name}"
-        ports = signal_ports(stick, path)
+        cells.append((f"{library}__{name}", signal_ports(stick, path)))
+
+    def reach(cell, ports):
         cell_lef = lef / f"{cell}.lef"
         if not cell_lef.is_file():
-            reason = f"{cell}: {cell_lef} does not exist (see build/{template_name}/failed)"
-        else:
-            environment["PINS_CELL_LEF"] = str(cell_lef)
-            reason = run_cell(cell, ports, environment, ROOT / "build" / "pins" / cell)
+            return f"{cell}: {cell_lef} does not exist (see build/{template_name}/failed)"
+        return run_cell(cell, ports, dict(environment, PINS_CELL_LEF=str(cell_lef)), ROOT / "build" / "pins" / cell)
+
+    # one OpenROAD thread a cell and WORKERS cells at once; the results are printed in cell order
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        reasons = list(pool.map(lambda item: reach(*item), cells))
+
+    failures = []
+    for (cell, ports), reason in zip(cells, reasons):
         if reason:
             failures.append(reason)
             print(f"{cell:<28} fails")

@@ -1,10 +1,13 @@
 import contextlib
 import io
+import os
 import subprocess
 import sys
 import tempfile
+import time
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -108,6 +111,49 @@ class Inputs(unittest.TestCase):
         self.assertEqual(pins.signal_ports({"inputs": ["A0", "S"], "outputs": ["X"]}, "x.stick"), ["A0", "S", "X"])
         with self.assertRaisesRegex(pins.PinsError, "x.stick: inputs"):
             pins.signal_ports({"inputs": "A"}, "x.stick")
+
+
+class Order(unittest.TestCase):
+    """Cells run two at a time, and their lines come out in cell order whichever run ends first."""
+
+    def project(self, folder):
+        root = Path(folder)
+        (root / "templates").mkdir()
+        (root / "templates" / "hv.toml").write_text(
+            'library = "lifta_hv"\n[site]\nname = "lifta_hv"\n[tracks]\n'
+            "li1_x = { pitch = 0.48, offset = 0.24 }\nmet1_x = { pitch = 0.37, offset = 0.185 }\n"
+            "met1_y = { pitch = 0.37, offset = 0.185 }\n"
+        )
+        (root / "cells").mkdir()
+        for name, ports in (("a_1", '["A"]'), ("b_1", '["B"]'), ("c_1", "[]")):
+            (root / "cells" / f"{name}.stick").write_text(f'name = "{name}"\ninputs = {ports}\n')
+        lef = root / "build" / "hv" / "lef"
+        lef.mkdir(parents=True)
+        for name in ("lifta_hv.site", "lifta_hv__a_1", "lifta_hv__c_1"):
+            (lef / f"{name}.lef").write_text("")
+        kit = root / "kit"
+        for relative in (pins.TECH_LEF, pins.KIT_TRACKS):
+            (kit / relative).parent.mkdir(parents=True, exist_ok=True)
+            (kit / relative).write_text("")
+        return root, kit
+
+    # the first cell's run ends last
+    def test_lines_in_cell_order(self):
+        def run_cell(cell, ports, environment, out):
+            time.sleep(0.3 if cell.endswith("a_1") else 0.0)
+            return None
+
+        with tempfile.TemporaryDirectory() as folder:
+            root, kit = self.project(folder)
+            output, error = io.StringIO(), io.StringIO()
+            with mock.patch.object(pins, "ROOT", root), mock.patch.object(pins, "run_cell", run_cell), \
+                    mock.patch.dict(os.environ, {"PDK_ROOT": str(kit), "FLOW_HOME": str(kit)}), \
+                    contextlib.redirect_stdout(output), contextlib.redirect_stderr(error):
+                status = pins.main(["hv"])
+        self.assertEqual(status, 1)
+        self.assertEqual([line.split()[0:2] for line in output.getvalue().splitlines()],
+                         [["lifta_hv__a_1", "reaches"], ["lifta_hv__b_1", "fails"], ["lifta_hv__c_1", "has"]])
+        self.assertRegex(error.getvalue(), r"^pins: lifta_hv__b_1: .*lifta_hv__b_1\.lef does not exist")
 
 
 class Arguments(unittest.TestCase):
