@@ -592,10 +592,10 @@ def port_net(port, carry):
         return "vpwr"
     if port == "VGND":
         return "0"
-    match = re.fullmatch(r"(a|b|sum)\[(\d)\]", port)
+    match = re.fullmatch(r"(a|b|sum|check_sum)\[(\d)\]", port)
     if match:
         return f"{match.group(1)}_{match.group(2)}"
-    if port in ("cin", "cout", "p_hi"):
+    if port in ("cin", "cout", "p_hi", "check_carry_n"):
         return port
     raise BenchError(f"the port {port} of adder8 is unknown to the bench")
 

@@ -251,6 +251,14 @@ class Netlists(unittest.TestCase):
         with self.assertRaises(sum_block.BenchError):
             sum_block.port_net("d[0]", "bit2/CIN_N")
 
+    # the check adder's outputs are left open, as sum and cout are
+    def test_the_check_adder_ports(self):
+        self.assertEqual(sum_block.port_net("check_sum[2]", "bit2/CIN_N"), "check_sum_2")
+        self.assertEqual(sum_block.port_net("check_carry_n", "bit2/CIN_N"), "check_carry_n")
+        for port in ("check_sum", "check_carry", "check_sum[x]"):
+            with self.subTest(port=port), self.assertRaisesRegex(sum_block.BenchError, rf"the port {re.escape(port)} of adder8 is unknown"):
+                sum_block.port_net(port, "bit2/CIN_N")
+
 
 class Measures(unittest.TestCase):
     def output(self):
