@@ -9,9 +9,9 @@ that a plan which lowers the penalty by slowing the plain netlist cannot pass.
 
 The figures below come from the carry bench, which places each adder third in a chain of four and
 measures its carry-in to carry-out delay on Magic's extraction and on the CDL, for a rising and a
-falling carry with A = 1, B = 0 and with A = 0, B = 1. fa_mirror_1 is chained with itself, and
-fa_even_1 and fa_odd_1 alternate. The four cases of the last plan are listed in the generated table
-*Carry-in to carry-out delay*.
+falling carry with A = 1, B = 0 and with A = 0, B = 1. fa_mirror_1, fa_mirror_2 and fa_static_1
+are each chained with themselves, and fa_even_1 and fa_odd_1 alternate. The four cases of the last
+plan are listed in the generated table *Carry-in to carry-out delay*.
 
 ## Where the penalty comes from
 
@@ -36,9 +36,11 @@ way, and a carry input has three columns.
 | 16 | fa_mirror_1 | 3.97 | 2.29 | 13.5 | 0.38 |
 | 16 | fa_even_1 | 2.78 | 1.60 | 13.7 | 0.21 |
 | 16 | fa_odd_1 | 2.69 | 1.55 | 14.3 | 0.11 |
+| 19 | fa_mirror_2 | 7.61 | 3.61 | 14.1 | 0.35 |
+| 19 | fa_static_1 | 4.60 | 2.28 | 14.7 | 0.08 |
 
 The figures are from `lifta report hv` and the split, on 7f4e23f for plan 8 and on b6be9e1 for plan
-16. The carry input alone needs 0.34 to 0.37 fF of li1 for its gate pads and the strap between them,
+16, and on 3601ceb for plan 19. The carry input alone needs 0.34 to 0.37 fF of li1 for its gate pads and the strap between them,
 which is more than the allowance of fa_even_1 and fa_odd_1 and nearly all of fa_mirror_1's, whose
 carry node and carry output need li1 over their contacts as well. None of the adders can therefore
 meet 15 % at ss with this template's rows and thick-oxide devices and a one-row cell. The gate poly
@@ -71,6 +73,7 @@ around the gate contacts. The rows themselves were made as tall as the rules all
 | 16 | b6be9e1 | plans 12 and 14 together, as committed |
 | 17 | 81a8a6f | plan 16 with series_room at 0.3 um |
 | 18 | de1d73e | plan 16 with contact_room at 0.1 um |
+| 19 | f2f7482 | the first layouts of fa_mirror_2 and fa_static_1, on plan 8 without the levers of plan 16, each measured on a chain of four of itself |
 
 Plan 8 is kept, because plan 7 breaks hvdifftap.18, and plan 16 is kept from the open levers (see
 The open levers). Each row of the next table names its run. Run M is `make test`. Run S is
@@ -143,6 +146,16 @@ area is signoff's area_um2.
 | 18, L | fa_mirror_1 | 415 / 499 ps, 20.21 %, slowest 558.3 ps | 292 / 348 ps, 19.38 %, slowest 399.0 ps | 3.994 / 4.005 | 68.4 |
 | 18, L | fa_even_1 | 424 / 513 ps, 21.01 %, slowest 590.5 ps | 290 / 349 ps, 20.30 %, slowest 425.2 ps | 2.815 / 2.815 | 60.6 |
 | 18, L | fa_odd_1 | 417 / 507 ps, 21.79 %, slowest 581.8 ps | 285 / 345 ps, 21.02 %, slowest 419.1 ps | 2.710 / 2.711 | 70.3 |
+| 19, S | fa_mirror_2 | 350 / 434 ps, 24.0 %, slowest 487 ps | 246 / 303 ps, 22.9 %, slowest 348 ps | 7.61 / 7.61 | 84.0 |
+| 19, S | fa_static_1 | 390 / 486 ps, 24.4 %, slowest 547 ps | 275 / 339 ps, 23.3 %, slowest 389 ps | 4.59 / 4.60 | 56.7 |
+
+fa_mirror_2's carry is the fastest of the library, 487 ps at ss against fa_mirror_1's 560 ps, but
+its penalty is 3.5 points higher. Its two carry-stage fingers and four carry-inverter fingers put
+3.61 fF of gate poly on the counted carry nets against fa_mirror_1's 2.34 fF, and its carry node has
+two contacted drains, so the wiring grows with the drive. fa_static_1's carry stage has the mirror's
+devices with a dual pull-up. Its slowest carry is 13 ps faster than fa_mirror_1's at ss, while its
+penalty is 4.0 points higher, because its plain netlist is faster and its counted carry wiring is
+0.58 fF larger.
 
 Plan 0's carry wiring counts the cell's own carry input, carry node and carry output, as the report
 did then. For fa_mirror_1 this is the same sum as the later one, and for fa_odd_1 it is not
@@ -255,15 +268,16 @@ inverting adders, which stay at 20.2 to 21.7 % at ss.
 
 Each adder's carry-wiring budget is the wiring at which its junction share and its cost per fF at
 ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit b6be9e1 (`make
-split`, plan 16). The budgets are held against Magic's extraction by `lifta report hv`, and every
-adder misses its budget. Against plan 8 (7f4e23f) the budgets of fa_even_1 and fa_odd_1 rose by
-0.01 fF and fa_mirror_1's stayed at 2.67 fF.
+split`, plan 16), and on 3601ceb for fa_mirror_2 and fa_static_1 (plan 19). The budgets are held
+against Magic's extraction by `lifta report hv`, and every adder misses its budget.
 
 | adder | junctions at ss (%) | slope at ss (% per fF) | budget (fF) | Magic's extraction (fF) |
 |---|---|---|---|---|
 | fa_mirror_1 | 4.29 | 4.01 | 2.67 | 3.97 |
 | fa_even_1 | 4.00 | 6.09 | 1.81 | 2.78 |
 | fa_odd_1 | 4.28 | 6.46 | 1.66 | 2.69 |
+| fa_mirror_2 | 5.24 | 2.46 | 3.97 | 7.61 |
+| fa_static_1 | 5.03 | 4.21 | 2.37 | 4.60 |
 
 ## Area and delay
 
