@@ -22,13 +22,16 @@ Library names carry the template (`lifta_hv__inv_1`), while sources use the shor
 | fa_mirror_1 | A, B, CIN, SUM, COUT | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | the 24-device mirror adder and an inverter on each output |
 | fa_even_1 | A, B, CIN, SUM, COUT_N | SUM = A ^ B ^ CIN, COUT_N = !maj(A, B, CIN) | the mirror core with an inverter on SUM, whose carry node is COUT_N |
 | fa_odd_1 | A, B, CIN_N, SUM, COUT | SUM = A ^ B ^ !CIN_N, COUT = maj(A, B, !CIN_N) | inverters on A and B, then the mirror core, whose sum and carry nodes are SUM and COUT |
+| fa_mirror_2 | A, B, CIN, SUM, COUT | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | the mirror core with its carry stage folded into two fingers that share the carry node's drain, and both output inverters twice as wide |
+| fa_static_1 | A, B, CIN, SUM, COUT | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | the 28-device complementary static adder, each pull-up the dual of its pull-down |
 | tap_1 | VPWR, VGND | ties the n-well to VPWR and the substrate to VGND | n and p taps under the rails |
 | fill_1 | VPWR, VGND, VPB, VNB | none | rails, wells, implants and hvi over one site |
 | fill_2 | VPWR, VGND, VPB, VNB | none | the same over two sites |
 
-Every logic cell also has VPWR, VGND, VPB and VNB. In both adders the carry input gates the carry
+Every logic cell also has VPWR, VGND, VPB and VNB. In every adder the carry input gates the carry
 stage's devices beside the carry node, and the two carry-input devices of the sum stage sit at its end
-next to the carry stage. fa_odd_1 uses the inversion property: with A and B inverted, the mirror core's
+next to the carry stage. In fa_static_1 the carry input also sits at the output end of each of the
+sum stage's series chains. fa_odd_1 uses the inversion property: with A and B inverted, the mirror core's
 inverted outputs are the true SUM and COUT for an inverted carry in, so no inverter sits in the carry
 chain.
 
@@ -381,6 +384,8 @@ leaves a port unrouted or leaves a violation after detailed routing, and when it
 Each failure is printed on standard error as one line that names the cell and the pin or net, and
 `make pins` then exits with 1. tap_1 has no signal pin and is only placed. Each run is kept in
 build/pins/lifta_hv__CELL, with the netlist, OpenROAD's log, the route guides and the DRC report.
+block/pins.py runs two cells at a time, each OpenROAD with one thread, and prints their lines in the
+order of the cell folder.
 block/pins.py takes the template's name as its only argument (hv by default), and any other argument
 stops it with its usage line and exit status 2. block/test_pins.py tests the driver's reading of
 OpenROAD's log and DRC report, and `make test` runs it. tests/lef.rs builds every cell and holds that
@@ -393,7 +398,10 @@ signoff's routed check judges. block/adder8.v is its netlist: fa_mirror_1 takes 
 fa_even_1 and fa_odd_1 alternate up the chain, so that each carry net joins an inverted carry output
 to the next cell's inverted carry input. A mux2_1 over the upper nibble picks the carry out from bit
 7 or, with the group propagate p_hi set, from bit 4's input, and inv_1 and buf_2 restore and drive
-it. p_hi is a port until ha_1 and min3_1 exist.
+it. p_hi is a port until ha_1 and min3_1 exist. A 3-bit check adder of fa_mirror_1, fa_static_1 and
+fa_mirror_2 on bits 0 to 2 takes a, b and cin beside the main adder, and an inv_1 inverts its carry
+out. Its sums and inverted carry are the outputs check_sum[2:0] and check_carry_n, so the block uses
+every row cell of the library.
 
 block/adder8.tcl sets up the OpenROAD run as follows.
 
@@ -412,9 +420,10 @@ The run fails when OpenROAD stops with an error and when detailed routing leaves
 build/block/route_drc.rpt; the database, DEF and netlist are written first. block/stream.py then
 merges the DEF with the cells' GDS by the flow's def2stream.py under $FLOW_HOME, with the sky130hd
 platform's KLayout technology and this block's LEF files, into build/block/adder8.gds.
-benches/adder8.py simulates the block's netlist on the cells' CDL with ngspice, one thread, on ten
-vectors (a carry through all eight bits, both carry-in values, the skip taken and not) and fails on
-any wrong sum or carry out. It reads block/adder8.v as a structural module of library cells and fails,
+benches/adder8.py simulates the block's netlist on the cells' CDL with ngspice, one thread, on
+thirteen vectors (a carry through all eight bits, both carry-in values, the skip taken and not, and
+check-adder carries generated in bit 0, in bit 1 and not at all). It fails on any wrong sum or carry
+out, on a check sum that differs from the low three bits of sum, and on a wrong check_carry_n. It reads block/adder8.v as a structural module of library cells and fails,
 with the file and line, on a statement other than a declaration or an instance, an instance of another
 cell, a repeated instance or port, and a connection it cannot read. signoff's routed check runs DRC and LVS on build/block/adder8.gds
 against build/block/adder8.odb, and `make sum` simulates the block's own extraction, as described
@@ -559,11 +568,11 @@ checked without it.
 
 ## Carry penalty
 
-benches/carry.py is a command bench that signoff runs at each corner for fa_mirror_1, fa_even_1 and
-fa_odd_1. It puts the adder third in a chain of four, measures the third cell's carry-in to carry-out
+benches/carry.py is a command bench that signoff runs at each corner for fa_mirror_1, fa_even_1,
+fa_odd_1, fa_mirror_2 and fa_static_1. It puts the adder third in a chain of four, measures the third cell's carry-in to carry-out
 delay for a rising and a falling carry in both side states, once on the extracted netlist and once on
 the CDL, and prints the largest penalty 100 (extracted / plain - 1) as `penalty_pct` with its case.
-fa_mirror_1 is chained with itself, while fa_even_1 and fa_odd_1 alternate, the carry out of one
+fa_mirror_1, fa_mirror_2 and fa_static_1 are each chained with themselves, while fa_even_1 and fa_odd_1 alternate, the carry out of one
 driving the carry in of the other. The neighbour's extracted netlist is read from build/extracted, so
 `make test` runs `signoff extract signoff/hv.toml` first.
 
@@ -651,7 +660,7 @@ placements.
 |---|---|
 | `lifta_hv__inv_1: hvdifftap.18, 1 marker` | the deck flags the rule in that cell's row or in the block |
 | `lifta_hv__inv_1: build/hv/gds/lifta_hv__inv_1.gds is missing` | the layout cannot be judged, for one of the reasons below |
-| `FEOL PASS: 9 cells and adder8, no marker` | the verdict, exit status 0 |
+| `FEOL PASS: 11 cells and adder8, no marker` | the verdict, exit status 0 |
 | `FEOL FAIL: 126 markers in 7 of 10 layouts, 0 not judged` | the verdict, exit status 1 |
 
 A layout is not judged, and the check fails, when its GDS or that of tap_1 is missing or cannot be
