@@ -26,9 +26,9 @@ module lifta_hv__fa_mirror_2 (SUM, COUT, A, B, CIN);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
 
     specify
-        (A => SUM) = (0.824, 0.808);
-        (B => SUM) = (0.822, 0.761);
-        (CIN => SUM) = (0.797, 0.743);
+        (A => SUM) = (0.824, 0.810);
+        (B => SUM) = (0.823, 0.763);
+        (CIN => SUM) = (0.798, 0.743);
         (A => COUT) = (0.433, 0.462);
         (B => COUT) = (0.386, 0.440);
         (CIN => COUT) = (0.394, 0.430);

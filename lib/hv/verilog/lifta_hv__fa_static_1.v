@@ -26,12 +26,12 @@ module lifta_hv__fa_static_1 (SUM, COUT, A, B, CIN);
     assign COUT = (A & B) | (A & CIN) | (B & CIN);
 
     specify
-        (A => SUM) = (0.974, 0.901);
-        (B => SUM) = (0.959, 0.854);
-        (CIN => SUM) = (0.853, 0.839);
+        (A => SUM) = (0.975, 0.903);
+        (B => SUM) = (0.960, 0.856);
+        (CIN => SUM) = (0.853, 0.841);
         (A => COUT) = (0.501, 0.590);
         (B => COUT) = (0.472, 0.580);
-        (CIN => COUT) = (0.440, 0.474);
+        (CIN => COUT) = (0.441, 0.474);
     endspecify
 endmodule
 `endcelldefine

@@ -38,9 +38,11 @@ way, and a carry input has three columns.
 | 16 | fa_odd_1 | 2.69 | 1.55 | 14.3 | 0.11 |
 | 19 | fa_mirror_2 | 7.61 | 3.61 | 14.1 | 0.35 |
 | 19 | fa_static_1 | 4.60 | 2.28 | 14.7 | 0.08 |
+| 20 | fa_mirror_2 | 7.57 | 3.56 | 14.0 | 0.41 |
+| 20 | fa_static_1 | 4.57 | 2.24 | 14.5 | 0.12 |
 
 The figures are from `lifta report hv` and the split, on 7f4e23f for plan 8 and on b6be9e1 for plan
-16, and on 3601ceb for plan 19. The carry input alone needs 0.34 to 0.37 fF of li1 for its gate pads and the strap between them,
+16, on 3601ceb for plan 19 and on d61329c for plan 20. The carry input alone needs 0.34 to 0.37 fF of li1 for its gate pads and the strap between them,
 which is more than the allowance of fa_even_1 and fa_odd_1 and nearly all of fa_mirror_1's, whose
 carry node and carry output need li1 over their contacts as well. None of the adders can therefore
 meet 15 % at ss with this template's rows and thick-oxide devices and a one-row cell. The gate poly
@@ -74,6 +76,7 @@ around the gate contacts. The rows themselves were made as tall as the rules all
 | 17 | 81a8a6f | plan 16 with series_room at 0.3 um |
 | 18 | de1d73e | plan 16 with contact_room at 0.1 um |
 | 19 | f2f7482 | the first layouts of fa_mirror_2 and fa_static_1, on plan 8 without the levers of plan 16, each measured on a chain of four of itself |
+| 20 | d61329c | plan 16 on all five adders, as committed. The three release-1 adders gave plan 16's figures to the last digit |
 
 Plan 8 is kept, because plan 7 breaks hvdifftap.18, and plan 16 is kept from the open levers (see
 The open levers). Each row of the next table names its run. Run M is `make test`. Run S is
@@ -148,14 +151,19 @@ area is signoff's area_um2.
 | 18, L | fa_odd_1 | 417 / 507 ps, 21.79 %, slowest 581.8 ps | 285 / 345 ps, 21.02 %, slowest 419.1 ps | 2.710 / 2.711 | 70.3 |
 | 19, S | fa_mirror_2 | 350 / 434 ps, 24.0 %, slowest 487 ps | 246 / 303 ps, 22.9 %, slowest 348 ps | 7.61 / 7.61 | 84.0 |
 | 19, S | fa_static_1 | 390 / 486 ps, 24.4 %, slowest 547 ps | 275 / 339 ps, 23.3 %, slowest 389 ps | 4.59 / 4.60 | 56.7 |
+| 20, L | fa_mirror_2 | 350 / 433 ps, 23.84 %, slowest 486.8 ps | 246 / 302 ps, 22.74 %, slowest 347.4 ps | 7.567 / 7.566 | 84.0 |
+| 20, L | fa_static_1 | 390 / 485 ps, 24.29 %, slowest 546.1 ps | 275 / 339 ps, 23.20 %, slowest 388.2 ps | 4.561 / 4.566 | 56.7 |
 
-fa_mirror_2's carry is the fastest of the library, 487 ps at ss against fa_mirror_1's 560 ps, but
-its penalty is 3.5 points higher. Its two carry-stage fingers and four carry-inverter fingers put
-3.61 fF of gate poly on the counted carry nets against fa_mirror_1's 2.34 fF, and its carry node has
-two contacted drains, so the wiring grows with the drive. fa_static_1's carry stage has the mirror's
-devices with a dual pull-up. Its slowest carry is 13 ps faster than fa_mirror_1's at ss, while its
-penalty is 4.0 points higher, because its plain netlist is faster and its counted carry wiring is
-0.58 fF larger.
+fa_mirror_2's carry is the fastest of the library, 486.8 ps at ss in plan 20 against fa_mirror_1's
+558.6 ps, but its penalty is 3.6 points higher. Its two carry-stage fingers and four carry-inverter
+fingers put 3.56 fF of gate poly on the counted carry nets against fa_mirror_1's 2.29 fF, and its
+carry node has two contacted drains, so the wiring grows with the drive. Twice the carry stage thus
+buys 13 % of carry delay and no room under the floor: junctions and gate poly alone give 14.0 % at ss,
+against 13.5 % in fa_mirror_1. fa_static_1's carry stage has the mirror's devices with a dual
+pull-up. Its slowest carry is 12.5 ps faster than fa_mirror_1's at ss, while its penalty is 4.1
+points higher, because its plain netlist is faster and its counted carry wiring is 0.60 fF larger.
+The levers of plan 16 took 0.4 ps and 0.11 points off fa_mirror_2 at ss and 0.6 ps and 0.11 points
+off fa_static_1.
 
 Plan 0's carry wiring counts the cell's own carry input, carry node and carry output, as the report
 did then. For fa_mirror_1 this is the same sum as the later one, and for fa_odd_1 it is not
@@ -267,17 +275,19 @@ inverting adders, which stay at 20.2 to 21.7 % at ss.
 ## Budgets
 
 Each adder's carry-wiring budget is the wiring at which its junction share and its cost per fF at
-ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit b6be9e1 (`make
-split`, plan 16), and on 3601ceb for fa_mirror_2 and fa_static_1 (plan 19). The budgets are held
-against Magic's extraction by `lifta report hv`, and every adder misses its budget.
+ss_100C_3v00 would reach 15 %, (15 - junctions) / slope, from the split on commit d61329c (`make
+split`, plan 20). The budgets are held against Magic's extraction by `lifta report hv`, and every
+adder misses its budget. Against plan 8 (7f4e23f) the budgets of fa_even_1 and fa_odd_1 rose by
+0.01 fF and fa_mirror_1's stayed at 2.67 fF. fa_static_1's fell by 0.01 fF from its first layout
+(plan 19, 3601ceb) and fa_mirror_2's stayed at 3.97 fF.
 
 | adder | junctions at ss (%) | slope at ss (% per fF) | budget (fF) | Magic's extraction (fF) |
 |---|---|---|---|---|
 | fa_mirror_1 | 4.29 | 4.01 | 2.67 | 3.97 |
 | fa_even_1 | 4.00 | 6.09 | 1.81 | 2.78 |
 | fa_odd_1 | 4.28 | 6.46 | 1.66 | 2.69 |
-| fa_mirror_2 | 5.24 | 2.46 | 3.97 | 7.61 |
-| fa_static_1 | 5.03 | 4.21 | 2.37 | 4.60 |
+| fa_mirror_2 | 5.25 | 2.46 | 3.97 | 7.57 |
+| fa_static_1 | 5.06 | 4.21 | 2.36 | 4.57 |
 
 ## Area and delay
 
