@@ -180,6 +180,10 @@ pub struct CellSpec {
     pub name: String,
     pub short: String,
     pub netlist: PathBuf,
+    /// The netlist as it was read and checked before the first run. Every deck holds this text
+    /// rather than an `.include`, so that a `signoff extract` that rewrites the folder during a run
+    /// cannot hand ngspice a half-written file.
+    pub netlist_text: String,
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
@@ -269,6 +273,7 @@ pub fn cell_spec(stick: &Stick, template: &Template, extracted: &Path, lef: &Pat
         name: name.clone(),
         short: stick.name.clone(),
         netlist,
+        netlist_text: text,
         ports,
         inputs: stick.inputs.clone(),
         outputs: stick.outputs.clone(),

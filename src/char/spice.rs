@@ -52,7 +52,11 @@ pub fn circuit(cell: &CellSpec, corner: &CornerSpec, models: &str, title: &str) 
     let _ = writeln!(text, "* written by lifta char for {} at {}", cell.name, corner.name);
     text.push_str(models);
     let _ = writeln!(text, ".temp {}", corner.temp);
-    let _ = writeln!(text, ".include \"{}\"", absolute(&cell.netlist).display());
+    let _ = writeln!(text, "* {}", absolute(&cell.netlist).display());
+    text.push_str(&cell.netlist_text);
+    if !cell.netlist_text.ends_with('\n') {
+        text.push('\n');
+    }
     let _ = writeln!(text, ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1");
     let _ = writeln!(text, "vvpwr vpwr 0 {}", corner.vdd);
     let _ = writeln!(text, "vvgnd vgnd 0 0");
@@ -239,6 +243,35 @@ Circuit: * deck\n\
 m0_0_d0              =  5.686021e-10 targ=  1.818602e-09 trig=  1.250000e-09\n\
 m0_0_s0              =  1.172053e-10 targ=  6.199102e-09 trig=  6.081896e-09\n\
 k0 = 1.234000e-12\n";
+
+    #[test]
+    fn the_deck_holds_the_netlist_as_it_was_read() {
+        let folder = std::env::temp_dir().join(format!("lifta-deck-netlist-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let netlist = folder.join("lifta_hv__inv_1.spice");
+        let read = "* lifta_hv__inv_1, extracted by Magic\n.subckt lifta_hv__inv_1 A VGND VNB VPB VPWR Y\n.ends lifta_hv__inv_1";
+        std::fs::write(&netlist, "* rewritten since\n").unwrap();
+        let mut functions = BTreeMap::new();
+        functions.insert("Y".to_string(), crate::logic::parse("!A").unwrap());
+        let cell = CellSpec {
+            name: "lifta_hv__inv_1".into(),
+            short: "inv_1".into(),
+            netlist: netlist.clone(),
+            netlist_text: read.into(),
+            ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+            functions,
+            area: 5.8608,
+            carry: None,
+            class: crate::geom::CellClass::Core,
+        };
+        let corner = CornerSpec { name: "tt_025C_3v30".into(), process: "tt".into(), vdd: 3.3, temp: 25.0 };
+        let deck = circuit(&cell, &corner, "", "inv_1").unwrap();
+        assert!(deck.contains(&format!("{read}\n.option")), "{deck}");
+        assert!(!deck.contains(".include") && !deck.contains("rewritten"), "{deck}");
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 
     #[test]
     fn a_section_is_written_out_with_whole_paths() {

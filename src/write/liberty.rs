@@ -474,6 +474,7 @@ mod tests {
             name: "lifta_hv__two_1".into(),
             short: "two_1".into(),
             netlist: PathBuf::from("two.spice"),
+            netlist_text: String::new(),
             ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y", "Z"].map(String::from).to_vec(),
             inputs: vec!["A".into()],
             outputs: vec!["Y".into(), "Z".into()],

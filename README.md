@@ -187,7 +187,9 @@ The template's [char] table gives the slews, max_transition, the least load, the
 carry outputs' max_capacitance. Before any run, lifta reads every stick, netlist and LEF (for the
 area) and stops on a missing or malformed one, naming the file. A netlist is read as `lifta report`
 reads it (see Carry wiring), so a cut netlist or a capacitor value without its unit stops the run with
-the file and line. A corner that the limits file does not name, a limits file for a kit other than
+the file and line. Every deck holds the netlist's text as lifta read and checked it then, not an
+`.include` of the file, so a `signoff extract` that rewrites build/extracted during a run cannot hand
+ngspice a half-written netlist. A corner that the limits file does not name, a limits file for a kit other than
 sky130 or a corner with no process, vdd or temp stops it too.
 
 An ngspice error, a failed measure, an output that has not settled before the next edge or a table
