@@ -158,6 +158,14 @@ side state gave the greatest delay or transition of an output edge at 94 % of th
 swept at, over every arc with more than one side state, so hardly any state can be left out of a point
 without changing its entries.
 
+The whole A to SUM deck of fa_mirror_1 at tt (196 transients) was also run alone on one core with
+other solvers. The trapezoidal method took 20.2 s of CPU against 24.9 s and moved slews by up to
+1.7 % and delays by 0.2 %, and the Sparse solver in place of KLU took 23.8 s with no figure moved by
+more than 0.02 %. signoff's arcs check simulates with the gear method, so the method stays, and no
+change found keeps every entry within 1 % for the third of the time that the budget of 480 s for
+twelve logic cells needs. ``make lib`` therefore stays over its budget line and is listed in
+signoff/pending with its time.
+
 ``make charref`` characterises the carry arc of fa_mirror_1, fa_even_1 and fa_odd_1 at tt again and
 holds each entry of their delay and transition tables, and their loads, within 1 % or 0.5 ps of
 tests/cases/char/reference_tt.txt. That file is written by benches/char_reference.py from a typical
