@@ -162,8 +162,9 @@ The whole A to SUM deck of fa_mirror_1 at tt (196 transients) was also run alone
 other solvers. The trapezoidal method took 20.2 s of CPU against 24.9 s and moved slews by up to
 1.7 % and delays by 0.2 %, and the Sparse solver in place of KLU took 23.8 s with no figure moved by
 more than 0.02 %. signoff's arcs check simulates with the gear method, so the method stays, and no
-change found keeps every entry within 1 % for the third of the time that the budget of 480 s for
-twelve logic cells needs. ``make lib`` therefore stays over its budget line and is listed in
+change found keeps every entry within 1 % and saves the quarter or more of the time that twelve
+logic cells need to fit the budget of 480 s (an estimate from the adders' 100 to 110 s of CPU at each
+corner). ``make lib`` therefore stays over its budget line and is listed in
 signoff/pending with its time.
 
 ``make charref`` characterises the carry arc of fa_mirror_1, fa_even_1 and fa_odd_1 at tt again and
