@@ -272,7 +272,7 @@ that this project's repair covers, numbered as in the review.
      - ``make feol`` on every cell between two tap_1 and on adder8 in ``make test`` (no marker), its
        tests in checks/test_feol.py (0.43 um passes, 0.425 um is flagged), the rule table's tests on a
        deck line just past each form it reads, and the planted tests/faults/n-row-beside-nwell.patch,
-       which ``make feol`` must catch in signoff's faults check.
+       which the front-end check on inv_1 must catch in signoff's faults check.
      - Now
    * - 22
      - ``yosys-abc``'s ``read_lib`` stops on the third index of fa_even_1's and fa_odd_1's SUM tables
@@ -317,6 +317,30 @@ that this project's repair covers, numbered as in the review.
      - tests/lef.rs on every cell of cells/. Under that mutant it failed with 1,111 overlaps, and
        three unit tests of the LEF writer failed as well.
      - Now
+   * - 27
+     - The budget lines summed to 56 minutes against the plan's own 50, with the front-end check, the
+       layer check, the SUM bench, pin access, datasheets and OpenSTA unbudgeted, and ``signoff run``
+       on hv took 482 s against its 480. Each of the five planted faults that touch src/ recompiled
+       Lifta's crate in signoff's copy of the project for 67 s, and characterisation at 64 s a logic
+       cell would take about 770 s with the twelve logic cells of release 2.
+     - Costly
+     - ``make test`` prints every stage's time against a line of the plan's budgets (cargo test 240 s,
+       make cells 120 s, make lib 480 s, make block 240 s, signoff run 360 s, and 180 s for the ABC
+       read, front-end, SUM, layer and .mag stages together). The copy already carries target/, so
+       no dependency was compiled again, but rustc's incremental cache is tied to its folder (45 s in
+       the copy against 2.7 s in place). Lifta's own crate is therefore built unoptimised and without
+       LTO, and a fault's build takes 14 s instead of 53 s on 2 cores, while the library builds in
+       1.5 s instead of 0.2 s. The measured split of ``make lib`` (model loading 3 %, the side states'
+       sweeps two thirds, each state slowest at 94 % of its points) left no change of method that
+       keeps the tables within 1 %, so ``make lib`` stays over its line and is listed in
+       signoff/pending with its time.
+     - The stage times of ``make test`` in ``.ci/run``. On 2d43ee8 held to 2 cores the faults took
+       319 s against 440 s before, with two more cells, and 190 s of them were the front-end check
+       run twice on the whole library and the block. That fault now runs the check on inv_1 alone
+       (12 s a run). ``make lib`` took 793 s for eight logic cells, and seven stages were over their
+       lines, as listed in signoff/pending. ``make charref`` holds a later change of method to the
+       present tables within 1 %.
+     - Now, with make lib listed
    * - 28
      - Keeping 0.43 um below the n-well narrows the n row from 0.795 to 0.705 um, and the review
        expected about 30 ps more carry delay at ss. A bound listed as a miss covers its item at any
@@ -340,6 +364,60 @@ that this project's repair covers, numbered as in the review.
        carry left out and with one device moved (each differs in one state), and floating and fighting
        outputs; every cell of cells/ passes.
      - Now
+
+Faults found with the release-2 adders
+--------------------------------------
+
+These faults were found while fa_mirror_2, fa_static_1, the carry levers and the faster
+characterisation were built, and each was fixed or listed before the adders landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 30 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The plan put the four open carry levers at about 2 points of fa_mirror_1's penalty at ss
+       (19.3 % to about 17.3 %), an estimate on scaled capacitances. Built into Lifta and run on the
+       layouts, they gave 0.20 points on fa_mirror_1 (20.42 % to 20.22 %) and 0.08 points on
+       fa_even_1 and fa_odd_1. The price on met1 moved con's coupling from A's and B's pads to li1
+       beside other contacts, the contact room widened every adder by one or two sites, and poly.2
+       plus room beside the carry gates pushed apart con's own contact, so all four together made
+       every adder slower and wider.
+     - Wrong result
+     - Only the poly neck and the series room are kept, because they cost no width and made every
+       slowest carry faster. The price and the contact room stay in Lifta at 0 in the hv template.
+     - Plans 9 to 18 of the study *Carry path*, one row for each lever alone and together on each
+       adder, and the carry-delay bounds tightened to plan 16.
+   * - ``lifta char`` read each netlist through ``.include`` at run time. A ``make split`` started
+       beside ``make lib`` rewrote build/extracted while fa_odd_1's decks ran, and the cell failed.
+     - Costly
+     - Every deck holds the netlist's text as lifta read and checked it before the first run.
+     - The unit test of the deck writer in src/char/spice.rs, which rewrites the file after it is
+       read. inv_1 and mux2_1 characterised again gave the same Liberty entries.
+   * - With the two new adders ``make pins`` took 204 s on 2 cores (fa_mirror_2 alone 70 s, most
+       of it OpenROAD's pin access), and ``make block`` 5 min 9 s against its 4 minutes.
+     - Costly
+     - block/pins.py runs two cells at a time, each OpenROAD with one thread, and prints their lines
+       in the cell folder's order. ``make block`` then took 3 min 22 s.
+     - block/test_pins.py on the order of the lines, and the make block line of the stage times.
+   * - benches/adder8.py stopped with a Python traceback on a measure value such as ``3.2.9e+00``,
+       and benches/sum_block.py failed on the block's new output check_carry_n.
+     - Wrong result
+     - The logic bench refuses such a value with the log's file and line. The SUM bench leaves the
+       check adder's outputs open in its deck, as it leaves sum and cout.
+     - benches/test_adder8.py and benches/test_sum_block.py.
+   * - The plan's characterisation put model loading at about 4 s of CPU for every deck, the reason
+       for one process for each arc. With the model sections written out it takes 0.3 to 0.5 s, 3 %
+       of ``make lib``, while the side states' sweeps take two thirds, and a state swept is the
+       slowest for some delay or transition at 94 % of its points.
+     - Costly
+     - No change of method was found that keeps the tables within 1 % (the trapezoidal method saves
+       19 % of a deck's time and moves slews by 1.7 %). ``make lib`` stays over its line and is
+       listed in signoff/pending.
+     - The measured split in the characterisation rules, and ``make charref`` for any later change.
 
 Cases on characterisation
 -------------------------

@@ -47,7 +47,7 @@ Two commands cover the usual work.
 | command | effect |
 |---|---|
 | `make cells` | builds Lifta and writes every cell of the library (GDS, .mag, LEF and CDL in build/hv), in about three minutes on 2 cores, most of them spent compiling |
-| `make test` | runs everything that CI runs, from `cargo test` to both sign-off runs, and prints each stage's time beside its budget, in about 29 minutes on 2 cores |
+| `make test` | runs everything that CI runs, from `cargo test` to both sign-off runs, and prints each stage's time beside its budget, in about 37 minutes on 2 cores |
 
 `cargo test` alone is the quick check of Lifta's own code and takes one to two minutes. CI runs
 `.ci/run`, which installs what is missing and then calls `make test`.
@@ -77,24 +77,28 @@ The other targets run single stages.
 build hv`. `make test` runs the stages below in this order. It goes on after a failed stage and fails
 at the end, and it prints the pending list and the stage times in every case. The budgets are set for
 a machine of 2 cores, and the whole run must stay within 50 minutes. A stage over its budget is
-marked `over` in the printed table but does not fail the run. The measured times are those of
-`.ci/run` on a clean clone of f9132e2 with an empty HOME, held to 2 cores by `taskset -c 0,1`.
+marked `over` in the printed table but does not fail the run, and every line that the last run
+missed stands in signoff/pending. The budgets are the plan's: 360 s for the crate's two builds, 480 s
+for `make lib`, 240 s for `make pins` and `make block`, 360 s for `signoff run` on hv and 180 s for
+the ABC read, front-end, SUM, layer and .mag stages together. The measured times are those of
+`.ci/run` on a clean clone of 2d43ee8 with an empty HOME, held to 2 cores by `taskset -c 0,1`. The
+front-end fault has since been cut to inv_1, which took 190 s out of that run's faults.
 
 | stage | what runs | budget (s) | measured (s) |
 |---|---|---|---|
-| cargo test | `cargo test` | 240 | 184 |
-| make cells | `make cells` | 180 | 168 |
-| make lib | `make lib` | 600 | 365 |
-| ABC read | checks/test_abc_read.py and `make abc` | 10 | 1 |
-| make block | `make block` | 240 | 143 |
-| feol check | checks/test_feol.py and `make feol` | 120 | 85 |
-| SUM bench | `make sum` | 90 | 84 |
-| layer check | checks/test_layers.py and `make layers` | 30 | 11 |
-| bench tests | the tests of benches/ and block/ | 60 | 30 |
-| carry report | `signoff extract signoff/hv.toml` and `lifta report hv --pending signoff/pending` | 10 | 6 |
-| signoff run hv | `signoff run signoff/hv.toml`, with the six planted bugs | 720 | 630 |
-| signoff run mag | `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef` | 60 | 15 |
-| total | | 3000 | 1722 |
+| cargo test | `cargo test` | 240 | 204 |
+| make cells | `make cells` | 120 | 99 |
+| make lib | `make lib` | 480 | 793 |
+| ABC read | checks/test_abc_read.py and `make abc` | 5 | 2 |
+| make block | `make block` | 240 | 242 |
+| feol check | checks/test_feol.py and `make feol` | 80 | 110 |
+| SUM bench | `make sum` | 60 | 100 |
+| layer check | checks/test_layers.py and `make layers` | 15 | 12 |
+| bench tests | the tests of benches/ and block/ | 60 | 35 |
+| carry report | `signoff extract signoff/hv.toml` and `lifta report hv --pending signoff/pending` | 10 | 16 |
+| signoff run hv | `signoff run signoff/hv.toml`, with the six planted bugs | 360 | 576 |
+| signoff run mag | `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef` | 20 | 22 |
+| total | | 3000 | 2211 |
 
 The Python scripts of benches/, block/ and checks/ read every input file as UTF-8 text through
 benches/textfile.py. A file that cannot be read, or that holds a byte that is not UTF-8 or a NUL byte,
@@ -769,7 +773,7 @@ and print the given line.
 | mux-pins-swapped.patch | the pins S and A0 of mux2_1 trade names in the written views | lvs on mux2_1 |
 | mirror-carry-cut.patch | a wire of fa_mirror_1's carry node is left out | lvs on fa_mirror_1 |
 | hvntm-band-short.patch | the hvntm band stops at the top of the n row, 0.185 um short of its enclosure | `make layers`, which prints `lifta_hv__inv_1: hvntm differs` |
-| n-row-beside-nwell.patch | the template takes diff/tap.9 for the n row's spacing to the n-well and puts the n row back at 0.34 um from it | `make feol`, which prints `lifta_hv__inv_1: hvdifftap.18` |
+| n-row-beside-nwell.patch | the template takes diff/tap.9 for the n row's spacing to the n-well and puts the n row back at 0.34 um from it | the front-end check on inv_1 (`python3 checks/feol.py inv_1`), which prints `lifta_hv__inv_1: hvdifftap.18` |
 
 The copy carries target/ with it, so the dependencies are never compiled again there, but rustc's
 incremental cache is tied to the folder it was made in and is of no use in the copy. Every patch that
