@@ -212,9 +212,9 @@ row is faster for a chain of fa_mirror_1 by 10 ps in each cell.
 
 ## The open levers
 
-After plan 8 the design review left four levers open on the one-row adders. Its estimates were made
-on fa_mirror_1's capacitances scaled by hand, not on a layout, and came to about 2 points at ss
-together. Each lever was built into Lifta and is set in the template, so that every adder with a
+After plan 8 the design review left four levers open on the one-row adders. Its estimates scaled
+fa_mirror_1's extracted capacitances rather than measuring a layout, and came to about 2 points at
+ss together. Each lever was built into Lifta and is set in the template, so that every adder with a
 `critical` list in its stick takes it.
 
 | lever | what Lifta does | template key |
