@@ -2,6 +2,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Expr {
+    Const(bool),
     Var(String),
     Not(Box<Expr>),
     And(Box<Expr>, Box<Expr>),
@@ -12,6 +13,7 @@ pub enum Expr {
 #[derive(Clone, Debug, PartialEq, Eq)]
 enum Symbol {
     Name(String),
+    Const(bool),
     Not,
     And,
     Xor,
@@ -24,6 +26,7 @@ impl Symbol {
     fn describe(&self) -> String {
         match self {
             Symbol::Name(name) => format!("name `{}`", name),
+            Symbol::Const(value) => format!("constant `{}`", u8::from(*value)),
             Symbol::Not => "`!`".into(),
             Symbol::And => "`&`".into(),
             Symbol::Xor => "`^`".into(),
@@ -59,6 +62,7 @@ fn scan(text: &str) -> Result<Vec<(usize, Symbol)>, (usize, String)> {
             '|' => Symbol::Or,
             '(' => Symbol::Open,
             ')' => Symbol::Close,
+            '0' | '1' if !characters.get(index + 1).copied().is_some_and(is_name_part) => Symbol::Const(character == '1'),
             _ if is_name_start(character) => {
                 let start = index;
                 while index < characters.len() && is_name_part(characters[index]) {
@@ -167,6 +171,10 @@ impl Parser {
                 self.position += 1;
                 Ok(Expr::Var(name))
             }
+            Some(Symbol::Const(value)) => {
+                self.position += 1;
+                Ok(Expr::Const(value))
+            }
             Some(other) => Err((
                 offset,
                 format!("expected a name, `!` or `(` but found {}", other.describe()),
@@ -200,6 +208,7 @@ pub fn parse(text: &str) -> std::result::Result<Expr, (usize, String)> {
 impl Expr {
     pub fn eval(&self, values: &BTreeMap<String, bool>) -> bool {
         match self {
+            Expr::Const(value) => *value,
             Expr::Var(name) => match values.get(name) {
                 Some(value) => *value,
                 None => panic!("no value for `{}`", name),
@@ -219,6 +228,7 @@ impl Expr {
 
     fn collect(&self, found: &mut BTreeSet<String>) {
         match self {
+            Expr::Const(_) => {}
             Expr::Var(name) => {
                 found.insert(name.clone());
             }
@@ -242,6 +252,7 @@ impl Expr {
     // a chain of one operator stays flat on the left; every other nested operator gets parentheses
     pub fn verilog(&self) -> String {
         match self {
+            Expr::Const(value) => format!("1'b{}", u8::from(*value)),
             Expr::Var(name) => name.clone(),
             Expr::Not(inner) => match inner.operator() {
                 Some(_) => format!("~({})", inner.verilog()),
@@ -256,6 +267,30 @@ impl Expr {
                 let right_text = match right.operator() {
                     Some(_) => format!("({})", right.verilog()),
                     None => right.verilog(),
+                };
+                format!("{} {} {}", left_text, operator, right_text)
+            }
+        }
+    }
+
+    /// The Liberty form, with `!` for not and bare 1 and 0 for the constants.
+    pub fn liberty(&self) -> String {
+        match self {
+            Expr::Const(value) => u8::from(*value).to_string(),
+            Expr::Var(name) => name.clone(),
+            Expr::Not(inner) => match inner.operator() {
+                Some(_) => format!("!({})", inner.liberty()),
+                None => format!("!{}", inner.liberty()),
+            },
+            Expr::And(left, right) | Expr::Xor(left, right) | Expr::Or(left, right) => {
+                let operator = self.operator().unwrap_or_default();
+                let left_text = match left.operator() {
+                    Some(inner) if inner != operator => format!("({})", left.liberty()),
+                    _ => left.liberty(),
+                };
+                let right_text = match right.operator() {
+                    Some(_) => format!("({})", right.liberty()),
+                    None => right.liberty(),
                 };
                 format!("{} {} {}", left_text, operator, right_text)
             }
@@ -387,6 +422,30 @@ mod tests {
         assert_eq!(parse("!A & B & C").unwrap().verilog(), "~A & B & C");
         assert_eq!(parse("A & (B & C)").unwrap().verilog(), "A & (B & C)");
         assert_eq!(parse("((A))").unwrap().verilog(), "A");
+        assert_eq!(parse("1").unwrap().verilog(), "1'b1");
+        assert_eq!(parse("!0").unwrap().verilog(), "~1'b0");
+    }
+
+    #[test]
+    fn logic_liberty() {
+        assert_eq!(parse("!(A ^ B) | C").unwrap().liberty(), "!(A ^ B) | C");
+        assert_eq!(parse("!A & B").unwrap().liberty(), "!A & B");
+        assert_eq!(parse("1").unwrap().liberty(), "1");
+        assert_eq!(parse("0").unwrap().liberty(), "0");
+    }
+
+    #[test]
+    fn logic_constants() {
+        let none = BTreeMap::new();
+        assert!(parse("1").unwrap().eval(&none));
+        assert!(!parse("0").unwrap().eval(&none));
+        assert!(parse("!0").unwrap().eval(&none));
+        assert!(parse("1").unwrap().vars().is_empty());
+        assert_eq!(table(&parse("A & 1").unwrap(), &["A"]), vec![false, true]);
+        assert_eq!(table(&parse("A | 0").unwrap(), &["A"]), vec![false, true]);
+        assert_eq!(parse("2").unwrap_err(), (0, "unexpected character `2`".to_string()));
+        assert_eq!(parse("10").unwrap_err().0, 0);
+        assert_eq!(parse("1 0").unwrap_err(), (2, "unexpected constant `0` after a complete expression".to_string()));
     }
 
     #[test]

@@ -408,7 +408,13 @@ pub fn place(stick: &Stick, sized: &SizedCell, template: &Template, rules: &Rule
             }
             parts.push(part(Layer::Licon, Some(Kind::PolyContact), contact, Some(&net)));
             parts.push(part(Layer::Npc, Some(Kind::Npc), contact.grow(values.npc_enclosure), None));
-            let pad = Rect::centred(0, values.gate_contact, values.li_width, values.licon + 2 * values.li_licon_end);
+            let mut pad = Rect::centred(0, values.gate_contact, values.li_width, values.licon + 2 * values.li_licon_end);
+            // the router joins signal nets only, so a gate on a supply runs its pad's li1 into the rail
+            match net.as_str() {
+                "VGND" => pad.y0 = 0,
+                "VPWR" => pad.y1 = values.height,
+                _ => {}
+            }
             parts.push(part(Layer::Li1, Some(Kind::Li1), pad, Some(&net)));
         }
         columns.push(Column {

@@ -139,16 +139,19 @@ impl Stick {
                 "core" => CellClass::Core,
                 "welltap" => CellClass::WellTap,
                 "spacer" => CellClass::Spacer,
+                "tiehigh" => CellClass::TieHigh,
+                "tielow" => CellClass::TieLow,
                 other => {
                     return Err(source.at_key(
                         key,
-                        format!("unknown class `{}`; expected core, welltap or spacer", other),
+                        format!("unknown class `{}`; expected core, welltap, spacer, tiehigh or tielow", other),
                     ))
                 }
             },
         };
         let welltap = class == CellClass::WellTap;
         let spacer = class == CellClass::Spacer;
+        let tie = matches!(class, CellClass::TieHigh | CellClass::TieLow);
 
         // a spacer's width
         let sites = match (keys.get("sites"), keys.get("class")) {
@@ -356,6 +359,15 @@ impl Stick {
             }
         }
 
+        // a tie cell's outputs are driven through devices whose gates are never on an output
+        if tie {
+            if let Some(input) = inputs.first() {
+                return Err(input.error(path, format!("input `{}` in a tie cell, whose outputs are constants", input.name)));
+            }
+            if let Some(output) = outputs.iter().find(|output| gated.contains(output.name.as_str())) {
+                return Err(output.error(path, format!("output `{}` of a tie cell drives a gate", output.name)));
+            }
+        }
         for input in &inputs {
             if !gated.contains(input.name.as_str()) {
                 return Err(input.error(path, format!("input `{}` drives no gate", input.name)));
@@ -1068,6 +1080,17 @@ p = ". ."
 n = ". ."
 "#;
 
+    const TIE: &str = r#"name = "tie_1"
+class = "tiehigh"
+inputs = []
+outputs = ["HI", "LO"]
+function = { HI = "1", LO = "0" }
+
+[rows]
+p = "HI [VGND] VPWR . ."
+n = ". . VGND [VPWR] LO"
+"#;
+
     fn edit(base: &str, from: &str, to: &str) -> String {
         assert!(base.contains(from), "`{}` is not in the base text", from);
         base.replacen(from, to, 1)
@@ -1659,6 +1682,31 @@ n = "VGND [A] Y Y""#)).unwrap();
         assert_eq!(stick.columns(), 2);
         assert!(stick.p.iter().chain(&stick.n).all(|token| token.kind == TokenKind::Empty));
         assert!(parse(INV).unwrap().sites.is_none() && parse(TAP).unwrap().sites.is_none());
+    }
+
+    #[test]
+    fn stick_tie_classes_parse() {
+        assert_eq!(parse(TIE).unwrap().class, CellClass::TieHigh);
+        let low = parse(&edit(TIE, "\"tiehigh\"", "\"tielow\"")).unwrap();
+        assert_eq!(low.class, CellClass::TieLow);
+        assert_eq!(low.function["LO"], "0");
+        refused(&edit(TIE, "\"tiehigh\"", "\"tie\""), 2, Some(1), "unknown class `tie`; expected core, welltap, spacer, tiehigh or tielow");
+    }
+
+    #[test]
+    fn stick_tie_outputs_drive_no_gate() {
+        // HI on the gate of LO's device, as a plain inverter from HI would have it
+        let looped = edit(TIE, "n = \". . VGND [VPWR] LO\"", "n = \". . VGND [HI] LO\"");
+        refused(&looped, 4, Some(12), "output `HI` of a tie cell drives a gate");
+        parse(&edit(&looped, "class = \"tiehigh\"\n", "")).unwrap();
+        refused(&edit(TIE, "p = \"HI [VGND] VPWR . .\"", "p = \"HI [LO] VPWR . .\""), 4, Some(18), "output `LO` of a tie cell drives a gate");
+    }
+
+    #[test]
+    fn stick_tie_has_no_input() {
+        let with_input = edit(&edit(TIE, "inputs = []", "inputs = [\"A\"]"), "p = \"HI [VGND] VPWR . .\"", "p = \"HI [VGND] VPWR [A] HI\"");
+        let with_input = edit(&with_input, "n = \". . VGND [VPWR] LO\"", "n = \". . VGND [A] LO\"");
+        refused(&with_input, 3, Some(11), "input `A` in a tie cell, whose outputs are constants");
     }
 
     #[test]

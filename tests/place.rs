@@ -161,3 +161,44 @@ fn a_gate_no_wider_than_the_neck_is_not_necked() {
     assert_eq!(cin.len(), 3, "{cin:?}");
     assert_eq!(cin[1].x1 - cin[1].x0, neck);
 }
+
+#[test]
+fn a_gate_on_a_supply_reaches_its_rail_on_li1() {
+    assert!(std::env::var_os("PDK_ROOT").is_some(), "PDK_ROOT must name the kit for this test");
+    let template = Template::load(&root().join("templates/hv.toml")).unwrap();
+    let rules = RuleTable::for_template(&template).unwrap();
+    let stick = Stick::load(&root().join("tests/cases/place/supply_gates.stick")).unwrap();
+    let sized = size::size(&stick, &template, &rules).unwrap();
+    let placement = place::place(&stick, &sized, &template, &rules).unwrap();
+    let values = &placement.values;
+    let li1 = |column: usize, net: &str| -> Vec<lifta::geom::Rect> {
+        placement.columns[column]
+            .parts
+            .iter()
+            .filter(|part| part.layer == Layer::Li1 && part.net.as_deref() == Some(net))
+            .map(|part| part.rect)
+            .collect()
+    };
+
+    // the pad of the VGND gate runs down to y 0, and that of the VPWR gate up to the row's top
+    let low = li1(1, "VGND");
+    assert_eq!(low.len(), 1, "{low:?}");
+    assert_eq!(low[0].y0, 0);
+    assert!(low[0].y1 > values.gate_contact);
+    let high = li1(3, "VPWR");
+    assert_eq!(high.len(), 1, "{high:?}");
+    assert_eq!(high[0].y1, values.height);
+    assert!(high[0].y0 < values.gate_contact);
+
+    // a signal gate keeps its pad at the gate contact
+    let plain = Stick::load(&root().join("tests/cases/place/beside_critical.stick")).unwrap();
+    let sized = size::size(&plain, &template, &rules).unwrap();
+    let placement = place::place(&plain, &sized, &template, &rules).unwrap();
+    for column in &placement.columns {
+        for part in column.parts.iter().filter(|part| part.layer == Layer::Li1 && part.kind == Some(lifta::compact::Kind::Li1)) {
+            if part.rect.y0 < values.gate_contact && part.rect.y1 > values.gate_contact {
+                assert!(part.rect.y0 > 0 && part.rect.y1 < values.height, "{part:?}");
+            }
+        }
+    }
+}
