@@ -21,8 +21,9 @@ PERIOD = 20.0
 SLEW = 0.2
 
 # (a, b, cin): a carry through all eight bits, both carry-in values, the skip taken and not, and
-# others; p_hi, the upper nibble's group propagate, follows from a and b. The last three give the
-# check adder a carry out of bit 2 generated in bit 0, none at all, and one generated in bit 1.
+# others. The next three give the check adder a carry out of bit 2 generated in bit 0, none at all,
+# and one generated in bit 1. In the last four a carry enters bit 4 and one bit of the upper nibble
+# kills it, so a group propagate asserted in error would carry it out.
 VECTORS = [
     (0xFF, 0x00, 1),
     (0xFF, 0x00, 0),
@@ -37,6 +38,10 @@ VECTORS = [
     (0x03, 0x05, 0),
     (0x04, 0x02, 1),
     (0x06, 0x03, 0),
+    (0xEF, 0x00, 1),
+    (0xDF, 0x00, 1),
+    (0xBF, 0x00, 1),
+    (0x7F, 0x00, 1),
 ]
 OUTPUTS = [f"sum_{bit}" for bit in range(8)] + ["cout"] + [f"check_sum_{bit}" for bit in range(3)] + ["check_carry_n"]
 
@@ -46,10 +51,10 @@ class BenchError(Exception):
 
 
 def expected(a, b, cin):
-    """sum and carry out of one vector, and the group propagate the block is given"""
+    """sum and carry out of one vector, and the upper nibble's group propagate"""
     total = a + b + cin
-    p_hi = int(all(((a ^ b) >> bit) & 1 for bit in range(4, 8)))
-    return total & 0xFF, total >> 8, p_hi
+    propagate = int(all(((a ^ b) >> bit) & 1 for bit in range(4, 8)))
+    return total & 0xFF, total >> 8, propagate
 
 
 def check_expected(a, b, cin):
@@ -146,10 +151,9 @@ def deck(instances, ports, vectors, models):
     # one period per vector, inputs switching at its start
     waves = {}
     for index, (a, b, cin) in enumerate(vectors):
-        _, _, p_hi = expected(a, b, cin)
         levels = {f"a_{bit}": (a >> bit) & 1 for bit in range(8)}
         levels.update({f"b_{bit}": (b >> bit) & 1 for bit in range(8)})
-        levels.update({"cin": cin, "p_hi": p_hi})
+        levels["cin"] = cin
         for net, level in levels.items():
             waves.setdefault(net, []).append(level)
     for net, levels in sorted(waves.items()):
@@ -273,7 +277,7 @@ def main():
 
     wrong = 0
     for index, (a, b, cin) in enumerate(VECTORS):
-        total, carry, p_hi = expected(a, b, cin)
+        total, carry, propagate = expected(a, b, cin)
         try:
             got = bits(measured[index])
             check = check_bits(measured[index])
@@ -284,7 +288,7 @@ def main():
         result = verdict((a, b, cin), got, check)
         wrong += result != "ok"
         print(
-            f"a={a:02x} b={b:02x} cin={cin} p_hi={p_hi}: sum {got[0]:02x} cout {got[1]}, check {check[0]} "
+            f"a={a:02x} b={b:02x} cin={cin} propagate={propagate}: sum {got[0]:02x} cout {got[1]}, check {check[0]} "
             f"carry_n {check[1]}, expected {total:02x} {carry}  {'ok' if result == 'ok' else 'WRONG: ' + result}"
         )
     print(f"{len(VECTORS) - wrong} of {len(VECTORS)} vectors right")

@@ -595,7 +595,7 @@ def port_net(port, carry):
     match = re.fullmatch(r"(a|b|sum|check_sum)\[(\d)\]", port)
     if match:
         return f"{match.group(1)}_{match.group(2)}"
-    if port in ("cin", "cout", "p_hi", "check_carry_n"):
+    if port in ("cin", "cout", "check_carry_n"):
         return port
     raise BenchError(f"the port {port} of adder8 is unknown to the bench")
 
@@ -632,7 +632,6 @@ def deck(netlist, models, ports, carry):
                 )
             else:
                 lines.append(f"V{net} {net} 0 {PROPAGATE.get(net, 0) * VDD}")
-    lines.append("Vp_hi p_hi 0 0")
 
     level = 0
     points = ["0 0"]

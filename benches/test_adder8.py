@@ -18,6 +18,55 @@ class Expected(unittest.TestCase):
         self.assertEqual(adder8.expected(0x7F, 0x00, 1)[2], 0)
 
 
+class Vectors(unittest.TestCase):
+    def test_a_carry_runs_through_all_eight_bits(self):
+        self.assertIn(True, [a ^ b == 0xFF and cin == 1 for a, b, cin in adder8.VECTORS])
+
+    def test_the_skip_is_taken_and_not(self):
+        taken = {adder8.expected(*vector)[2] for vector in adder8.VECTORS}
+        self.assertEqual(taken, {0, 1})
+
+    # a carry into bit 4 that one upper bit kills
+    def test_each_upper_bit_alone_clears_the_group_propagate(self):
+        for bit in range(4, 8):
+            killed = [
+                (a, b, cin)
+                for a, b, cin in adder8.VECTORS
+                if ((a & 0xF) + (b & 0xF) + cin) >> 4 and (a ^ b) & 0xF0 == 0xF0 & ~(1 << bit) and not (a & b) >> bit & 1
+            ]
+            self.assertTrue(killed, f"bit {bit}")
+
+
+class GroupPropagate(unittest.TestCase):
+    def test_the_skip_select_is_built_of_half_adders_and_minority_gates(self):
+        instances = adder8.read_netlist(adder8.NETLIST.read_text())
+        by_name = {name: (cell.removeprefix("lifta_hv__"), pins) for cell, name, pins in instances}
+        tie = [pins for cell, pins in by_name.values() if cell == "tie_1"]
+        self.assertEqual(len(tie), 1)
+        high, low = tie[0]["HI"], tie[0]["LO"]
+        sums = {}
+        for cell, pins in by_name.values():
+            if cell == "ha_1":
+                self.assertEqual(pins["A"].removeprefix("a_"), pins["B"].removeprefix("b_"))
+                sums[pins["SUM"]] = int(pins["A"].removeprefix("a_"))
+        self.assertEqual(sorted(sums.values()), [4, 5, 6, 7])
+        gates = {pins["Y"]: pins for cell, pins in by_name.values() if cell == "min3_1"}
+        select = by_name["skip"][1]["S"]
+        top = gates[select]
+        self.assertEqual(top["C"], high)
+        leaves = []
+        for side in (top["A"], top["B"]):
+            self.assertEqual(gates[side]["C"], low)
+            leaves += [sums[gates[side]["A"]], sums[gates[side]["B"]]]
+        self.assertEqual(sorted(leaves), [4, 5, 6, 7])
+
+    def test_inv_4_drives_the_carry_out(self):
+        instances = adder8.read_netlist(adder8.NETLIST.read_text())
+        drivers = {pins.get("Y", pins.get("X")): cell.removeprefix("lifta_hv__") for cell, _, pins in instances}
+        self.assertEqual(drivers["cout"], "inv_4")
+        self.assertEqual(drivers["check_carry_n"], "buf_2")
+
+
 class Check(unittest.TestCase):
     # 3 + 5 = 8 leaves 0 in the low bits with a carry, and 4 + 2 + 1 = 7 none
     def test_check_adder_by_hand(self):
@@ -33,11 +82,12 @@ class Check(unittest.TestCase):
         instances = adder8.read_netlist(adder8.NETLIST.read_text())
         chain = [(cell, connections) for cell, name, connections in instances if name.startswith("check")]
         cells = [cell.removeprefix("lifta_hv__") for cell, _ in chain]
-        self.assertEqual(cells, ["fa_mirror_1", "fa_static_1", "fa_mirror_2", "inv_1"])
+        self.assertEqual(cells, ["fa_mirror_1", "fa_static_1", "fa_mirror_2", "inv_1", "buf_2"])
         self.assertEqual(chain[0][1]["CIN"], "cin")
         for (_, pins), (_, next_pins) in zip(chain[:2], chain[1:3]):
             self.assertEqual(pins["COUT"], next_pins["CIN"])
-        self.assertEqual(chain[3][1], {"A": chain[2][1]["COUT"], "Y": "check_carry_n"})
+        self.assertEqual(chain[3][1], {"A": chain[2][1]["COUT"], "Y": "check_c3n"})
+        self.assertEqual(chain[4][1], {"A": "check_c3n", "X": "check_carry_n"})
 
     def test_a_right_vector(self):
         self.assertEqual(adder8.verdict((0x06, 0x03, 0), (0x09, 0), (1, 0)), "ok")
@@ -61,7 +111,7 @@ class Netlist(unittest.TestCase):
     def test_the_block_reads(self):
         instances = adder8.read_netlist(adder8.NETLIST.read_text())
         cells = sorted({cell for cell, _, _ in instances})
-        self.assertEqual(len(instances), 15)
+        self.assertEqual(len(instances), 23)
         self.assertIn("lifta_hv__fa_even_1", cells)
         bit0 = next(connections for _, name, connections in instances if name == "bit0")
         self.assertEqual(bit0["A"], "a_0")
@@ -81,36 +131,36 @@ class Netlist(unittest.TestCase):
             adder8.read_netlist(text.replace(old, new, 1), "adder8.v")
         self.assertEqual(str(caught.exception), message)
 
-    # bit 5 is on line 24, and restore on line 31
+    # bit 5 is on line 23, and drive on line 43
     def test_errors_name_the_file_and_line(self):
-        self.fails(".CIN(c5),", "CIN(c5),", "adder8.v:24: instance bit5: cannot read 'CIN(c5)'")
-        self.fails(".SUM(sum[5])", ".SUM(sum[5)", "adder8.v:24: instance bit5: cannot read the net 'sum[5'")
-        self.fails(".SUM(sum[5])", ".CIN(sum[5])", "adder8.v:24: instance bit5: CIN is connected twice")
-        self.fails("lifta_hv__inv_1 restore", "lfta_hv__inv_1 restore", "adder8.v:31: instance restore is of lfta_hv__inv_1, not of a library cell")
-        self.fails("lifta_hv__inv_1 restore", "lifta_hv__inv_1 skip", "adder8.v:31: a second instance skip")
-        self.fails(".Y(carry));", ".Y(carry))", "adder8.v:31: instance restore: cannot read the net 'carry)) lifta_hv__buf_2 drive (.A(carry'")
-        self.fails("    wire carry_n, carry;", "    assign carry_n = carry;", "adder8.v:17: cannot read 'assign carry_n = carry'")
+        self.fails(".CIN(c5),", "CIN(c5),", "adder8.v:23: instance bit5: cannot read 'CIN(c5)'")
+        self.fails(".SUM(sum[5])", ".SUM(sum[5)", "adder8.v:23: instance bit5: cannot read the net 'sum[5'")
+        self.fails(".SUM(sum[5])", ".CIN(sum[5])", "adder8.v:23: instance bit5: CIN is connected twice")
+        self.fails("lifta_hv__inv_4 drive", "lfta_hv__inv_4 drive", "adder8.v:43: instance drive is of lfta_hv__inv_4, not of a library cell")
+        self.fails("lifta_hv__inv_4 drive", "lifta_hv__inv_4 skip", "adder8.v:43: a second instance skip")
+        self.fails(".Y(cout));", ".Y(cout))", "adder8.v:43: cannot read 'lifta_hv__inv_4 drive (.A(carry_n), .Y(cout)) wire check_c1, check_c2, check_c3, check_c3n'")
+        self.fails("    wire carry_n;", "    assign carry_n = cout;", "adder8.v:31: cannot read 'assign carry_n = cout'")
 
     def test_a_port_on_a_line_of_its_own(self):
-        text = adder8.NETLIST.read_text().replace(".S(p_hi),", "\n        .S(p_hi),\n        ")
+        text = adder8.NETLIST.read_text().replace(".S(group_propagate),", "\n        .S(group_propagate),\n        ")
         instances = adder8.read_netlist(text, "adder8.v")
         skip = next(instance for instance in instances if instance[1] == "skip")
-        self.assertEqual((skip.where, skip[2]["S"]), ("adder8.v:30", "p_hi"))
-        broken = text.replace(".S(p_hi)", ".S(p_hi.)")
-        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:31: instance skip: cannot read the net 'p_hi\.'$"):
+        self.assertEqual((skip.where, skip[2]["S"]), ("adder8.v:42", "group_propagate"))
+        broken = text.replace(".S(group_propagate)", ".S(group_propagate.)")
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:43: instance skip: cannot read the net 'group_propagate\.'$"):
             adder8.read_netlist(broken, "adder8.v")
 
-    # the comment adds one line, so bit 6 moves from line 25 to 26
+    # the comment adds one line, so bit 6 moves from line 24 to 25
     def test_a_block_comment_keeps_the_lines(self):
         text = adder8.NETLIST.read_text().replace("    // c1, c3", "    /* a\n   b */ // c1, c3")
-        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:26: instance bit6"):
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:25: instance bit6"):
             adder8.read_netlist(text.replace(".CIN_N(c6n)", ".CIN_N(c6n("), "adder8.v")
 
     def test_an_unconnected_port_names_the_instance_line(self):
-        instances = adder8.read_netlist(adder8.NETLIST.read_text().replace(", .Y(carry)", ""), "adder8.v")
+        instances = adder8.read_netlist(adder8.NETLIST.read_text().replace(", .Y(cout)", ""), "adder8.v")
         ports = {cell: sorted(connections) for cell, _, connections in instances}
-        ports["lifta_hv__inv_1"] = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
-        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:31: instance restore: port Y of lifta_hv__inv_1 is not connected$"):
+        ports["lifta_hv__inv_4"] = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
+        with self.assertRaisesRegex(adder8.BenchError, r"^adder8\.v:43: instance drive: port Y of lifta_hv__inv_4 is not connected$"):
             adder8.deck(instances, ports, adder8.VECTORS[:1], "models.lib")
 
 

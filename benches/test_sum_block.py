@@ -255,7 +255,7 @@ class Netlists(unittest.TestCase):
     def test_the_check_adder_ports(self):
         self.assertEqual(sum_block.port_net("check_sum[2]", "bit2/CIN_N"), "check_sum_2")
         self.assertEqual(sum_block.port_net("check_carry_n", "bit2/CIN_N"), "check_carry_n")
-        for port in ("check_sum", "check_carry", "check_sum[x]"):
+        for port in ("check_sum", "check_carry", "check_sum[x]", "p_hi"):
             with self.subTest(port=port), self.assertRaisesRegex(sum_block.BenchError, rf"the port {re.escape(port)} of adder8 is unknown"):
                 sum_block.port_net(port, "bit2/CIN_N")
 
@@ -294,6 +294,12 @@ class States(unittest.TestCase):
         cin = next(line for line in text.splitlines() if line.startswith("Vcin"))
         levels = [float(word) for word in re.findall(r"n (\S+)", cin.split("PWL(", 1)[1].rstrip(")"))[1::2]]
         self.assertEqual(levels, [3.3, 0.0, 3.3, 0.0, 3.3, 0.0])
+
+    # the group propagate is made inside the block, so no source drives it
+    def test_the_deck_drives_only_a_b_and_cin(self):
+        text = sum_block.deck(Path("adder8.spice"), Path("models.lib"), ["bit2/CIN_N", "VGND", "VPWR", "sum[2]"], "bit2/CIN_N")
+        sources = sorted(line.split()[1] for line in text.splitlines() if line.startswith("V"))
+        self.assertEqual(sources, sorted(["cin", "vpwr"] + [f"{name}_{bit}" for name in "ab" for bit in range(8)]))
 
 
 class Held(unittest.TestCase):
