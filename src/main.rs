@@ -356,7 +356,7 @@ fn characterise(cli: &Cli, name: &str, corner: &str, cells: &[String], jobs: usi
     write_text(&path, &text)?;
     for entry in &entries {
         match entry {
-            Entry::Fresh(result) if result.spec.has_logic() => println!("{}: characterised at {}", result.spec.name, corner.name),
+            Entry::Fresh(result) if result.spec.probed() => println!("{}: characterised at {}", result.spec.name, corner.name),
             Entry::Fresh(result) => println!("{}: no logic pins, written with its area and supplies", result.spec.name),
             Entry::Kept(kept) => println!("{}: kept from the earlier file", kept.name),
         }

@@ -201,6 +201,11 @@ impl CellSpec {
         !self.inputs.is_empty() && !self.outputs.is_empty()
     }
 
+    /// A cell with outputs gets a probe run, a tie cell too, whose outputs no input moves.
+    pub fn probed(&self) -> bool {
+        !self.outputs.is_empty()
+    }
+
     /// The supply ports, in the order of the netlist.
     pub fn supplies(&self) -> Vec<String> {
         self.ports.iter().filter(|port| !self.inputs.contains(port) && !self.outputs.contains(port)).cloned().collect()
@@ -639,7 +644,9 @@ pub fn probe(context: &Context, cell: &CellSpec) -> Result<Probe> {
                 )));
             }
         }
-        result.leakage.push((levels.clone(), vdd * found[&format!("k{number}")]));
+        // a tie cell has no path between the rails, and its supply current is solver noise of
+        // either sign, so it is written as no leakage rather than a negative one
+        result.leakage.push((levels.clone(), (vdd * found[&format!("k{number}")]).max(0.0)));
     }
     let mut charges: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     let mut transitions: BTreeMap<(String, String, String, Edge), Vec<(f64, f64)>> = BTreeMap::new();
@@ -661,7 +668,8 @@ pub fn probe(context: &Context, cell: &CellSpec) -> Result<Probe> {
     for (input, values) in charges {
         result.capacitance.insert(input, values.iter().sum::<f64>() / values.len() as f64);
     }
-    for pin in &cell.outputs {
+    // a tie cell's outputs have no transition to limit
+    for pin in cell.outputs.iter().filter(|_| cell.has_logic()) {
         let mut least: Option<(f64, String)> = None;
         for ((output, input, side, edge), points) in &transitions {
             if output != pin {
@@ -941,13 +949,13 @@ struct Shared {
     failed: BTreeMap<usize, String>,
 }
 
-/// Characterises the cells, at most `jobs` ngspice processes at once. Cells without logic pins get
+/// Characterises the cells, at most `jobs` ngspice processes at once. Cells without outputs get
 /// no run. Returns the cells that were characterised, in the order given, and the failures by
 /// cell name.
 pub fn characterise(context: &Context, cells: &[CellSpec], jobs: usize) -> (Vec<CellResult>, Vec<(String, String)>) {
     let arc_lists: Vec<Vec<ArcSpec>> = cells.iter().map(arcs).collect();
     // the largest cells first, so that the longest runs start early
-    let mut order: Vec<usize> = (0..cells.len()).filter(|at| cells[*at].has_logic()).collect();
+    let mut order: Vec<usize> = (0..cells.len()).filter(|at| cells[*at].probed()).collect();
     order.sort_by_key(|at| std::cmp::Reverse(arc_lists[*at].iter().map(|arc| arc.sides.len()).sum::<usize>()));
     let shared = Mutex::new(Shared { queue: order.into_iter().map(Job::Probe).collect(), running: 0, probes: BTreeMap::new(), arcs: BTreeMap::new(), failed: BTreeMap::new() });
     let wake = Condvar::new();

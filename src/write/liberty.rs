@@ -367,14 +367,15 @@ fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) {
     let spec = &cell.spec;
     let _ = writeln!(text, "  cell (\"{}\") {{", spec.name);
     let _ = writeln!(text, "    area : {:.4} ;", spec.area);
-    if !spec.has_logic() {
+    if spec.outputs.is_empty() {
         let _ = writeln!(text, "    dont_use : true ;");
         let _ = writeln!(text, "    dont_touch : true ;");
     }
     if !cell.probe.leakage.is_empty() {
         let mean = cell.probe.leakage.iter().map(|(_, watts)| watts).sum::<f64>() / cell.probe.leakage.len() as f64;
         let _ = writeln!(text, "    cell_leakage_power : {} ;", nw(mean));
-        for (levels, watts) in &cell.probe.leakage {
+        // a tie cell has one state and no pin for a `when`
+        for (levels, watts) in cell.probe.leakage.iter().filter(|(levels, _)| !levels.is_empty()) {
             let when: Vec<String> = levels.iter().map(|(pin, level)| if *level { pin.clone() } else { format!("!{pin}") }).collect();
             let _ = writeln!(text, "    leakage_power () {{");
             let _ = writeln!(text, "      when : \"{}\" ;", when.join(" & "));
@@ -411,12 +412,14 @@ fn cell_text(text: &mut String, cell: &CellResult, settings: &Settings) {
         let _ = writeln!(text, "    }}");
     }
     for pin in &spec.outputs {
-        let max = cell.probe.max_capacitance[pin];
         let stem = format!("{}__{pin}", spec.short);
         let _ = writeln!(text, "    pin (\"{pin}\") {{");
         let _ = writeln!(text, "      direction : \"output\" ;");
-        let _ = writeln!(text, "      function : \"{}\" ;", spec.functions[pin].verilog().replace('~', "!"));
-        let _ = writeln!(text, "      max_capacitance : {} ;", pf(max));
+        let _ = writeln!(text, "      function : \"{}\" ;", spec.functions[pin].liberty());
+        // a tie cell's outputs never switch, so nothing sets their max_capacitance
+        if let Some(max) = cell.probe.max_capacitance.get(pin) {
+            let _ = writeln!(text, "      max_capacitance : {} ;", pf(*max));
+        }
         let _ = writeln!(text, "      max_transition : {} ;", ns(settings.max_transition));
         related(text);
         for arc in cell.arcs.iter().filter(|arc| &arc.output == pin) {
@@ -533,6 +536,35 @@ mod tests {
         assert!(text.contains("cell_leakage_power : 8.0000e-3 ;"));
         assert!(text.contains("timing_sense : \"negative_unate\" ;"));
         assert!(text.contains("function : \"!A\" ;"));
+    }
+
+    /// HI and LO with their functions and leakage, and neither a max_capacitance nor a table.
+    #[test]
+    fn a_tie_cell_has_functions_and_leakage_only() {
+        let (mut cell, settings, corner) = result();
+        cell.spec.name = "lifta_hv__tie_1".into();
+        cell.spec.short = "tie_1".into();
+        cell.spec.ports = ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"].map(String::from).to_vec();
+        cell.spec.inputs = vec![];
+        cell.spec.outputs = vec!["HI".into(), "LO".into()];
+        cell.spec.functions = [("HI", "1"), ("LO", "0")].map(|(pin, text)| (pin.to_string(), crate::logic::parse(text).unwrap())).into_iter().collect();
+        cell.spec.carry = None;
+        cell.spec.class = CellClass::TieHigh;
+        cell.probe = Probe::default();
+        cell.probe.leakage = vec![(BTreeMap::new(), 3e-12)];
+        cell.loads = BTreeMap::new();
+        cell.arcs = vec![];
+        let template = crate::write::gds::tests::hv();
+        let text = liberty(&template, &corner, &settings, &[Entry::Fresh(&cell)], "lifta char hv tt_025C_3v30", Path::new("build/extracted"));
+        let library = Library::parse(Path::new("tie.lib"), &text).unwrap();
+        let read = library.cell("lifta_hv__tie_1").unwrap();
+        assert_eq!(read.pins_of("output").count(), 2);
+        assert!(text.contains("pin (\"HI\") {\n      direction : \"output\" ;\n      function : \"1\" ;\n      max_transition"), "{text}");
+        assert!(text.contains("function : \"0\" ;"));
+        assert!(text.contains("cell_leakage_power : 3.0000e-3 ;"));
+        for absent in ["max_capacitance", "leakage_power ()", "when", "timing ()", "tie_1__", "dont_use"] {
+            assert!(!text.contains(absent), "{absent} in\n{text}");
+        }
     }
 
     /// The cell of `result` under another name.
