@@ -8,16 +8,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-from textfile import read_text
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import carry_split  # noqa: E402
+from textfile import read_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "block" / "adder8.v"
 CDL = ROOT / "build" / "hv" / "cdl"
-FOLDER = ROOT / "build" / "block" / "function"
 MODELS = "libs.tech/combined/sky130.lib.spice"
+FOLDER = ROOT / "build" / "block" / "function"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 VDD = 3.3
-PERIOD = 20.0
+PERIOD = 10.0
 SLEW = 0.2
 
 # (a, b, cin): a carry through all eight bits, both carry-in values, the skip taken and not, and
@@ -144,7 +147,8 @@ def subckt_ports(text, cell, path):
 
 
 def deck(instances, ports, vectors, models):
-    lines = ["* adder8 on its cells' CDL", f".lib {models} tt", ".temp 25", f"Vpwr vpwr 0 {VDD}"]
+    """The bench's deck, with `models` the lines that load the kit's models at tt"""
+    lines = ["* adder8 on its cells' CDL", models.rstrip("\n"), ".temp 25", f"Vpwr vpwr 0 {VDD}"]
     for cell in sorted(ports):
         lines.append(f".include {CDL / (cell + '.cdl')}")
 
@@ -252,10 +256,10 @@ def logic(volts, net):
 
 
 def main():
-    models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / MODELS
+    pdk_root = os.environ.get("PDK_ROOT", "")
     try:
-        if not models.exists():
-            raise BenchError(f"{models} is missing; PDK_ROOT must name the kit")
+        if not (Path(pdk_root) / "sky130A" / MODELS).exists():
+            raise BenchError(f"{Path(pdk_root) / 'sky130A' / MODELS} is missing; PDK_ROOT must name the kit")
         instances = load_netlist(NETLIST)
         ports = {}
         for cell in sorted({cell for cell, _, _ in instances}):
@@ -263,6 +267,13 @@ def main():
             if not path.exists():
                 raise BenchError(f"{path} is missing; run make cells")
             ports[cell] = subckt_ports(read_text(path, BenchError), cell, path)
+
+        # the tt section written out loads in half the time that ngspice's .lib takes on the
+        # combined library
+        try:
+            models = carry_split.header("tt_025C_3v30", pdk_root)
+        except carry_split.SplitError as error:
+            raise BenchError(str(error)) from None
         FOLDER.mkdir(parents=True, exist_ok=True)
         (FOLDER / "deck.sp").write_text(deck(instances, ports, VECTORS, models))
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=FOLDER, capture_output=True, text=True, errors="replace", timeout=1800)

@@ -230,6 +230,23 @@ class BinaryInputs(MainCase):
         status, lines = self.run_main(CDL=cdl)
         self.assertEqual((status, lines), (1, [f"adder8.py: {cdl}/lifta_hv__buf_2.cdl:2: not a text file (byte 0x9c is not UTF-8)"]))
 
+    # the stand-in models file has no section tt
+    def test_models_without_the_tt_section_give_one_line(self):
+        cdl = self.folder / "cdl"
+        cdl.mkdir()
+        for cell in sorted({cell for cell, _, _ in adder8.load_netlist(adder8.NETLIST)}):
+            (cdl / f"{cell}.cdl").write_text(f".SUBCKT {cell} A Y\n.ENDS\n")
+        status, lines = self.run_main(CDL=cdl)
+        models = self.folder / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        self.assertEqual((status, lines), (1, [f"adder8.py: {models}: no complete section tt"]))
+
+    def test_a_missing_models_file_gives_one_line(self):
+        (self.folder / "sky130A" / adder8.MODELS).unlink()
+        status, lines = self.run_main()
+        self.assertEqual(status, 1)
+        self.assertEqual(len(lines), 1)
+        self.assertRegex(lines[0], r"^adder8\.py: .*sky130\.lib\.spice is missing; PDK_ROOT must name the kit$")
+
     def test_a_folder_as_netlist_gives_one_line(self):
         status, lines = self.run_main(NETLIST=self.folder)
         self.assertEqual((status, lines), (1, [f"adder8.py: {self.folder}: Is a directory"]))
