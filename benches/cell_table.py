@@ -45,7 +45,8 @@ def figures(path):
             direction = single(pin, "direction", path)
             if direction and direction[0][0] == "input":
                 inputs.append((pin.args[0], value(pin, "capacitance", path) * cap_ff))
-        leakage = value(cell, "cell_leakage_power", path) if inputs else None
+        # a tie cell has leakage and no input, and a tap or fill has neither
+        leakage = value(cell, "cell_leakage_power", path) if pins else None
         cells.append((name, value(cell, "area", path), leakage, inputs))
         for pin in pins:
             for timing in (group for group in pin.groups if group.kind == "timing"):

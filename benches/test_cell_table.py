@@ -34,6 +34,19 @@ class CellTableTest(unittest.TestCase):
         text = cell_table.markdown(cells, [], "two_cells.lib", "a test")
         self.assertIn("| tap | 3.91 | - | - |", text)
 
+    def test_a_tie_cell_has_its_leakage_and_no_arc(self):
+        cells, arcs = cell_table.figures(CASES / "tie.lib")
+        self.assertEqual(cells, [("tie", 9.768, 0.002, []), ("tap", 3.9072, None, [])])
+        self.assertEqual(arcs, [])
+        text = cell_table.markdown(cells, arcs, "tie.lib", "a test")
+        self.assertIn("| tie | 9.77 | 0.002 | - |", text)
+        self.assertIn("| tap | 3.91 | - | - |", text)
+        with tempfile.TemporaryDirectory() as folder:
+            unread = Path(folder) / "tie.lib"
+            unread.write_text((CASES / "tie.lib").read_text().replace("    cell_leakage_power : 0.002 ;\n", ""))
+            with self.assertRaisesRegex(BenchError, r"tie\.lib:6: cell tie has no cell_leakage_power"):
+                cell_table.figures(unread)
+
     def test_a_missing_or_garbled_liberty_fails(self):
         with self.assertRaisesRegex(BenchError, "missing"):
             cell_table.figures(CASES / "absent.lib")
