@@ -49,9 +49,10 @@ pdngen
 # pins on the die edge
 place_pins -hor_layers met3 -ver_layers met2 -min_distance 2
 
-# placement
+# placement. At density 0.7, c4n (bit 3's carry out, which also feeds the skip mux) stays within
+# its 22 fF max_capacitance; at 0.55 and 0.5 the mux was placed far enough from bit 4 to pass it.
 set_routing_layers -signal met1-met5
-global_placement -density 0.55 -skip_initial_place
+global_placement -density 0.7 -skip_initial_place
 detailed_placement
 optimize_mirroring
 check_placement -verbose

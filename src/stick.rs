@@ -1325,7 +1325,7 @@ n = ". . VGND [VPWR] LO"
             &edit(INV, "\n[rows]", "class = \"filler\"\n[rows]"),
             5,
             Some(1),
-            "unknown class `filler`; expected core, welltap or spacer",
+            "unknown class `filler`; expected core, welltap, spacer, tiehigh or tielow",
         );
         refused(
             &edit(INV, "p = \"VPWR [A] Y\"", "p = 3"),

@@ -141,12 +141,12 @@ fn cells_without_logic_pins_need_no_liberty() {
     assert!(!tap.contains("specify") && !fill.contains("specify") && !fill.contains("assign"));
 }
 
-// expressions of ~, &, ^ and |, in Verilog's order of precedence
+// expressions of ~, &, ^, | and the constants 1'b1 and 1'b0, in Verilog's order of precedence
 fn evaluate(text: &str, values: &BTreeMap<String, bool>) -> bool {
     let mut tokens = Vec::new();
     let mut name = String::new();
     for character in text.chars() {
-        if character.is_ascii_alphanumeric() || character == '_' {
+        if character.is_ascii_alphanumeric() || character == '_' || character == '\'' {
             name.push(character);
             continue;
         }
@@ -204,6 +204,8 @@ fn unary(tokens: &[String], position: &mut usize, values: &BTreeMap<String, bool
             *position += 1;
             value
         }
+        "1'b1" => true,
+        "1'b0" => false,
         name => values[name],
     }
 }
@@ -216,6 +218,8 @@ fn the_evaluator_keeps_verilog_precedence() {
     assert!(!evaluate("A ^ B & C ^ C", &values));
     assert!(evaluate("A ^ B | C", &values));
     assert!(!evaluate("~(A & C)", &values));
+    assert!(evaluate("1'b1", &values) && !evaluate("1'b0", &values));
+    assert!(evaluate("B | ~1'b0 & A", &values));
 }
 
 #[test]
