@@ -8,21 +8,25 @@ import subprocess
 import sys
 from pathlib import Path
 
-from textfile import read_text
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import carry_split  # noqa: E402
+from textfile import read_text  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "block" / "adder8.v"
 CDL = ROOT / "build" / "hv" / "cdl"
-FOLDER = ROOT / "build" / "block" / "function"
 MODELS = "libs.tech/combined/sky130.lib.spice"
+FOLDER = ROOT / "build" / "block" / "function"
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 VDD = 3.3
-PERIOD = 20.0
+PERIOD = 10.0
 SLEW = 0.2
 
 # (a, b, cin): a carry through all eight bits, both carry-in values, the skip taken and not, and
-# others; p_hi, the upper nibble's group propagate, follows from a and b. The last three give the
-# check adder a carry out of bit 2 generated in bit 0, none at all, and one generated in bit 1.
+# others. The next three give the check adder a carry out of bit 2 generated in bit 0, none at all,
+# and one generated in bit 1. In the last four a carry enters bit 4 and one bit of the upper nibble
+# kills it, so a group propagate asserted in error would carry it out.
 VECTORS = [
     (0xFF, 0x00, 1),
     (0xFF, 0x00, 0),
@@ -37,6 +41,10 @@ VECTORS = [
     (0x03, 0x05, 0),
     (0x04, 0x02, 1),
     (0x06, 0x03, 0),
+    (0xEF, 0x00, 1),
+    (0xDF, 0x00, 1),
+    (0xBF, 0x00, 1),
+    (0x7F, 0x00, 1),
 ]
 OUTPUTS = [f"sum_{bit}" for bit in range(8)] + ["cout"] + [f"check_sum_{bit}" for bit in range(3)] + ["check_carry_n"]
 
@@ -46,10 +54,10 @@ class BenchError(Exception):
 
 
 def expected(a, b, cin):
-    """sum and carry out of one vector, and the group propagate the block is given"""
+    """sum and carry out of one vector, and the upper nibble's group propagate"""
     total = a + b + cin
-    p_hi = int(all(((a ^ b) >> bit) & 1 for bit in range(4, 8)))
-    return total & 0xFF, total >> 8, p_hi
+    propagate = int(all(((a ^ b) >> bit) & 1 for bit in range(4, 8)))
+    return total & 0xFF, total >> 8, propagate
 
 
 def check_expected(a, b, cin):
@@ -139,17 +147,17 @@ def subckt_ports(text, cell, path):
 
 
 def deck(instances, ports, vectors, models):
-    lines = ["* adder8 on its cells' CDL", f".lib {models} tt", ".temp 25", f"Vpwr vpwr 0 {VDD}"]
+    """The bench's deck, with `models` the lines that load the kit's models at tt"""
+    lines = ["* adder8 on its cells' CDL", models.rstrip("\n"), ".temp 25", f"Vpwr vpwr 0 {VDD}"]
     for cell in sorted(ports):
         lines.append(f".include {CDL / (cell + '.cdl')}")
 
     # one period per vector, inputs switching at its start
     waves = {}
     for index, (a, b, cin) in enumerate(vectors):
-        _, _, p_hi = expected(a, b, cin)
         levels = {f"a_{bit}": (a >> bit) & 1 for bit in range(8)}
         levels.update({f"b_{bit}": (b >> bit) & 1 for bit in range(8)})
-        levels.update({"cin": cin, "p_hi": p_hi})
+        levels["cin"] = cin
         for net, level in levels.items():
             waves.setdefault(net, []).append(level)
     for net, levels in sorted(waves.items()):
@@ -248,10 +256,10 @@ def logic(volts, net):
 
 
 def main():
-    models = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / MODELS
+    pdk_root = os.environ.get("PDK_ROOT", "")
     try:
-        if not models.exists():
-            raise BenchError(f"{models} is missing; PDK_ROOT must name the kit")
+        if not (Path(pdk_root) / "sky130A" / MODELS).exists():
+            raise BenchError(f"{Path(pdk_root) / 'sky130A' / MODELS} is missing; PDK_ROOT must name the kit")
         instances = load_netlist(NETLIST)
         ports = {}
         for cell in sorted({cell for cell, _, _ in instances}):
@@ -259,6 +267,13 @@ def main():
             if not path.exists():
                 raise BenchError(f"{path} is missing; run make cells")
             ports[cell] = subckt_ports(read_text(path, BenchError), cell, path)
+
+        # the tt section written out loads in half the time that ngspice's .lib takes on the
+        # combined library
+        try:
+            models = carry_split.header("tt_025C_3v30", pdk_root)
+        except carry_split.SplitError as error:
+            raise BenchError(str(error)) from None
         FOLDER.mkdir(parents=True, exist_ok=True)
         (FOLDER / "deck.sp").write_text(deck(instances, ports, VECTORS, models))
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=FOLDER, capture_output=True, text=True, errors="replace", timeout=1800)
@@ -273,7 +288,7 @@ def main():
 
     wrong = 0
     for index, (a, b, cin) in enumerate(VECTORS):
-        total, carry, p_hi = expected(a, b, cin)
+        total, carry, propagate = expected(a, b, cin)
         try:
             got = bits(measured[index])
             check = check_bits(measured[index])
@@ -284,7 +299,7 @@ def main():
         result = verdict((a, b, cin), got, check)
         wrong += result != "ok"
         print(
-            f"a={a:02x} b={b:02x} cin={cin} p_hi={p_hi}: sum {got[0]:02x} cout {got[1]}, check {check[0]} "
+            f"a={a:02x} b={b:02x} cin={cin} propagate={propagate}: sum {got[0]:02x} cout {got[1]}, check {check[0]} "
             f"carry_n {check[1]}, expected {total:02x} {carry}  {'ok' if result == 'ok' else 'WRONG: ' + result}"
         )
     print(f"{len(VECTORS) - wrong} of {len(VECTORS)} vectors right")
