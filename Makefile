@@ -1,6 +1,6 @@
 LIFTA := target/release/lifta
 
-.PHONY: all cells pins block lib charref views table layers feol abc test split sum
+.PHONY: all cells pins block lib charref views table layers feol abc test split sum datasheets
 
 all: cells block
 
@@ -59,6 +59,12 @@ feol:
 abc:
 	python3 checks/abc_read.py
 
+# one page for each cell in doc/datasheets. It needs make lib and signoff run signoff/hv.toml first,
+# because the adders' carry figures exist only in signoff's report. Pictures are drawn again only where
+# the GDS differs from the one a picture records.
+datasheets:
+	python3 benches/datasheet.py
+
 # a failed stage fails the target only at the end, so that CI still prints the open
 # items and the times. signoff is not started after a failed build, to avoid judging
 # views left from an earlier one. Budgets are in seconds on 2 cores.
@@ -70,7 +76,7 @@ test:
 	begin=$$(date +%s); \
 	$(MAKE) --no-print-directory cells || { status=1; built=no; }; \
 	cells=$$(( $$(date +%s) - begin )); \
-	lib=0; abc=0; block=0; feol=0; sum=0; layers=0; benches=0; report=0; signoff=0; mag=0; \
+	lib=0; abc=0; block=0; feol=0; sum=0; layers=0; benches=0; report=0; signoff=0; mag=0; sheets=0; \
 	if [ $$built = yes ]; then \
 		begin=$$(date +%s); \
 		$(MAKE) --no-print-directory lib || status=1; \
@@ -110,6 +116,10 @@ test:
 		python3 -m unittest benches/test_carry_split.py || status=1; \
 		benches=$$(( benches + $$(date +%s) - begin )); \
 		test -s build/signoff/hv-gds/report.json || { echo "make test: no build/signoff/hv-gds/report.json"; status=1; }; \
+		begin=$$(date +%s); \
+		python3 -m unittest benches/test_datasheet.py || status=1; \
+		python3 benches/datasheet.py --check || status=1; \
+		sheets=$$(( $$(date +%s) - begin )); \
 	else \
 		echo "make test: signoff run signoff/hv.toml not started, because make cells failed"; \
 	fi; \
@@ -118,7 +128,8 @@ test:
 	total=0; \
 	for row in "cargo test:$$tests:240" "make cells:$$cells:120" "make lib:$$lib:480" "ABC read:$$abc:5" \
 		"make block:$$block:240" "feol check:$$feol:80" "SUM bench:$$sum:60" "layer check:$$layers:15" \
-		"bench tests:$$benches:60" "carry report:$$report:10" "signoff run hv:$$signoff:360" "signoff run mag:$$mag:20"; do \
+		"bench tests:$$benches:60" "carry report:$$report:10" "signoff run hv:$$signoff:360" "signoff run mag:$$mag:20" \
+		"datasheets:$$sheets:5"; do \
 		name=$${row%%:*}; rest=$${row#*:}; spent=$${rest%%:*}; budget=$${rest#*:}; total=$$(( total + spent )); \
 		note=; [ $$spent -le $$budget ] || note="  over"; \
 		printf '  %-16s %5s %5s%s\n' "$$name" $$spent $$budget "$$note"; \
