@@ -931,7 +931,7 @@ def page(cell, sources):
             f"These figures come from `signoff run {SIGNOFF}`, whose carry bench (`python3 benches/carry.py "
             f"{stick.name}`) times the carry input of the third cell of a four-cell chain to its carry output, "
             "once on the cells' CDL and once on their extracted netlists. The penalty is 100 (extracted / "
-            "plain - 1) in the worst of the four carry cases, and the delay is that of the slowest extracted "
+            "CDL - 1) of the worst of the four carry cases, and the delay is that of the slowest extracted "
             "case.",
             "",
             "| corner | carry penalty (%) | worst case | slowest extracted carry delay (ps) | slowest case |",
