@@ -100,7 +100,7 @@ class Figures(CaseTest):
         self.assertEqual(datasheet.number(point, 1), "40.0 *")
         exact = datasheet.at_point(table, "x.lib", 300.0, 1.0)
         self.assertEqual((exact.value, exact.interpolated), (50.0, False))
-        # an index entry is taken within a millionth of the point: 300.0002 ps is on it, 300.0004 ps is not
+        # an index entry is taken within a millionth of the point: 300.0002 ps is on it, 299.9996 ps is not
         self.assertFalse(datasheet.at_point(table, "x.lib", 300.0002, 1.0).interpolated)
         self.assertTrue(datasheet.at_point(table, "x.lib", 299.9996, 1.0).interpolated)
         with self.assertRaisesRegex(BenchError, r"x.lib:7: the load of 3.01 fF lies outside"):
