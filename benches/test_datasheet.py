@@ -165,6 +165,21 @@ class BadLiberty(CaseTest):
         with self.assertRaisesRegex(BenchError, "has 2 cell_rise tables, not one"):
             datasheet.build(self.project.sources)
 
+    # A listed miss: with the two delay tables' values traded under their own names, the file is still
+    # a valid Liberty whose sense agrees with the function, so reading it cannot tell. signoff's arcs
+    # check simulates each edge again and is what catches such a library.
+    @unittest.expectedFailure
+    def test_delay_values_traded_between_the_edges_fail(self):
+        path = self.project.root / LIBERTY
+        text = path.read_text()
+        rise = re.search(r'cell_rise \("inv_1__Y"\) \{(.*?)\}', text, re.S)
+        fall = re.search(r'cell_fall \("inv_1__Y"\) \{(.*?)\}', text, re.S)
+        text = text[:rise.start(1)] + fall.group(1) + text[rise.end(1):fall.start(1)] + rise.group(1) + text[fall.end(1):]
+        path.write_text(text)
+        self.assertAlmostEqual(self.inverter().arcs[("A", "Y")].figures["rise_delay"].value, 55.0)
+        with self.assertRaises(BenchError):
+            datasheet.build(self.project.sources)
+
     def test_fall_power_where_rise_is_meant_fails(self):
         self.project.edit(LIBERTY, 'rise_power ("inv_1__Y__energy")', 'fall_power ("inv_1__Y__energy")')
         with self.assertRaisesRegex(BenchError, "has 0 rise_power tables, not one"):
