@@ -129,7 +129,7 @@ test:
 	for row in "cargo test:$$tests:240" "make cells:$$cells:120" "make lib:$$lib:480" "ABC read:$$abc:5" \
 		"make block:$$block:240" "feol check:$$feol:80" "SUM bench:$$sum:60" "layer check:$$layers:15" \
 		"bench tests:$$benches:60" "carry report:$$report:10" "signoff run hv:$$signoff:360" "signoff run mag:$$mag:20" \
-		"datasheets:$$sheets:5"; do \
+		"datasheets:$$sheets:10"; do \
 		name=$${row%%:*}; rest=$${row#*:}; spent=$${rest%%:*}; budget=$${rest#*:}; total=$$(( total + spent )); \
 		note=; [ $$spent -le $$budget ] || note="  over"; \
 		printf '  %-16s %5s %5s%s\n' "$$name" $$spent $$budget "$$note"; \
