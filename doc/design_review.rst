@@ -317,6 +317,23 @@ that this project's repair covers, numbered as in the review.
      - tests/lef.rs on every cell of cells/. Under that mutant it failed with 1,111 overlaps, and
        three unit tests of the LEF writer failed as well.
      - Now
+   * - 26
+     - The adders' pages carry the carry penalty and the slowest extracted carry delay, which exist
+       only in signoff's report.json after ``signoff run``, while ``[[rebuilt]]`` runs inside that same
+       run, so signoff cannot hold the pages to a rebuild. A page that named its run by a commit hash
+       would differ on every landing.
+     - Blocks release 2
+     - benches/datasheet.py writes the pages after ``signoff run signoff/hv.toml`` and compares them
+       with a rebuild itself. Each figure names its run by command and configuration (``make cells``,
+       ``make lib``, ``signoff run signoff/hv.toml``). The pictures are held by the digest of the GDS
+       they were drawn from, because KLayout's PNG may change between its versions.
+     - ``python3 benches/datasheet.py --check`` in ``make test`` after ``signoff run``, and
+       benches/test_datasheet.py: a changed, missing or extra page and a picture of another layout
+       fail, as do a missing or garbled Liberty or report, a cell absent from the Liberty, a sense
+       against the function, a table given twice for one edge and a carry figure that disagrees with
+       its bench. The area is held against width times height, one delay against its table entry, and
+       inv_1's rise energy against a separate ngspice run (45.874 fJ against 45.869 fJ).
+     - Now
    * - 27
      - The budget lines summed to 56 minutes against the plan's own 50, with the front-end check, the
        layer check, the SUM bench, pin access, datasheets and OpenSTA unbudgeted, and ``signoff run``
@@ -365,11 +382,12 @@ that this project's repair covers, numbered as in the review.
        outputs; every cell of cells/ passes.
      - Now
 
-Faults found with the release-2 adders
---------------------------------------
+Faults found in release 2
+-------------------------
 
-These faults were found while fa_mirror_2, fa_static_1, the carry levers and the faster
-characterisation were built, and each was fixed or listed before the adders landed.
+These faults were found while fa_mirror_2, fa_static_1, the carry levers, the faster
+characterisation, ha_1, min3_1, inv_4, tie_1 and the datasheets were built, and each was fixed or
+listed.
 
 .. list-table::
    :header-rows: 1
@@ -418,6 +436,27 @@ characterisation were built, and each was fixed or listed before the adders land
        19 % of a deck's time and moves slews by 1.7 %). ``make lib`` stays over its line and is
        listed in signoff/pending.
      - The measured split in the characterisation rules, and ``make charref`` for any later change.
+   * - A Liberty whose cell_rise and cell_fall values are traded under their own names gives a
+       datasheet with the edges swapped, because the file is valid and its sense agrees with the
+       function.
+     - Wrong result
+     - None in the datasheets, which cannot tell the edges apart by reading. signoff's arcs check
+       simulates each edge again.
+     - signoff's arcs check. benches/test_datasheet.py holds the case as a listed miss (an expected
+       failure).
+   * - tie_1's gates on VGND and VPWR were left unconnected by the router, which joins signal nets
+       only, and ``lifta build`` still reported the cell as routed. Only signoff's lvs caught it.
+     - Wrong result
+     - A gate on a supply gets its pad's li1 drawn into the rail, and Lifta refuses a tie cell with an
+       input or with an output that drives a gate.
+     - tests/place.rs on tests/cases/place/supply_gates.stick, the stick tests of the tie classes, and
+       signoff's lvs on tie_1. Lifta's open-net check still does not look at supply nets.
+   * - With the group propagate of ha_1 and min3_1 placed in adder8 at the old density of 0.55, c4n
+       held 22.33 fF against the 22 fF max_capacitance of fa_even_1's carry output (25.07 fF at 0.5).
+     - Wrong result
+     - The block is placed at density 0.7, where c4n holds 21.18 fF. At 0.6 c4n held 21.00 fF but the
+       Liberty's SUM fall was 9.2 % faster than the block's, past the SUM bench's bar.
+     - ``make sum``, which fails on a carry net over its driver's max_capacitance.
 
 Cases on characterisation
 -------------------------

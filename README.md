@@ -24,6 +24,10 @@ Library names carry the template (`lifta_hv__inv_1`), while sources use the shor
 | fa_odd_1 | A, B, CIN_N, SUM, COUT | SUM = A ^ B ^ !CIN_N, COUT = maj(A, B, !CIN_N) | inverters on A and B, then the mirror core, whose sum and carry nodes are SUM and COUT |
 | fa_mirror_2 | A, B, CIN, SUM, COUT | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | the mirror core with its carry stage folded into two fingers that share the carry node's drain, and both output inverters twice as wide |
 | fa_static_1 | A, B, CIN, SUM, COUT | SUM = A ^ B ^ CIN, COUT = maj(A, B, CIN) | the 28-device complementary static adder, each pull-up the dual of its pull-down |
+| ha_1 | A, B, SUM, COUT | SUM = A ^ B, COUT = A & B | a NAND and the carry inverter, an or-and-invert of (A \| B) and the NAND, and the sum inverter |
+| min3_1 | A, B, C, Y | Y = !(A & B \| A & C \| B & C) | the mirror adder's ten-device carry stage, with C on the devices next to Y |
+| inv_4 | A, Y | Y = !A | four fingers, each pair sharing its drain |
+| tie_1 | HI, LO | HI = 1, LO = 0 | a pmos with its gate on VGND drives HI, and an nmos with its gate on VPWR drives LO |
 | tap_1 | VPWR, VGND | ties the n-well to VPWR and the substrate to VGND | n and p taps under the rails |
 | fill_1 | VPWR, VGND, VPB, VNB | none | rails, wells, implants and hvi over one site |
 | fill_2 | VPWR, VGND, VPB, VNB | none | the same over two sites |
@@ -34,6 +38,10 @@ next to the carry stage. In fa_static_1 the carry input also sits at the output 
 sum stage's series chains. fa_odd_1 uses the inversion property: with A and B inverted, the mirror core's
 inverted outputs are the true SUM and COUT for an inverted carry in, so no inverter sits in the carry
 chain.
+
+No output of tie_1 touches a gate. Its two gates are on the rails, and the li1 of each gate pad runs
+into its rail, because the router joins signal nets only. With C held low, min3_1 is a two-input
+NAND, and with C held high a NOR, which is how adder8 uses it.
 
 The fill cells are placed in the gaps between cells of a routed row, where the rails, the n-well,
 hvi, hvntm and the implants would otherwise break off.
@@ -71,6 +79,7 @@ The other targets run single stages.
 | `make layers` | compares every drawn layer of each cell's GDS with the GDS that Magic writes from its .mag, as described under Layer check |
 | `make sum` | extracts the routed block with Magic, compares bit 2's SUM delay with the typical Liberty and every carry net with its driver's max_capacitance, as described under Block |
 | `make charref` | characterises the carry arcs of fa_mirror_1, fa_even_1 and fa_odd_1 at tt again and holds them within 1 % or 0.5 ps of tests/cases/char/reference_tt.txt, as described under Characterisation |
+| `make datasheets` | writes a page and a layout picture for every cell in doc/datasheets, as described under Datasheets. It needs `make lib` and `signoff run signoff/hv.toml` first |
 | `make split` | splits each adder's carry penalty into junctions and wiring and writes doc/carry_split.md, as described under Carry penalty |
 
 `make cells` builds the release binary with `cargo build --release` and runs `target/release/lifta
@@ -98,6 +107,7 @@ front-end fault has since been cut to inv_1, which took 190 s out of that run's 
 | carry report | `signoff extract signoff/hv.toml` and `lifta report hv --pending signoff/pending` | 10 | 16 |
 | signoff run hv | `signoff run signoff/hv.toml`, with the six planted bugs | 360 | 576 |
 | signoff run mag | `signoff run signoff/hv.toml -D view=mag --only drc,lvs,lef` | 20 | 22 |
+| datasheets | benches/test_datasheet.py and `python3 benches/datasheet.py --check` | 10 | not in that run |
 | total | | 3000 | 2211 |
 
 The Python scripts of benches/, block/ and checks/ read every input file as UTF-8 text through
@@ -177,7 +187,11 @@ pin capacitance and max_capacitance, and then one ngspice process for each arc, 
 side state that makes the arc sensitive over the 7 x 7 table of input slew by load and keeps the
 greatest value at each point. The SUM arcs of fa_even_1 and fa_odd_1 are taken with the carry output at
 its max_capacitance, in tables whose first index holds that load. tap_1, fill_1 and fill_2 appear with
-their area and supply pins and no logic pin. Each run has its folder under build/char/CORNER/, and
+their area and supply pins and no logic pin. tie_1 has the probe run alone, which holds HI and LO to
+their rails and takes the leakage in its one state. Its outputs carry their functions and no arc,
+table or max_capacitance, and the cell has no leakage_power group, since there is no pin for a `when`.
+tie_1 has no path between the rails, so its supply current is solver noise of either sign (-0.03 fA
+at tt, +0.04 fA at ss), and a negative figure is written as no leakage. Each run has its folder under build/char/CORNER/, and
 build/char/CORNER/account.txt says what set each max_capacitance and which side states were slowest
 at each table corner.
 
@@ -245,7 +259,7 @@ outputs come first and its inputs next, and the supplies follow them in the port
 USE_POWER_PINS is defined. Otherwise VPWR and VPB are supply1 nets and VGND and VNB supply0 nets inside
 the module. signoff compiles the model without USE_POWER_PINS, and its logic check simulates each cell
 against the model and the Liberty's function at both corners. Each output is a continuous assignment
-of the stick's function.
+of the stick's function. tie_1's model assigns 1'b1 to HI and 1'b0 to LO and has no specify block.
 
 The specify block holds one path, `(A => Y) = (rise, fall);`, for each input and output that the
 Liberty times, in ns under `` `timescale 1ns / 1ps``. The rise delay is the arc's cell_rise and the
@@ -403,11 +417,13 @@ no OBS rectangle of a cell's LEF overlaps one of its own pin shapes on the same 
 signoff's routed check judges. block/adder8.v is its netlist: fa_mirror_1 takes the carry in, and
 fa_even_1 and fa_odd_1 alternate up the chain, so that each carry net joins an inverted carry output
 to the next cell's inverted carry input. A mux2_1 over the upper nibble picks the carry out from bit
-7 or, with the group propagate p_hi set, from bit 4's input, and inv_1 and buf_2 restore and drive
-it. p_hi is a port until ha_1 and min3_1 exist. A 3-bit check adder of fa_mirror_1, fa_static_1 and
-fa_mirror_2 on bits 0 to 2 takes a, b and cin beside the main adder, and an inv_1 inverts its carry
-out. Its sums and inverted carry are the outputs check_sum[2:0] and check_carry_n, so the block uses
-every row cell of the library.
+7 or, with the group propagate of bits 4 to 7 asserted, from bit 4's input, and inv_4 drives cout.
+Four ha_1 give the propagate bits p4 to p7 as the sums of a and b, and three min3_1 on the constants
+of one tie_1 combine them. Two with C at LO act as NANDs and one with C at HI as a NOR, so the select
+is NOR(NAND(p4, p5), NAND(p6, p7)). The ha_1 carry outputs are left unloaded. A 3-bit check adder of
+fa_mirror_1, fa_static_1 and fa_mirror_2 on bits 0 to 2 takes a, b and cin beside the main adder, and
+an inv_1 inverts its carry out, which buf_2 drives. Its sums and inverted carry are the outputs
+check_sum[2:0] and check_carry_n, so the block uses every row cell of the library.
 
 block/adder8.tcl sets up the OpenROAD run as follows.
 
@@ -419,24 +435,32 @@ block/adder8.tcl sets up the OpenROAD run as follows.
 | taps | tap_1 at both ends of every row and every 20 um, staggered from row to row |
 | power | met1 rails along the rows and met4 straps every 20.16 um |
 | ports | `place_pins` on met3 and met2 |
-| placement | `global_placement` at density 0.55, `detailed_placement`, `optimize_mirroring`, then fill_1 and fill_2 in every gap |
+| placement | `global_placement` at density 0.7, `detailed_placement`, `optimize_mirroring`, then fill_1 and fill_2 in every gap |
 | routing | `global_route`, then `detailed_route` on met1 to met5 with at most 64 iterations and two threads |
+
+The density keeps c4n, the inverted carry out of bit 3 that also reaches the skip mux, within its
+22 fF max_capacitance. At 0.55 it held 22.33 fF, at 0.5 25.07 fF, and at 0.6 it held 21.00 fF but the
+Liberty's SUM fall was 9.2 % faster than the block's.
 
 The run fails when OpenROAD stops with an error and when detailed routing leaves any violation in
 build/block/route_drc.rpt; the database, DEF and netlist are written first. block/stream.py then
 merges the DEF with the cells' GDS by the flow's def2stream.py under $FLOW_HOME, with the sky130hd
 platform's KLayout technology and this block's LEF files, into build/block/adder8.gds.
 benches/adder8.py simulates the block's netlist on the cells' CDL with ngspice, one thread, on
-thirteen vectors (a carry through all eight bits, both carry-in values, the skip taken and not, and
-check-adder carries generated in bit 0, in bit 1 and not at all). It fails on any wrong sum or carry
+seventeen vectors of 10 ns. They cover a carry through all eight bits, both carry-in values, the skip
+taken and not, and check-adder carries generated in bit 0, in bit 1 and not at all. In four more, a
+carry enters bit 4 and one upper bit kills it, so that a select asserted in error would carry it out.
+Its deck takes the tt section of the kit's combined library written out, as benches/carry_split.py
+writes it, which ngspice reads in half the time of `.lib`. It fails on any wrong sum or carry
 out, on a check sum that differs from the low three bits of sum, and on a wrong check_carry_n. It reads block/adder8.v as a structural module of library cells and fails,
 with the file and line, on a statement other than a declaration or an instance, an instance of another
 cell, a repeated instance or port, and a connection it cannot read. signoff's routed check runs DRC and LVS on build/block/adder8.gds
 against build/block/adder8.odb, and `make sum` simulates the block's own extraction, as described
 below.
 
-On the commit that brought the block step, `make block` (with `make pins` before it) took 111 s on
-this machine, and two OpenROAD runs of block/adder8.tcl gave the same DEF byte for byte.
+On eeaba2b, `make block` took 241 s and 205 s (the second with 15 s of compiling) on two cores
+(`taskset -c 2,3`) of this machine while other work ran on the rest. Two runs gave the same DEF byte
+for byte.
 
 ### SUM delay
 
@@ -480,23 +504,23 @@ benches/test_sum_block.py tests the Liberty reading (a table held at the carry l
 interpolation, the bars, the side states' directions, a carry load worked by hand and these failures
 on the files in tests/cases/sum_block.
 
-`make sum` on d522bef measured the following, with 3.016 fF on sum[2] outside the cell (6.316 fF on
-the net, 3.300 fF of it inside fa_odd_1).
+`make sum` on eeaba2b measured the following, with 2.240 fF on sum[2] outside the cell (5.539 fF on
+the net, 3.299 fF of it inside fa_odd_1).
 
 | edge of sum[2] | side state | c2n slew (ps) | delay (ps) |
 |---|---|---|---|
-| rise | a[2] = b[2] = 0 | 295.3 | 366.3 |
-| rise | a[2] = b[2] = 1 | 302.1 | 452.9 |
-| rise | a[2] = 1, b[2] = 0 | 457.9 | 633.4 |
-| fall | a[2] = b[2] = 0 | 440.1 | 324.2 |
-| fall | a[2] = b[2] = 1 | 452.9 | 280.7 |
-| fall | a[2] = 1, b[2] = 0 | 305.9 | 724.3 |
+| rise | a[2] = b[2] = 0 | 335.3 | 354.7 |
+| rise | a[2] = b[2] = 1 | 344.5 | 441.0 |
+| rise | a[2] = 1, b[2] = 0 | 462.0 | 730.5 |
+| fall | a[2] = b[2] = 0 | 444.8 | 346.0 |
+| fall | a[2] = b[2] = 1 | 458.3 | 297.2 |
+| fall | a[2] = 1, b[2] = 0 | 347.2 | 824.2 |
 
-The Liberty gave 741.0 ps for the rise (1.170 times the block) and 793.5 ps for the fall (1.095
-times). With a[2] = b[2] alone, as the bench first ran, the fall was 324.2 ps in the block against a
-table of every side state, and the comparison said nothing about the path that sets the table. The
-carry nets held 5.98 fF (c8n) to 19.72 fF (c4n, which also reaches the skip mux), against the
-22 fF max_capacitance of the carry outputs. An earlier run with a limit of 15 fF, on the same cells and
+The Liberty gave 767.0 ps for the rise (1.050 times the block) and 815.8 ps for the fall (0.990
+times). The carry nets held 5.73 fF (c8n) to 21.18 fF (c4n, which also reaches the skip mux),
+against the 22 fF max_capacitance of the carry outputs. With a[2] = b[2] alone, as the bench first
+ran, the fall in the block was far below a table of every side state, and the comparison said nothing
+about the path that sets the table. An earlier run with a limit of 15 fF, on the same cells and
 block, found c4n over it and the propagating fall 5.5 % faster in the Liberty than in the block.
 
 ## Carry report
@@ -760,6 +784,48 @@ Liberty files named on the command line replace the corners' files, and `--templ
 `--dont-use`, `--build` and `--logs` change the template, the limits file, the list, the build folder
 and the folder of ABC's output.
 
+## Datasheets
+
+Every cell of cells/ has a page, doc/datasheets/lifta_hv__CELL.md, with a picture of its layout beside
+it. benches/datasheet.py writes both, and the first line of each page names the script. A page gives
+the function as a truth table, and each pin's direction and use with its capacitance and
+max_capacitance at both corners. It gives the area from the LEF and, for every arc at tt_025C_3v30 and
+ss_100C_3v00, the delay, output transition and energy of each output edge. It also gives the mean
+leakage over the input states with the worst state. For each adder (a stick with a `[carry]` table)
+it adds the carry penalty and the slowest extracted carry delay at each corner. tap_1 and the fill
+cells say what they are for and where they go in a row. The last table of a page names the run that
+made each figure.
+
+| figures | source | run |
+|---|---|---|
+| pins, area and picture | build/hv/lef, build/hv/gds | `make cells` |
+| capacitance, max_capacitance, delay, transition, energy and leakage | build/hv/lib at both corners | `make lib` |
+| carry penalty and carry delay | build/signoff/hv-gds/report.json and its carry benches' logs | `signoff run signoff/hv.toml` |
+
+Every timing and energy figure is the table entry at an input transition of 0.2 ns and a load of
+0.5 fF. These are the third slew and the least load of the template's [char] table and lie on the
+indices of every table, so nothing is interpolated. A point off a table's indices would be
+interpolated bilinearly and marked on the page. The SUM arcs of fa_even_1 and fa_odd_1 are read with
+the carry output at the load their tables hold.
+
+The script stops with one line that names the file, and the line where there is one, when an input is
+missing or cannot be read. It also stops when a cell is absent from a Liberty, or when the Liberty's
+pins or function differ from the stick's. An arc's timing_sense must agree with the function. Each
+timing group must hold exactly one cell_rise, rise_transition, cell_fall and fall_transition, with
+one internal_power for each arc. The area must agree between the LEF, both Liberty files and the
+report within one part in a million. cell_leakage_power must lie within 0.1 % of the mean of the
+states. An adder's carry figures in the report must agree with its benches within 0.005. The picture
+is drawn by KLayout's Python module with the kit's sky130A.lyp at 32 pixels per um and shows n-well,
+diffusion, tap, poly, licon, li1, mcon and met1. KLayout's output may change between its versions, so
+each picture carries the SHA-256 of the GDS it was drawn from, and `make datasheets` draws a picture
+again only when that digest changes (`--redraw` draws all of them).
+
+`python3 benches/datasheet.py --check` rebuilds the pages in memory. It prints one line for each page
+that differs or is missing, each page whose cell has no stick, and each picture drawn from another
+GDS, and then exits with 1. `make test` runs it after `signoff run signoff/hv.toml`, together with
+benches/test_datasheet.py. Among other cases, that test compares inv_1's rise energy with a separate
+ngspice run of its extracted netlist.
+
 ## Planted bugs
 
 Six bugs are kept as patches in tests/faults. signoff's faults check applies each to a copy of the
@@ -804,10 +870,10 @@ n = { default = 1.0 }
 | key | meaning |
 |---|---|
 | name | the short cell name |
-| class | `core` (the default), `welltap` or `spacer` |
+| class | `core` (the default), `welltap`, `spacer`, `tiehigh` or `tielow` |
 | sites | the width of a spacer in sites, a positive integer, and given for a spacer only |
 | inputs, outputs | signal ports, never VPWR, VGND, VPB or VNB |
-| function | one expression for each output over the inputs, with `!`, `&`, `^`, `\|` (in that order of precedence) and parentheses |
+| function | one expression for each output over the inputs, with `!`, `&`, `^`, `\|` (in that order of precedence), parentheses and the constants 1 and 0 |
 | critical | nets routed first, in the order given, on the path of least estimated capacitance |
 | keepout | critical nets with a keep-out around their routed wires |
 | rows.p, rows.n | the two device rows |
@@ -880,7 +946,7 @@ A fill cell is a spacer. It is `sites` sites wide and holds no device, so its ro
 `.`, and it needs no inputs, outputs or function. Lifta draws the rails with their li1 and mcons and
 the bands of the n-well, hvi, hvntm, nsdm and psdm across it as in every other cell. Its ports are
 VGND, VNB, VPB and VPWR, its CDL has no device, and its LEF class is CORE SPACER (CORE WELLTAP for
-the tap cell and CORE for the others). Lifta refuses a spacer without `sites`, a `sites` that is not
+the tap cell, CORE TIEHIGH or CORE TIELOW for a tie cell and CORE for the others). Lifta refuses a spacer without `sites`, a `sites` that is not
 a positive integer, any other token in its rows, a `size` or `aids` table in it, `sites` in a cell
 of another class, and a `sites` that takes the cell past the 32-bit coordinates of GDS.
 
@@ -894,6 +960,31 @@ p = "."
 n = "."
 ```
 
+A tie cell (`tiehigh` or `tielow`) has outputs and no input, and its functions are constants. Lifta
+refuses an input in a tie cell and a tie output that drives a gate. A LEF macro has one class, so a tie
+cell's LEF class is CORE TIEHIGH or CORE TIELOW as its stick's class says. OpenROAD reads either and
+discards a macro of `CLASS CORE TIEHIGH TIELOW` with ODB-0292. tie_1 is `tiehigh`, and a flow names
+both of its ports where it inserts tie cells. OpenSTA reads no LEF and takes HI and LO as the
+constants 1 and 0 from the Liberty's functions.
+
+```toml
+# HI is pulled up by a pmos whose gate is on VGND, and LO pulled down by an nmos whose gate is on
+# VPWR, so neither output reaches a gate
+name = "tie_1"
+class = "tiehigh"
+inputs = []
+outputs = ["HI", "LO"]
+function = { HI = "1", LO = "0" }
+
+[rows]
+p = "HI [VGND] VPWR . ."
+n = ". . VGND [VPWR] LO"
+
+[size]
+p = { default = 1.0 }
+n = { default = 1.0 }
+```
+
 ## Repository
 
 | path | contents |
@@ -903,7 +994,7 @@ n = "."
 | templates/ | row templates (hv.toml) |
 | signoff/ | hv.limits.toml and hd.limits.toml (locked), hv.toml, pending |
 | block/ | the adder8 netlist, the OpenROAD scripts of `make block` and `make pins`, the driver of `make pins`, the GDS stream of the block and its Magic extraction |
-| doc/ | the design review table, the characterisation rules, the tables of the carry cases and the carry split, and the cells' figures at tt (cells_tt.md) |
+| doc/ | the design review table, the characterisation rules, the tables of the carry cases and the carry split, the cells' figures at tt (cells_tt.md) and the cells' datasheets (datasheets/) |
 | lib/hv/ | the views a library user takes (LEF, Liberty at both corners, Verilog, CDL), copied from build/hv by `make views`, and the dont-use list for Yosys in lib/hv/yosys |
 | benches/ | the carry, adder8, SUM and cell-table benches and their tests |
 | checks/ | the project's own checks (layers.py, the layer check, feol.py, the front-end check, and abc_read.py, the ABC read) and their tests |
