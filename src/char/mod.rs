@@ -645,8 +645,10 @@ pub fn probe(context: &Context, cell: &CellSpec) -> Result<Probe> {
             }
         }
         // a tie cell has no path between the rails, and its supply current is solver noise of
-        // either sign, so it is written as no leakage rather than a negative one
-        result.leakage.push((levels.clone(), (vdd * found[&format!("k{number}")]).max(0.0)));
+        // either sign, so it is written as no leakage rather than a negative one. A logic cell's
+        // figure is kept as it is, so that a negative one stays visible.
+        let power = vdd * found[&format!("k{number}")];
+        result.leakage.push((levels.clone(), if cell.has_logic() { power } else { power.max(0.0) }));
     }
     let mut charges: BTreeMap<String, Vec<f64>> = BTreeMap::new();
     let mut transitions: BTreeMap<(String, String, String, Edge), Vec<(f64, f64)>> = BTreeMap::new();
